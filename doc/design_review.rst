@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by readers who had only the requirements and the plan.
+Each case below held for the plan as written. The table keeps the failing case, its severity, what the
+design does about it and the run or test that covers it. Cases 12 to 15 come from the second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A divider of 0.4 pF and 0.1 pF bounds the pair's negative conductance near 15 mS, so the core does not
+       start at the lowest tail code at ss and 85 C for any sensible pair width.
+     - high
+     - Stiff divider (Cs 1.15 pF, Cds 0.28 pF, pair 120 um). Start-up was then budgeted from the measured
+       admittance instead of the plan's factor of 2.5, which the 700 mVpp target does not allow at a gm/I near
+       13 /V (see the design notes).
+     - startup_time row at ss, -40 and 85 C; per-node capacitance table in the design notes
+   * - 2
+     - A start-up kick set while enable is low has decayed before the tails conduct, so t90 came from solver
+       round-off, and t90 against its own final value also passes when nothing oscillates.
+     - high
+     - The startup bench adds a seeded differential noise current sized from .noise for the whole run and a
+       small imbalance as the tails turn on, and prints t90 only above 400 mVpp of final swing.
+     - startup_time row; the noise-scaling run in the design notes
+   * - 3
+     - Amplitude read at band 0 or 7 but used at the chosen band, and a proportional swing law, send a part
+       far from 700 mVpp.
+     - high
+     - The trim reads the buffer amplitude at codes 4 and 12 in the chosen band and fits an affine law.
+     - trimmed_swing row; pytest known-answer case with an offset law
+   * - 4
+     - Band windows placed from mid-vtune readings leave negative margin at ss.
+     - high
+     - The trim reads both window ends at bands 0 and 7, fits 1/f^2 per end and maximises the smaller end
+       distance.
+     - trim_margin row; pytest known-answer cases
+   * - 5
+     - The small-signal frequency misses the transient by 0.4 to 0.8 %.
+     - high
+     - Not yet covered. The model is not built; its large-signal correction per corner is planned.
+     - model_frequency row, listed as pending
+   * - 6
+     - A whole-macro transient costs about 2 ms a timepoint, which the CPU budget ignored.
+     - high
+     - Every reading starts from the DC point with a differential kick, and the budget was redone from a
+       timed run.
+     - the CPU budget in the README
+   * - 7
+     - The buffer's resistor-ratio gain of 1 is unbuildable, and with gates at vdd the pair leaves saturation
+       at the signal peak.
+     - medium
+     - AC-coupled inputs on a lower common mode, gain about 0.6 taken from the buffer bench at tt and 27 C as
+       the trim's nominal.
+     - buffer bench at every corner; osc_output and trimmed_swing rows
+   * - 8
+     - One nbias line charged from 50 uA settles 21 to 25 ns after enable at ss.
+     - medium
+     - Separate bias leg for the buffer, short-channel tail units and a self-stopping precharge of both gate
+       lines.
+     - tail bench settling figures; startup_time row
+   * - 9
+     - The trim always picks the nearest band and code and never reports a miss.
+     - medium
+     - Unclamped positions, misses beyond half a step or under the acceptance margin, plausibility windows
+       and clear errors for units, missing and swapped readings.
+     - pytest, a case for each rule; misses printed by the trim bench
+   * - 10
+     - A planted band-bank fault aimed at band_step_max is never caught.
+     - medium
+     - The fault is aimed at band_step_min.
+     - the bank_msb_two_units fault
+   * - 11
+     - With a temperature-flat tail the amplitude error budget reaches 20.5 % at ss and -40 C.
+     - medium
+     - An rsil under the mirror diode makes the tail current rise about 0.1 %/K. This is less than the
+       inductor's 0.17 %/K.
+     - trimmed_swing row at ss and ff
+   * - 12
+     - A part trimmed at 1.20 V with vtune up to 1.0 V loses its lower margin when run at 1.08 V.
+     - high
+     - The trim runs at the tester's 1.20 V and reads the upper window end at 0.88 V. The trim bench checks the
+       window at the corner's supply and at 1.08 V, at -40, 27 and 85 C. Swing is checked at the corner's own
+       supply only.
+     - trim_margin row
+   * - 13
+     - The tester accepts 80 MHz of margin at 27 C, with nothing kept for drift with temperature and
+       amplitude.
+     - high
+     - The acceptance margin at 27 C is 205 MHz, 80 MHz plus the planned drift and pulling.
+     - pytest acceptance cases; trim bench
+   * - 14
+     - The path of iref with enable low is undefined, and the bench's ideal source charges its 0.2 pF to tens of
+       volts, which then speeds start-up.
+     - medium
+     - Enable low cuts the iref path, and the pin may rise to vdd. Benches drive iref from a PMOS mirror that
+       stops at vdd.
+     - tail bench (idle current and iref pin voltage); startup_time row
+   * - 15
+     - The phase noise estimate leaves out the noise of the varactor bias resistors, which can equal the whole
+       estimate.
+     - medium
+     - Not yet covered. The model is not built. The rppd value must come from that noise and the tank Q.
+     - phase_noise row, listed as pending
