@@ -29,7 +29,7 @@ vtankp tankp vdd dc 0 ac 0.5
 vtankn tankn vdd dc 0 ac -0.5
 xcore tankp tankn srcp srcn vtune band2 band1 band0 vdd 0 vco_core
 xtail iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd 0 vco_tail
-xbuffer tankp tankn outp outn nbias vdd 0 vco_buffer
+xbuffer tankp tankn outp outn nbias vdd 0 en vco_buffer
 xnext outp outn vdd 0 next_stage
 
 .control

@@ -14,7 +14,10 @@ vsn tankn 0 dc {vdd} sin({vdd} 0.175 10g 0 0 180)
 rsp tankp inp 50
 rsn tankn inn 50
 
-xdut inp inn outp outn nbias vdd 0 vco_buffer
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+xdut inp inn outp outn nbias vdd 0 en vco_buffer
 
 xnext outp outn vddl 0 next_stage
 

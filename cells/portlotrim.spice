@@ -6,5 +6,5 @@
 xinductor tankp tankn vdd tank_inductor
 xcore tankp tankn srcp srcn vtune band2 band1 band0 vdd vss vco_core
 xtail iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd vss vco_tail
-xbuffer tankp tankn outp outn nbias vdd vss vco_buffer
+xbuffer tankp tankn outp outn nbias vdd vss en vco_buffer
 .ends portlotrim

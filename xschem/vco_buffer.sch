@@ -11,6 +11,7 @@ C {iopin.sym} -600 -340 0 0 {name=p4 lab=outn}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=vss}
+C {iopin.sym} -600 -260 0 0 {name=p8 lab=en}
 C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=R1 w=2e-6 l=48e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=outn}
@@ -71,11 +72,17 @@ T {two 3u diodes hold vcm near 0.93 V at any vdd} 1060 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M6 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l37 lab=vd}
 C {lab_pin.sym} 980 100 0 0 {name=l38 lab=vd}
-C {lab_pin.sym} 1020 130 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1020 130 0 0 {name=l39 lab=off}
 C {lab_pin.sym} 1020 100 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 220 0 0 {name=l41 lab=vcm}
 C {lab_pin.sym} 1000 280 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l53 lab=off}
+C {lab_pin.sym} 1180 100 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 1220 130 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 1220 100 0 0 {name=l56 lab=vss}
+T {en low stops the vcm leg, a few mV drop on} 1240 80 0 0 0.2 0.2 {}
 T {600 fF keeps vcm quiet} 1040 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 250 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -300 220 0 0 {name=l43 lab=inp}

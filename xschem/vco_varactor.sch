@@ -6,7 +6,8 @@ S {}
 E {}
 T {Varactors: 3 units of 10 um / 1 um a side, about 30 to 120 fF each from vtune 0.2 to 0.88 V} 0 -200 0 0 0.3 0.3 {}
 T {Coupling caps 28 um square, 1.2 pF, so the gates sit at vss and not at the tank's vdd} 0 -170 0 0 0.3 0.3 {}
-T {Gate bias rppd 0.5 um x 12 um, about 6 kOhm: its noise tunes the oscillator, its conductance loads the tank} 0 -140 0 0 0.3 0.3 {}
+T {Gate bias rppd 0.5 um x 12 um, about 6 kOhm. Its 4kTR reaches the gate unfiltered at 1 MHz and tunes} 0 -160 0 0 0.3 0.3 {}
+T {through half the tuning slope, so the phase noise estimate adds it; pick R from that sum and the tank Q} 0 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tankp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gatep}
