@@ -24,8 +24,8 @@ vsrcp srcp 0 0.45
 vsrcn srcn 0 0.45
 
 * buffer tail gates
-xbuf1 bufd nbias 0 0 sg13_lv_nmos w=60u l=0.5u ng=1
-xbuf2 bufd nbias 0 0 sg13_lv_nmos w=60u l=0.5u ng=1
+xbuf1 bufd nbias 0 0 sg13_lv_nmos w=60u l=0.5u ng=30
+xbuf2 bufd nbias 0 0 sg13_lv_nmos w=60u l=0.5u ng=30
 vbuf bufd 0 0.45
 
 xdut iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd 0 vco_tail

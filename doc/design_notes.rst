@@ -70,6 +70,14 @@ slowest there (about 1.1 ns an e-fold at code 0). Every case stays far inside 30
 0 was 622 mVpp at -40 C and 495 mVpp at 85 C. The tail bench puts the tail currents within 1 % of final
 1.5 to 4.8 ns after the enable edge.
 
+Junction areas
+--------------
+
+The kit's MOS subcircuits fill in as, ad, ps and pd from w, ng and their own diffusion lengths whenever
+they are left at zero, so the schematics leave them to the kit. A one-point AC run at tt showed 6.0 fF at
+the drain of a 10 um, four-finger NMOS with the areas left to the kit and 4.4 fF with them forced near
+zero, so the junctions are in every simulation.
+
 Failures and fixes
 ------------------
 
@@ -109,6 +117,11 @@ Host reference out of headroom
    The bench's PMOS reference gave 48.3 uA at ss because the iref pin sat at 0.78 V. The iref switch was
    widened, and the pin now sits at 0.70 V.
 
+Buffer drew current with enable low
+   The idle bench, which holds en low and feeds iref from a reference that stops at vdd, measured
+   26.6 uA at tt. The buffer's common-mode leg (an rppd into two NMOS diodes) hung from vdd with no
+   switch. An NMOS on en now sits under the diodes, and only leakage is left (idle_current row).
+
 Enable held high at the start of the transient
    ngspice took the enable source's DC value, not its pulse's first value, for the transient's operating
    point, so the start-up run began with the oscillator already biased. The enable pulse now has no DC
@@ -126,3 +139,9 @@ Supply pushing
    The macro moves 304 MHz/V with supply at band 3 (pushing bench, tt), twice the stretch goal. The off
    bank units hold their switch nodes at vdd, so their junction capacitance follows the supply. That is the
    likely cause, but its share has not been separated from the pair's. This is open.
+
+Amplitude codes sit at the bottom of their range
+   The trim bench picks amplitude codes 0 to 2 at every corner, because the base tail current already gives
+   a swing near 700 mVpp. Every trimmed swing is inside its limits, but a part that needs less current
+   has no code left below. Moving the base current down is open until the corners and mismatch runs
+   size it.

@@ -58,7 +58,7 @@ design does about it and the run or test that covers it. Cases 12 to 15 come fro
      - medium
      - AC-coupled inputs on a lower common mode, gain about 0.6 taken from the buffer bench at tt and 27 C as
        the trim's nominal.
-     - buffer bench at every corner; osc_output and trimmed_swing rows
+     - buffer_headroom row at every corner; osc_output and trimmed_swing rows
    * - 8
      - One nbias line charged from 50 uA settles 21 to 25 ns after enable at ss.
      - medium
@@ -101,7 +101,7 @@ design does about it and the run or test that covers it. Cases 12 to 15 come fro
      - medium
      - Enable low cuts the iref path, and the pin may rise to vdd. Benches drive iref from a PMOS mirror that
        stops at vdd.
-     - tail bench (idle current and iref pin voltage); startup_time row
+     - idle_current row (the idle bench also prints the iref pin voltage); startup_time row
    * - 15
      - The phase noise estimate leaves out the noise of the varactor bias resistors, which can equal the whole
        estimate.
