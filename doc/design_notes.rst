@@ -7,9 +7,10 @@ measurements that sized it. Every figure here comes from the schematic, in the r
 Capacitance per tank node
 -------------------------
 
-The table was measured with the kit's models at 10 GHz, tt and 27 C, with each block's tank nodes held at
-vdd and driven differentially (a tank node sees twice the differential capacitance). The pair ran at 0.8 mA
-a side from ideal bench tails, the varactor at vtune 0.6 V and the bank at band 3.
+The table was measured in AC runs of each block alone, outside CI, with the kit's models at 10 GHz, tt and
+27 C. Each block's tank nodes were held at vdd and driven differentially (a tank node sees twice the
+differential capacitance). The pair ran at 0.8 mA a side from ideal bench tails, the varactor at vtune 0.6 V
+and the bank at band 3.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,8 @@ Start-up against its noise
 The startup bench drives the tank with a seeded differential noise current whose density comes from a
 .noise run of the enabled macro (11.5 pA/rtHz at ss and -40 C, 14.5 pA/rtHz at ss and 85 C), plus a 2 fC
 imbalance 2 ns after enable. The table gives t90 at amplitude code 0 with that noise scaled, from
-``signoff sim signoff/portlotrim.toml startup --corner ss --at noise_scale=0.1,10`` and the plain run.
+``signoff sim signoff/portlotrim.toml startup --corner ss --at noise_scale=0.1,10`` and, for the plain
+noise, the whole sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -56,19 +58,20 @@ imbalance 2 ns after enable. The table gives t90 at amplitude code 0 with that n
      - t90 at -40 C (ns)
      - t90 at 85 C (ns)
    * - 0.1
-     - 7.27
-     - 10.38
+     - 7.37
+     - 10.48
    * - 1
      - 7.23
-     - 9.75
+     - 9.84
    * - 10
      - 5.69
-     - 7.20
+     - 7.30
 
-At 85 C the tenfold noise moves t90 by 2.5 ns, more than the 2 ns the review asked for, because growth is
-slowest there (about 1.1 ns an e-fold at code 0). Every case stays far inside 30 ns. The final swing at code
-0 was 622 mVpp at -40 C and 495 mVpp at 85 C. The tail bench puts the tail currents within 1 % of final
-1.5 to 4.8 ns after the enable edge.
+At 85 C the tenfold noise moves t90 by 2.5 ns, so t90 there still depends on the noise level by more than
+2 ns, because growth is slowest there (about 1.1 ns an e-fold at code 0). Every case stays far inside 30 ns.
+The final swing at code 0 was 622 mVpp at -40 C and 494 mVpp at 85 C. The tail settling time after the
+enable edge is judged by the tail_settling and buffer_bias_settling rows, and at ss and -40 C the tail bench
+gave 3.5 ns at code 0 in the whole run.
 
 Junction areas
 --------------
@@ -97,7 +100,7 @@ Swing at the lowest code too small at ss and 85 C
    With a temperature-flat tail, code 0 swung only 296 mVpp at ss and 85 C (startup bench), under the
    400 mVpp that a valid t90 needs, while code 0 at tt and 27 C already swung 620 mVpp. An rsil of
    1.5 kOhm under the mirror diode (not under the tails) now makes the tail current rise about 0.1 %/K
-   (tail bench, tt: 0.61, 0.66 and 0.70 mA at -40, 27 and 85 C).
+   (tail bench at tt, run at -40, 27 and 85 C: 0.61, 0.66 and 0.70 mA).
 
 Buffer gain moved with the tail's rsil
    The nbias leg copies the main diode, so the rsil also raised the buffer's current by a fifth and its gain
@@ -136,7 +139,7 @@ ngspice control traps
    to the plot that was current, so results kept across analyses live in the const plot.
 
 Supply pushing
-   The macro moves 304 MHz/V with supply at band 3 (pushing bench, tt), twice the stretch goal. The off
+   The macro moves 301 MHz/V with supply at band 3 (pushing bench, tt), twice the stretch goal. The off
    bank units hold their switch nodes at vdd, so their junction capacitance follows the supply. That is the
    likely cause, but its share has not been separated from the pair's. This is open.
 

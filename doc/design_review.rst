@@ -64,7 +64,7 @@ design does about it and the run or test that covers it. Cases 12 to 15 come fro
      - medium
      - Separate bias leg for the buffer, short-channel tail units and a self-stopping precharge of both gate
        lines.
-     - tail bench settling figures; startup_time row
+     - tail_settling and buffer_bias_settling rows; startup_time row
    * - 9
      - The trim always picks the nearest band and code and never reports a miss.
      - medium

@@ -11,7 +11,7 @@ the band and amplitude codes from buffer readings.
 ```
  iref  en  amp[3:0]              vdd (inductor centre tap)
   |    |     |                      |
- +-------------+  nbias      +--------------+        +-------------+
+ +-------------+  nbias, en  +--------------+        +-------------+
  |  vco_tail   |-----------> |  vco_buffer  |--outp->| next stage  |
  | mirror,trim |             | CML, rsil    |--outn->| (input pair)|
  +-------------+             +--------------+        +-------------+
@@ -25,12 +25,70 @@ the band and amplitude codes from buffer readings.
 
 ## Results
 
-Every figure below comes from the schematic, simulated by `signoff run signoff/portlotrim.toml` in the
-bench named beside it. Nothing has been laid out or extracted yet, and the model does not exist yet.
+Every figure below comes from the schematic, in the whole `signoff run signoff/portlotrim.toml` on this
+revision, from the bench named beside it. The worst value over the corners and samples that the row names
+is given. Nothing has been laid out or extracted yet, and the model does not exist yet, so the phase noise
+and model agreement rows have no figure.
 
-RESULTS_TABLE
+| Row | Bench | Corners | Limit | Worst |
+|---|---|---|---|---|
+| osc_frequency | osc | tt | 9.7 to 10.3 GHz | 9.97 GHz |
+| osc_output | osc | tt, ss, ff | at least 300 mVpp | 528 mVpp (ss) |
+| trim_margin | trim | tt, ss, ff, 2 samples each | at least 80 MHz | 243 MHz (ff) |
+| trimmed_swing | trim | tt, ss, ff, 2 samples each | 560 to 840 mVpp | 609 mVpp (ss) |
+| startup_time | startup | ss at -40 and 85 C | at most 30 ns | 9.84 ns (85 C) |
+| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.994 |
+| band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.008 |
+| supply_current | current | tt | at most 12 mA | 6.54 mA |
+| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 301 MHz/V, missed |
+| idle_current (own) | idle | tt, ss, ff | at most 10 uA | 1.88 uA (ff) |
+| buffer_headroom (own) | buffer | tt, ss, ff | at least 50 mV | 97 mV (ss) |
+| tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 6.50 ns (ss) |
+| buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 5.51 ns (ff) |
 
-## Use
+The verdict is SIGNOFF OPEN. Only a SIGNOFF PASS verdict is signed off. What is still open, with its
+reason, stands in `signoff/pending`, which CI prints.
+
+## Building and testing
+
+```
+make test                                 # netlists from the xschem leaf cells, then pytest
+signoff run signoff/portlotrim.toml       # every bench at every corner, judged against the limits
+```
+
+`make sim` runs the osc bench at the typical corner alone, and `bash .ci/run` runs all that CI runs. The
+tools are the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Python 3 with pytest, and `signoff`, the
+project's sign-off command.
+
+Leaf cells are xschem schematics in `xschem/`. `vco_bank.sch` and `vco_tail.sch` are written by the
+scripts beside them, because their units are many repeated instances. `vco_pair.sch`,
+`vco_varactor.sch` and `vco_buffer.sch` are hand-written. The levels above are SPICE in `cells/`, the
+inductor model is in `models/`, and the benches are ngspice decks in `benches/`. The trim bench is a Python
+command (`benches/trim_bench.py`) that simulates the tester's readings and runs the trim procedure in
+`trim/`.
+
+### CPU budget
+
+A 2 ns transient of the whole macro (216 kit instances, 2011 timepoints) took 11 s on one thread, about
+4.5 ms a timepoint. Every reading therefore starts from the DC point with a 20 mV differential kick and
+lasts 7 to 12 ns. The table gives the CPU time of each bench in the whole run above, every ngspice run on
+one thread.
+
+| Bench | Runs | CPU minutes | Longest run (s) |
+|---|---|---|---|
+| trim | 6 samples, 48 decks | 35.2 | 87 |
+| startup | 2 | 4.5 | 136 |
+| osc | 3 | 1.9 | 42 |
+| pushing | 1 | 1.0 | 62 |
+| bandcap | 30 | 0.8 | 2 |
+| tail | 3 | 0.8 | 16 |
+| current | 1 | 0.5 | 31 |
+| buffer, idle | 6 | 0.1 | 1 |
+
+That is about 45 CPU-minutes, and the whole run took 10.5 minutes on 8 cores. The trim samples bound it,
+since each runs its readings one after another for about 6.5 minutes.
+
+## Pins and use
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -47,31 +105,3 @@ codes found by the trim. The tester trims at 27 C and 1.20 V with `python3 -m tr
 readings are the buffer frequency at bands 0 and 7 with vtune at 0.2 V and 0.88 V, then the buffer
 amplitude at codes 4 and 12 in the chosen band. A part whose margin or codes fall outside their range is
 reported as a miss and not trimmed.
-
-## Building and testing
-
-```
-make            # netlists from the xschem leaf cells into build/netlist
-make test       # pytest on the trim procedure
-make sim        # the osc bench at the typical corner
-bash .ci/run    # everything that CI runs
-```
-
-The tools are the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice and Python 3 with pytest. Sign-off
-needs `signoff`, the project's sign-off command, which `.ci/run` runs on each configuration in `signoff/`.
-Only a SIGNOFF PASS verdict is signed off. Rows still open stand in `signoff/pending` with their reasons.
-
-Leaf cells are xschem schematics in `xschem/`. `vco_bank.sch` and `vco_tail.sch` are written by the
-scripts beside them, because their units are many repeated instances. `vco_pair.sch`,
-`vco_varactor.sch` and `vco_buffer.sch` are hand-written. The levels above are SPICE in `cells/`, the
-inductor model is in `models/`, and the benches are ngspice decks in `benches/`. The trim bench is a Python
-command (`benches/trim_bench.py`) that simulates the tester's readings and runs the trim procedure in
-`trim/`.
-
-### CPU budget
-
-A 2 ns transient of the whole macro (216 kit instances, 2011 timepoints) took 11 s on one thread, about
-4.5 ms a timepoint, so every reading starts from the DC point with a 20 mV differential kick and lasts 7 to
-12 ns.
-
-CPU_TABLE
