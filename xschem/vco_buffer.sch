@@ -82,7 +82,7 @@ C {lab_pin.sym} 1220 70 0 0 {name=l53 lab=off}
 C {lab_pin.sym} 1180 100 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 1220 130 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 100 0 0 {name=l56 lab=vss}
-T {en low stops the vcm leg, a few mV drop on} 1240 80 0 0 0.2 0.2 {}
+T {3u switch: en low stops the vcm leg} 1240 80 0 0 0.2 0.2 {}
 T {600 fF keeps vcm quiet} 1040 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 250 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -300 220 0 0 {name=l43 lab=inp}
