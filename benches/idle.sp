@@ -1,28 +1,6 @@
-idle: whole macro with enable held low, its own supply measured
-.include surroundings.spice
-.include ../cells/portlotrim.spice
-
-* the host's reference and the next stage on a supply of their own
-vhost host 0 {vdd}
-vdd vdd 0 {vdd}
-xreference iref host 0 reference
-xnext outp outn host 0 next_stage
-
-ven en_drive 0 0
-ren en_drive en 1k
-vtune vtune_drive 0 {vdd/2}
-rtune vtune_drive vtune 1k
-vband band_drive 0 {vdd}
-rband2 band_drive band2 1k
-rband1 band_drive band1 1k
-rband0 band_drive band0 1k
-vamp amp_drive 0 {vdd}
-ramp3 amp_drive amp3 1k
-ramp2 amp_drive amp2 1k
-ramp1 amp_drive amp1 1k
-ramp0 amp_drive amp0 1k
-
-xdut vdd 0 iref en vtune band2 band1 band0 amp3 amp2 amp1 amp0 outp outn portlotrim
+idle: whole macro with enable held low, every switch of the bank and tail on
+.include macro.spice
+.param band=7 amp=15 enable_delay=1
 
 .control
 set num_threads=1

@@ -6,8 +6,11 @@
 .param band2={floor(band/4)} band1={floor(band/2)-2*floor(band/4)} band0={band-2*floor(band/2)}
 .param amp3={floor(amp/8)} amp2={floor(amp/4)-2*floor(amp/8)} amp1={floor(amp/2)-2*floor(amp/4)} amp0={amp-2*floor(amp/2)}
 
+* the host's reference and the next stage on a supply of their own, so i(vdd) is the macro's alone
+* and a step on vdd moves the macro only
 vdd vdd 0 {vdd}
-xreference iref vdd 0 reference
+vhost host 0 {vdd}
+xreference iref host 0 reference
 
 * pins through 1 kOhm; a positive enable_delay holds en low until then
 ven en_drive 0 pulse({enable_delay > 0 ? 0 : vdd} {vdd} {enable_delay} 50p 50p 1 2)
@@ -30,4 +33,4 @@ vamp0 amp0_drive 0 {vdd*amp0}
 ramp0 amp0_drive amp0 1k
 
 xdut vdd 0 iref en vtune band2 band1 band0 amp3 amp2 amp1 amp0 outp outn portlotrim
-xnext outp outn vdd 0 next_stage
+xnext outp outn host 0 next_stage

@@ -125,6 +125,12 @@ Buffer drew current with enable low
    26.6 uA at tt. The buffer's common-mode leg (an rppd into two NMOS diodes) hung from vdd with no
    switch. An NMOS on en now sits under the diodes, and only leakage is left (idle_current row).
 
+Bench surroundings counted in the macro's current
+   The host's reference and the next stage shared the macro's vdd source, so the current bench also
+   counted their 1.1 mA, and the pushing bench moved the reference's supply with the macro's. They now
+   have a supply of their own in every whole-macro bench. supply_current fell from 6.54 to 5.44 mA and
+   pushing from 301 to 295 MHz/V (current and pushing benches, tt).
+
 Enable held high at the start of the transient
    ngspice took the enable source's DC value, not its pulse's first value, for the transient's operating
    point, so the start-up run began with the oscillator already biased. The enable pulse now has no DC
@@ -139,7 +145,7 @@ ngspice control traps
    to the plot that was current, so results kept across analyses live in the const plot.
 
 Supply pushing
-   The macro moves 301 MHz/V with supply at band 3 (pushing bench, tt), twice the stretch goal. The off
+   The macro moves 295 MHz/V with supply at band 3 (pushing bench, tt), twice the stretch goal. The off
    bank units hold their switch nodes at vdd, so their junction capacitance follows the supply. That is the
    likely cause, but its share has not been separated from the pair's. This is open.
 

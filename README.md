@@ -39,8 +39,8 @@ and model agreement rows have no figure.
 | startup_time | startup | ss at -40 and 85 C | at most 30 ns | 9.84 ns (85 C) |
 | band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.994 |
 | band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.008 |
-| supply_current | current | tt | at most 12 mA | 6.54 mA |
-| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 301 MHz/V, missed |
+| supply_current | current | tt | at most 12 mA | 5.44 mA |
+| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 295 MHz/V, missed |
 | idle_current (own) | idle | tt, ss, ff | at most 10 uA | 1.88 uA (ff) |
 | buffer_headroom (own) | buffer | tt, ss, ff | at least 50 mV | 97 mV (ss) |
 | tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 6.50 ns (ss) |
