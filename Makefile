@@ -1,11 +1,13 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= /opt/eda/bin/python
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LEAVES := vco_pair vco_varactor vco_bank vco_tail vco_buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test clean
+.PHONY: all netlist sim test clean layout layout-png
 
 all: netlist
 
@@ -21,6 +23,27 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@
 
+# the drawn core's schematic: its leaves with the .subckt and .ends lines that xschem comments out
+build/netlist/vco_core.spice: build/netlist/vco_pair.spice build/netlist/vco_varactor.spice build/netlist/vco_bank.spice cells/vco_core.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/%,$^) > $@
+	cat cells/vco_core.spice >> $@
+
+# Magic reads a stale .mag of a former run in place of the cell it is told to draw, so the folder starts
+# empty; Magic writes rppd without EXTBlock, which the second step adds
+layout: build/layout/vco_core.gds build/netlist/vco_core.spice
+
+build/layout/vco_core.gds: layout/vco_core.tcl layout/rppd_extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/vco_core_magic.gds || { tail build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/rppd_extblock.py build/layout/vco_core_magic.gds $@
+
+layout-png: doc/vco_core.png
+
+doc/vco_core.png: build/layout/vco_core.gds layout/vco_core_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/vco_core_png.py
+
 sim: netlist
 	signoff sim signoff/portlotrim.toml osc --corner tt
 
@@ -29,3 +52,16 @@ test: netlist
 
 clean:
 	rm -rf build
+
+.PHONY: rules
+rules:
+	$(PYTHON_EXE) layout/rules.py build/layout/vco_core.gds
+
+# Four runs of two ngspice workers each fill eight cores.
+.PHONY: trim-mismatch
+trim-mismatch: netlist
+	@status=0; \
+	TRIM_WORKERS=2 signoff sim signoff/portlotrim.toml trim --corner tt,ss,ff --samples 10 -j 4 \
+	  --out build/trim_mismatch || status=1; \
+	python3 benches/trim_spread.py build/trim_mismatch || status=1; \
+	exit $$status

@@ -17,7 +17,7 @@ rsn tankn inn 50
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
-xdut inp inn outp outn nbias vdd 0 en vco_buffer
+xdut inp inn outp outn nbias vdd 0 en vcm vco_buffer
 
 xnext outp outn vddl 0 next_stage
 

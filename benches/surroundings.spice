@@ -1,8 +1,9 @@
 * Bench surroundings of the macro: its reference current and the next stage
 
 * Host reference: a PMOS mirror that sources 50 uA into iref and stops near vdd when the path is cut
+.param reference_current=50u
 .subckt reference iref vdd vss
-ireference gate vss 50u
+ireference gate vss {reference_current}
 xdiode gate gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmirror iref gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 .ends reference

@@ -1,5 +1,5 @@
 tail bias mirror bench
-.param a0=0 a1=0 a2=0 a3=0 tedge=1n
+.param a0=0 a1=0 a2=0 a3=0 tedge=1n vsource=0.7
 vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
 
@@ -20,8 +20,9 @@ ra1 a1x amp1 1k
 ra2 a2x amp2 1k
 ra3 a3x amp3 1k
 
-vsrcp srcp 0 0.45
-vsrcn srcn 0 0.45
+* source nodes at the middle of the 0.50 to 0.95 V that the macro's sources span over corners
+vsrcp srcp 0 {vsource}
+vsrcn srcn 0 {vsource}
 
 * buffer tail gates
 xbuf1 bufd nbias 0 0 sg13_lv_nmos w=60u l=0.5u ng=30
@@ -32,8 +33,10 @@ xdut iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd 0 vco_tail
 
 .control
 set num_threads=1
-save time i(vsrcp) i(vsrcn) i(vbuf) i(vdd) i(viref) v(xdut.bias) v(nbias) v(iref)
+save time i(vsrcp) i(vsrcn) i(vbuf) i(vdd) i(viref) v(xdut.bias) v(xdut.late) v(nbias) v(iref)
 set ok = 1
+let currents = vector(2)
+let index = 0
 
 * enable edge, code 0
 tran 10p 60n
@@ -82,6 +85,55 @@ else
   set ok = 0
 end
 
+* filter swap, code 15: the line leaves the diode for the filter cap tens of us after enable
+tran 100n 1.5m
+let ip = -i(vsrcp)
+let swap = -1
+let before = -1
+let after = -1
+let settled = -1
+meas tran swap when v(xdut.late)=0.5 rise=1
+if swap gt 0
+  let swap_before = swap - 20n
+  let swap_after = swap + 200n
+  meas tran before find ip at=swap_before
+  meas tran after find ip at=swap_after
+  meas tran settled avg ip from=1.45m to=1.5m
+end
+if swap gt 0 and before gt 0 and after gt 0 and settled gt 0
+  let swap_us = swap * 1e6
+  let boost_pct = (before - settled) / settled * 100
+  let swap_error_pct = (after - settled) / settled * 100
+  set swap_us = "$&swap_us"
+  set boost_pct = "$&boost_pct"
+  set swap_error_pct = "$&swap_error_pct"
+else
+  set ok = 0
+end
+
+* source-node range, code 8
+alterparam a0=0
+alterparam a1=0
+alterparam a2=0
+alterparam a3=1
+foreach level 0.5 0.95
+  alterparam vsource = $level
+  reset
+  tran 10p 60n
+  let ip = -i(vsrcp)
+  let level_current = -1
+  meas tran level_current avg ip from=55n to=60n
+  let const.currents[const.index] = level_current
+  let const.index = const.index + 1
+end
+setplot const
+if currents[0] gt 0 and currents[1] gt 0
+  let source_range_pct = (currents[1] - currents[0]) / currents[0] * 100
+  set source_range_pct = "$&source_range_pct"
+else
+  set ok = 0
+end
+
 * idle, enable held low
 alterparam tedge=1u
 reset
@@ -101,6 +153,10 @@ if $ok
   echo "settle_ns = $settle_ns"
   echo "settle15_ns = $settle15_ns"
   echo "settle_nbias_ns = $settle_nbias_ns"
+  echo "swap_us = $swap_us"
+  echo "boost_pct = $boost_pct"
+  echo "swap_error_pct = $swap_error_pct"
+  echo "source_range_pct = $source_range_pct"
 end
 echo "idle_ua = $&idle_ua"
 echo "iref_idle_v = $&viref_idle"

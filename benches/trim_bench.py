@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,102 +17,175 @@ from trim.procedure import NOMINAL_BUFFER_GAIN, amplitude_name, frequency_name  
 
 TESTER_TEMP = 27
 TESTER_VDD = 1.20
-LOWEST_VDD = 1.08
+CHECK_SUPPLIES = (1.08, 1.20, 1.32)
+CHECK_TEMPS = (-40, 27, 85)
 VTUNE_LOW = 0.2
-VTUNE_HIGH = LOWEST_VDD - 0.2
+VTUNE_HEADROOM = 0.2
+VTUNE_HIGH = min(CHECK_SUPPLIES) - VTUNE_HEADROOM
 AMP_CODES = (4, 12)
 FREQUENCY_CODE = 8
-CHECK_TEMPS = (-40, 27, 85)
 TARGET_GHZ = 10.0
 
-def deck(name, vdd, temp, readings, stop_ns):
-    """One ngspice run at one supply and temperature; each reading is a transient from the DC point."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+# Gear integration reads the tank 12 MHz low at 1 ps steps and 2 MHz low at 0.5 ps.
+MAX_STEP_PS = 0.5
+
+# A reading whose quantity still moves across the window runs again, longer; swings settle slower than
+# frequency.
+STOP_NS = {"frequency": (4, 7, 12), "tank": (6, 9, 14), "out": (6, 9, 14)}
+WINDOW_NS = 2
+PERIODS = 14
+SLICES = 3
+SETTLED_MHZ = 1.0
+SETTLED_SWING = 0.003
+
+WORKERS = os.environ.get("TRIM_WORKERS", "2")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Reading:
+    name: str
+    quantity: str
+    vdd: float
+    temp: float
+    band: int
+    amp: int
+    vtune: float
+
+
+def deck(reading, stop_ns):
+    """One transient from the DC point with a 20 mV differential kick on the tank."""
+    stop = stop_ns * 1e-9
+    start = stop - WINDOW_NS * 1e-9
     lines = [
-        f"trim reading {name}",
-        f".include {header}",
-        f".include {netlist}",
+        f"trim reading {reading.name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'benches' / 'macro.spice'}",
-        f".param vdd={vdd}",
-        f".temp {temp}",
-        f".param band={readings[0]['band']} amp={readings[0]['amp']} vtune_level={readings[0]['vtune']}",
-        f".ic v(xdut.tankp)={{vdd+0.01}} v(xdut.tankn)={{vdd-0.01}}",
+        f".param vdd={reading.vdd:g}",
+        f".temp {reading.temp:g}",
+        f".param band={reading.band} amp={reading.amp} vtune_level={reading.vtune:g}",
+        ".ic v(xdut.tankp)={vdd+0.01} v(xdut.tankn)={vdd-0.01}",
         ".control",
         "set num_threads=1",
-        f"echo \"temperature = {temp}\"",
-        f"echo \"supply = {vdd}\"",
-        "save outp outn xdut.tankp xdut.tankn",
+        "save vdd outp outn xdut.tankp xdut.tankn",
+        f"tran 1p {stop:g} 0 {MAX_STEP_PS:g}p",
+        "let out = v(outp) - v(outn)",
+        "let tank = v(xdut.tankp) - v(xdut.tankn)",
     ]
-    stop = stop_ns * 1e-9
-    window = 3e-9
-    for index, reading in enumerate(readings):
-        if index:
-            lines += [
-                f"alterparam band = {reading['band']}",
-                f"alterparam amp = {reading['amp']}",
-                f"alterparam vtune_level = {reading['vtune']}",
-                "reset",
-            ]
+
+    half = PERIODS // 2
+    crossings = {"first": 1, "centre": half + 1, "last": PERIODS + 1}
+    swings = {f"{signal}_pp": (signal, start, stop) for signal in ("out", "tank")}
+    slice_length = (stop - start) / SLICES
+    for signal in ("out", "tank"):
+        for index in range(SLICES):
+            swings[f"{signal}_slice{index}"] = (signal, start + index * slice_length, start + (index + 1) * slice_length)
+
+    # a failed meas keeps the -1
+    lines += [f"let {name} = -1" for name in ("supply", *crossings, *swings)]
+    lines.append(f"meas tran supply avg v(vdd) from=0 to={stop:g}")
+    lines += [f"meas tran {name} when out=0 rise={rise} from={start:g}" for name, rise in crossings.items()]
+    lines += [f"meas tran {name} pp {signal} from={low:g} to={high:g}" for name, (signal, low, high) in swings.items()]
+
+    lines += [
+        "echo \"value supply_v = $&supply\"",
+        "if first gt 0 and centre gt first and last gt centre",
+        f"  let frequency_ghz = {PERIODS} / (last - first) / 1e9",
+        f"  let early_ghz = {half} / (centre - first) / 1e9",
+        f"  let late_ghz = {PERIODS - half} / (last - centre) / 1e9",
+        "  echo \"value frequency_ghz = $&frequency_ghz\"",
+        "  echo \"value early_ghz = $&early_ghz\"",
+        "  echo \"value late_ghz = $&late_ghz\"",
+        "end",
+    ]
+    for name in swings:
         lines += [
-            f"tran 1p {stop:g} 0 1p",
-            "let out = v(outp) - v(outn)",
-            "let tank = v(xdut.tankp) - v(xdut.tankn)",
-            "let first = -1",
-            "let last = -1",
-            "let out_pp = -1",
-            "let tank_pp = -1",
-            f"meas tran first when out=0 rise=1 from={stop - window:g}",
-            f"meas tran last when out=0 rise=21 from={stop - window:g}",
-            f"meas tran out_pp pp out from={stop - window:g} to={stop:g}",
-            f"meas tran tank_pp pp tank from={stop - window:g} to={stop:g}",
-            "if first gt 0 and last gt first and out_pp gt 0 and tank_pp gt 0",
-            "  let frequency_ghz = 20 / (last - first) / 1e9",
-            "  let out_mvpp = out_pp * 1000",
-            "  let tank_mvpp = tank_pp * 1000",
-            f"  echo \"reading {reading['name']} frequency_ghz = $&frequency_ghz\"",
-            f"  echo \"reading {reading['name']} out_mvpp = $&out_mvpp\"",
-            f"  echo \"reading {reading['name']} tank_mvpp = $&tank_mvpp\"",
+            f"if {name} gt 0",
+            f"  let {name}_mv = {name} * 1000",
+            f"  echo \"value {name}_mv = $&{name}_mv\"",
             "end",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(name, vdd, temp, readings, stop_ns):
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+def simulate_once(reading, stop_ns):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / reading.name
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "run.sp"
-    path.write_text(deck(name, vdd, temp, readings, stop_ns))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
+    path = folder / f"run_{stop_ns}ns.sp"
+    path.write_text(deck(reading, stop_ns))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = path.with_suffix(".log")
+    log.write_text(done.stdout + done.stderr)
+
+    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small|aborted", line, re.I)]
     if done.returncode or errors:
-        sys.exit(f"trim bench: ngspice failed in {folder}: {errors[:1] or done.returncode}")
-    values = {}
-    for match in re.finditer(r"^reading (\S+) (\w+) = (\S+)$", done.stdout, re.M):
-        values[match[1], match[2]] = float(match[3])
-    missing = [reading["name"] for reading in readings if (reading["name"], "frequency_ghz") not in values]
-    if missing:
-        sys.exit(f"trim bench: no oscillation measured for {', '.join(missing)} in {folder}")
-    print(f"run {name}: {temp} C, {vdd} V")
+        raise BenchError(f"ngspice failed on reading {reading.name}: {errors[0] if errors else f'exit {done.returncode}'}; "
+                         f"see {log}")
+    values = {match[1]: float(match[2]) for match in re.finditer(r"^value (\w+) = (\S+)$", done.stdout, re.M)}
+    wanted = ["supply_v", "frequency_ghz", "early_ghz", "late_ghz", "out_pp_mv", "tank_pp_mv"]
+    wanted += [f"{signal}_slice{index}_mv" for signal in ("out", "tank") for index in range(SLICES)]
+    if missing := [name for name in wanted if name not in values]:
+        raise BenchError(f"reading {reading.name} measured no {', '.join(missing)} (no oscillation in the window?); see {log}")
+
+    temperatures = sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)})
+    if len(temperatures) != 1 or abs(temperatures[0] - reading.temp) > 0.01:
+        raise BenchError(f"reading {reading.name} ran at {temperatures or 'no'} C, not {reading.temp:g} C; see {log}")
+    if abs(values["supply_v"] - reading.vdd) > 1e-3:
+        raise BenchError(f"reading {reading.name} ran at {values['supply_v']:g} V, not {reading.vdd:g} V; see {log}")
+    values["temp_c"] = temperatures[0]
     return values
 
 
-def main():
-    corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+def unsettled(reading, values):
+    if reading.quantity == "frequency":
+        drift = 1e3 * abs(values["late_ghz"] - values["early_ghz"])
+        return f"its frequency moves {drift:.2f} MHz" if drift > SETTLED_MHZ else None
+    slices = [values[f"{reading.quantity}_slice{index}_mv"] for index in range(SLICES)]
+    spread = (max(slices) - min(slices)) / min(slices)
+    return f"its {reading.quantity} swing moves {100 * spread:.2f} %" if spread > SETTLED_SWING else None
 
+
+def simulate(reading):
+    for stop_ns in STOP_NS[reading.quantity]:
+        values = simulate_once(reading, stop_ns)
+        if not (movement := unsettled(reading, values)):
+            return reading, stop_ns, values
+    raise BenchError(f"reading {reading.name} is not settled after {stop_ns} ns: {movement} across the last "
+                     f"{WINDOW_NS} ns; see {Path(os.environ['SIGNOFF_DIR']) / reading.name}")
+
+
+def simulate_all(readings, workers):
+    """Each reading is its own ngspice run; the sample's seed draws the same mismatch in every run."""
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(simulate, reading) for reading in readings]
+        try:
+            results = [future.result() for future in futures]
+        except BenchError:
+            for future in futures:
+                future.cancel()
+            raise
+    for reading, stop_ns, values in results:
+        print(f"run {reading.name}: {values['temp_c']:g} C, {values['supply_v']:g} V, {stop_ns} ns")
+    return {reading.name: values for reading, _, values in results}
+
+
+def main(workers):
     # tester: band 0 and 7 at both window ends
     frequency_readings = [
-        {"name": f"band{band}_{end}", "band": band, "amp": FREQUENCY_CODE, "vtune": vtune}
+        Reading(f"tester_band{band}_{end}", "frequency", TESTER_VDD, TESTER_TEMP, band, FREQUENCY_CODE, vtune)
         for band in (0, 7) for end, vtune in (("low", VTUNE_LOW), ("high", VTUNE_HIGH))
     ]
-    values = simulate("tester_frequency", TESTER_VDD, TESTER_TEMP, frequency_readings, 7)
+    values = simulate_all(frequency_readings, workers)
     readings = {"vtune_low_v": VTUNE_LOW, "vtune_high_v": VTUNE_HIGH}
     for reading in frequency_readings:
-        end = reading["name"].split("_")[1]
-        readings[frequency_name(reading["band"], end)] = values[reading["name"], "frequency_ghz"]
+        end = reading.name.rsplit("_", 1)[1]
+        readings[frequency_name(reading.band, end)] = values[reading.name]["frequency_ghz"]
     band = choose_band(readings, target_ghz=TARGET_GHZ, vtune_low=VTUNE_LOW, vtune_high=VTUNE_HIGH)
     print(f"band position = {band.position:.3f}")
     if band.band is None:
@@ -121,11 +196,11 @@ def main():
     # tester: amplitude at two codes in the chosen band, mid window
     middle = (VTUNE_LOW + VTUNE_HIGH) / 2
     amplitude_readings = [
-        {"name": f"code{code}", "band": band.band, "amp": code, "vtune": middle} for code in AMP_CODES
+        Reading(f"tester_code{code}", "out", TESTER_VDD, TESTER_TEMP, band.band, code, middle) for code in AMP_CODES
     ]
-    values = simulate("tester_amplitude", TESTER_VDD, TESTER_TEMP, amplitude_readings, 10)
+    values = simulate_all(amplitude_readings, workers)
     for reading in amplitude_readings:
-        readings[amplitude_name(reading["amp"])] = values[reading["name"], "out_mvpp"]
+        readings[amplitude_name(reading.amp)] = values[reading.name]["out_pp_mv"]
     result = choose_code(band, readings, amp_codes=AMP_CODES, buffer_gain=NOMINAL_BUFFER_GAIN)
     for miss in result.misses:
         print(f"miss: {miss}")
@@ -136,30 +211,42 @@ def main():
         return
     print(f"amp_code = {result.code}")
 
-    # part as trimmed: swing at the corner, band window over temperature at the corner's supply and the lowest
-    swing = simulate("check_swing", corner_vdd, corner_temp,
-                     [{"name": "trimmed", "band": result.band, "amp": result.code, "vtune": middle}], 10)
-    print(f"swing_mvpp = {swing['trimmed', 'tank_mvpp']:.1f}")
-
-    margins = []
-    for vdd in sorted({corner_vdd, LOWEST_VDD}):
-        for temp in CHECK_TEMPS:
-            window = [
-                {"name": f"{end}", "band": result.band, "amp": result.code, "vtune": vtune}
-                for end, vtune in (("low", VTUNE_LOW), ("high", vdd - 0.2))
-            ]
-            values = simulate(f"check_window_{vdd:g}V_{temp}C", vdd, temp, window, 7)
-            low_end, high_end = values["low", "frequency_ghz"], values["high", "frequency_ghz"]
-            margin = 1e3 * min(low_end - TARGET_GHZ, TARGET_GHZ - high_end)
-            print(f"window at {vdd:g} V and {temp} C: {high_end:.4f} to {low_end:.4f} GHz, margin {margin:.1f} MHz")
-            margins.append(margin)
-    print(f"margin_mhz = {min(margins):.1f}")
+    # part as trimmed, at every supply and temperature
+    grid = [(vdd, temp) for vdd in CHECK_SUPPLIES for temp in CHECK_TEMPS]
+    checks = []
+    for vdd, temp in grid:
+        point = f"check_{vdd:g}V_{temp}C"
+        checks += [
+            Reading(f"{point}_low", "frequency", vdd, temp, result.band, result.code, VTUNE_LOW),
+            Reading(f"{point}_high", "frequency", vdd, temp, result.band, result.code, vdd - VTUNE_HEADROOM),
+            Reading(f"{point}_middle", "tank", vdd, temp, result.band, result.code, vdd / 2),
+        ]
+    values = simulate_all(checks, workers)
+    for vdd, temp in grid:
+        point = f"check_{vdd:g}V_{temp}C"
+        low_end = values[f"{point}_low"]["frequency_ghz"]
+        high_end = values[f"{point}_high"]["frequency_ghz"]
+        swing = values[f"{point}_middle"]["tank_pp_mv"]
+        margin = 1e3 * min(low_end - TARGET_GHZ, TARGET_GHZ - high_end)
+        print(f"point {vdd:g} V, {temp} C: window {high_end:.4f} to {low_end:.4f} GHz, "
+              f"margin {margin:.1f} MHz, swing {swing:.1f} mVpp")
+        print(f"margin_mhz = {margin:.1f}")
+        print(f"swing_mvpp = {swing:.1f}")
     print(f"misses = {int(not result.trimmed)}")
 
 
+def worker_count():
+    if not WORKERS.isdigit() or int(WORKERS) < 1:
+        sys.exit(f"trim bench: TRIM_WORKERS must be a whole number of 1 or more, not {WORKERS!r}")
+    return int(WORKERS)
+
+
 if __name__ == "__main__":
+    workers = worker_count()
     try:
-        main()
+        main(workers)
     except TrimInputError as error:
         print(f"miss: readings rejected: {error}")
         print("misses = 1")
+    except BenchError as error:
+        sys.exit(f"trim bench: {error}")

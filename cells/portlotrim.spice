@@ -4,7 +4,7 @@
 
 .subckt portlotrim vdd vss iref en vtune band2 band1 band0 amp3 amp2 amp1 amp0 outp outn
 xinductor tankp tankn vdd tank_inductor
-xcore tankp tankn srcp srcn vtune band2 band1 band0 vdd vss vco_core
+xcore tankp tankn srcp srcn vtune band2 band1 band0 vbank vdd vss vco_core
 xtail iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd vss vco_tail
-xbuffer tankp tankn outp outn nbias vdd vss en vco_buffer
+xbuffer tankp tankn outp outn nbias vdd vss en vbank vco_buffer
 .ends portlotrim

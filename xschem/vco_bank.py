@@ -4,7 +4,7 @@
 from pathlib import Path
 
 UNIT_CAP = "6.3e-6"
-SWITCH = "w=40u l=0.13u ng=8"
+SWITCH = "w=60u l=0.13u ng=12"
 BIAS = "w=0.3u l=0.5u ng=1"
 
 HEADER = """v {xschem version=3.4.4 file_version=1.2}
@@ -15,8 +15,9 @@ S {}
 E {}
 T {Written by vco_bank.py; edit the script, not this file} 0 -260 0 0 0.3 0.3 {}
 T {Unit caps 6.3 um square, 60 fF: one unit on is a 2% frequency step} 0 -230 0 0 0.3 0.3 {}
-T {Switch 40 um / 0.13 um, 16 Ohm on, so an on unit keeps a Q near 33 at 10 GHz} 0 -200 0 0 0.3 0.3 {}
-T {Bias devices 0.3 um / 0.5 um: they only set the switch nodes, to vss when on and vdd when off} 0 -170 0 0 0.3 0.3 {}
+T {Switch 60 um / 0.13 um, about 11 Ohm on, so the lowest code still starts in band 7 at ss and 85 C} 0 -200 0 0 0.3 0.3 {}
+T {Bias devices 0.3 um / 0.5 um: they only set the switch nodes, to vss when on and vbank when off} 0 -170 0 0 0.3 0.3 {}
+T {vbank is the buffer's common-mode level, near 0.9 V at any supply, so an off switch's junctions neither follow vdd nor see the tank peak} 0 -140 0 0 0.3 0.3 {}
 """
 
 
@@ -49,9 +50,9 @@ def unit(index, bit, x):
     lines += device("sg13_lv_nmos", x + 100, 300, f"name=MDB{name} {BIAS} m=1 model=sg13_lv_nmos spiceprefix=X",
                     [(mos["d"], node_b), (mos["g"], bit), (mos["s"], "vss"), (mos["b"], "vss")])
     lines += device("sg13_lv_pmos", x + 100, 500, f"name=MUA{name} {BIAS} m=1 model=sg13_lv_pmos spiceprefix=X",
-                    [(pmos["s"], "vdd"), (pmos["g"], bit), (pmos["d"], node_a), (pmos["b"], "vdd")])
+                    [(pmos["s"], "vbank"), (pmos["g"], bit), (pmos["d"], node_a), (pmos["b"], "vdd")])
     lines += device("sg13_lv_pmos", x + 100, 700, f"name=MUB{name} {BIAS} m=1 model=sg13_lv_pmos spiceprefix=X",
-                    [(pmos["s"], "vdd"), (pmos["g"], bit), (pmos["d"], node_b), (pmos["b"], "vdd")])
+                    [(pmos["s"], "vbank"), (pmos["g"], bit), (pmos["d"], node_b), (pmos["b"], "vdd")])
     return lines
 
 
@@ -62,7 +63,7 @@ def schematic():
         for _ in range(2 ** bit):
             lines += unit(index, f"band{bit}", 300 * index)
             index += 1
-    for port, net in enumerate(["tankp", "tankn", "band2", "band1", "band0", "vdd", "vss"]):
+    for port, net in enumerate(["tankp", "tankn", "band2", "band1", "band0", "vbank", "vdd", "vss"]):
         lines.append(f"C {{iopin.sym}} -200 {-100 + 20 * port} 0 0 {{name=p{port + 1} lab={net}}}")
     return "\n".join(lines) + "\n"
 

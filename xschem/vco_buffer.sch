@@ -12,6 +12,7 @@ C {iopin.sym} -600 -320 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=vss}
 C {iopin.sym} -600 -260 0 0 {name=p8 lab=en}
+C {iopin.sym} -600 -240 0 0 {name=p9 lab=vcm}
 C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=R1 w=2e-6 l=48e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=outn}

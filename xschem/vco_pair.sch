@@ -59,19 +59,6 @@ C {lab_pin.sym} 800 230 0 0 {name=l38 lab=srcn}
 C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C4 model=cap_cmim w=27.7e-6 l=27.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l39 lab=srcn}
 C {lab_pin.sym} 900 230 0 0 {name=l40 lab=vss}
-T {Wire loads: tank 8 fF, source 4 fF} 1000 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l41 lab=tankp}
-C {lab_pin.sym} 1000 30 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C6 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l43 lab=tankn}
-C {lab_pin.sym} 1100 30 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l45 lab=srcp}
-C {lab_pin.sym} 1000 230 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C8 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 0 {name=l47 lab=srcn}
-C {lab_pin.sym} 1100 230 0 0 {name=l48 lab=vss}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=tankp}
 C {iopin.sym} -200 -80 0 0 {name=p2 lab=tankn}
 C {iopin.sym} -200 -60 0 0 {name=p3 lab=srcp}

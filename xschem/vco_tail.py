@@ -28,10 +28,14 @@ for i, p in enumerate("iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd vss".spli
     lines.append(f"C {{iopin.sym}} -400 {-600 + 20 * i} 0 0 {{name=p{i + 1} lab={p}}}")
 
 
-UNIT = "w=1u l=0.2u ng=2"
-DIODE = "w=2.5u l=0.2u ng=5"
-BASE = 18
-DEGENERATION = "w=0.5u l=107u"
+UNIT_W = 0.9
+UNIT_L = 0.2
+BASE = 36
+BOOST = 16
+DIODE = "w=2u l=0.2u ng=2"
+DEGENERATION = "w=0.5u l=214u"
+UNIT_RESISTOR_W = 0.5625
+UNIT_RESISTOR_L = 14.3
 INV_N = "w=0.5u l=0.13u ng=1"
 INV_P = "w=1u l=0.13u ng=1"
 PD = "w=0.5u l=0.13u ng=1"
@@ -40,6 +44,17 @@ PC = "w=4u l=0.13u ng=2"
 PU = "w=0.3u l=4u ng=1"
 TGN = ["w=1u l=0.13u ng=1", "w=2u l=0.13u ng=2", "w=4u l=0.13u ng=4", "w=8u l=0.13u ng=8"]
 TGP = ["w=2u l=0.13u ng=2", "w=4u l=0.13u ng=4", "w=8u l=0.13u ng=8", "w=16u l=0.13u ng=16"]
+
+
+def tail(units):
+    return f"w={units * UNIT_W}u l={UNIT_L}u ng={units}"
+
+
+def rppd(name, x, y, top, bottom, units):
+    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={units * UNIT_RESISTOR_W}e-6 l={UNIT_RESISTOR_L}e-6 "
+                 f"model=rppd body=vss spiceprefix=X b=0 m=1}}")
+    pin(x, y - 30, top); pin(x, y + 30, bottom)
+
 
 # control inverters
 nmos("MIEN", 0, 0, "enb", "en", "vss", INV_N); pmos("MIEP", 0, -100, "enb", "en", "vdd", INV_P)
@@ -57,38 +72,64 @@ pmos("MSWP", 150, 200, "bias", "enb", "iref", "w=16u l=0.13u ng=8")
 note(-100, 250, "iref switch 8u/16u: 60 mV drop at 50 uA (ss), keeps the host source in saturation")
 nmos("MD", 300, 200, "bias", "bias", "degenerated", DIODE)
 rsil("RD", 300, 300, "degenerated", "vss", DEGENERATION)
-note(280, 360, "rsil 0.5u x 107u, 1.5 kOhm, under the diode only: its +3100 ppm/K lifts the tails about 0.1 %/K as the inductor loses Q")
-note(280, 120, "diode: five unit fingers, 10 uA each from 50 uA")
+note(280, 120, "diode: 2.5 units at the units' density, 50 uA")
+note(280, 360, "rsil 3 kOhm drops 150 mV like each tail unit's rppd; rsil's 3100 ppm/K against rppd's 170 ppm/K lifts the tails about 0.19 %/K, as the tank's loss needs")
 nmos("MOFF", 450, 200, "bias", "enb", "vss", PD)
 
 # precharge of bias; stops itself when the sense finger sinks more than the pull-up
 pmos("MPU1", 600, 200, "pcb", "vss", "vdd", PU)
-nmos("MSE1", 750, 200, "pcb", "bias", "vss", "w=0.5u l=0.2u ng=1")
+nmos("MSE1", 750, 200, "pcb", "bias", "vss", "w=0.2u l=2u ng=1")
 nmos("MPC1", 900, 200, "enbuf", "pcb", "bias", PC)
 note(600, 120, "pull-up 0.3u/4u: 2 to 4 uA over PVT")
-note(600, 270, "sense = one unit finger, 10 uA at final bias: precharge ends just below final")
-note(880, 120, "follower 4u: charges the 0.3 pF line in about 1 ns")
+note(880, 120, "follower 4u: charges the line in about 1 ns")
+
+# gate-line filter
+rhigh = lambda name, x, y, top, bottom, size: (
+    lines.append(f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name={name} {size} model=rhigh body=vss spiceprefix=X b=0 m=1}}"),
+    pin(x, y - 30, top), pin(x, y + 30, bottom))
+rhigh("RF", 1050, 200, "bias", "filtered", "w=0.5e-6 l=735e-6")
+lines.append("C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CF model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}")
+pin(1200, 170, "filtered"); pin(1200, 230, "vss")
+
+# start window: the tails take the diode's node directly for about 100 us after enable, while the filter cap charges through RF
+nmos("MWR", 0, 300, "slow", "enb", "vss", "w=1u l=0.13u ng=1")
+pmos("MWS", 150, 300, "slow", "pbias", "vdd", "w=0.15u l=120u ng=1")
+nmos("MWC", 300, 300, "vss", "slow", "vss", "w=20u l=20u ng=2")
+nmos("MWIN", 450, 300, "lateb", "slow", "vss", "w=0.3u l=2u ng=1")
+pmos("MWIP", 450, 250, "lateb", "slow", "vdd", "w=0.3u l=2u ng=1")
+nmos("MWLN", 600, 300, "late", "lateb", "vss", INV_N)
+pmos("MWLP", 600, 250, "late", "lateb", "vdd", INV_P)
+pmos("MWF", 750, 250, "slow", "lateb", "vdd", "w=0.15u l=1u ng=1")
+note(0, 380, "MWS copies the 50 uA of pbias at 1/1000: a few nA into 5 pF, so the window lasts a few hundred us, 20 filter time constants; the long-L inverter keeps its crowbar small while slow crosses")
+note(750, 200, "MWF pulls slow up once lateb starts to fall, so the window ends in one sharp edge")
+nmos("MS1N", 750, 300, "bias", "lateb", "line", "w=4u l=0.13u ng=2")
+pmos("MS1P", 900, 300, "line", "late", "bias", "w=16u l=0.13u ng=8")
+nmos("MS2N", 1050, 300, "filtered", "late", "line", "w=2u l=0.13u ng=1")
+pmos("MS2P", 1200, 300, "line", "lateb", "filtered", "w=4u l=0.13u ng=2")
+note(750, 200, "MWF pulls slow down once late starts to rise, so the window ends in one sharp edge")
+note(750, 380, "the line swaps from the diode to the filter cap when late rises; with en low it stays on the diode and so is pulled down")
 
 # bit switches
 for k in range(4):
     x = 150 * k
-    nmos(f"MTN{k}", x, 400, "bias", f"amp{k}", f"bias{k}", TGN[k])
-    pmos(f"MTP{k}", x, 500, f"bias{k}", f"ampb{k}", "bias", TGP[k])
+    nmos(f"MTN{k}", x, 400, "line", f"amp{k}", f"bias{k}", TGN[k])
+    pmos(f"MTP{k}", x, 500, f"bias{k}", f"ampb{k}", "line", TGP[k])
     nmos(f"MBD{k}", x, 600, f"bias{k}", f"ampb{k}", "vss", PD)
-note(650, 400, "switches scale with the bit's load; PMOS twice NMOS since at ss -40 C the line sits at 0.64 V where the NMOS is nearly off")
+note(600, 650, "start boost: sixteen more units in each tail, their gates on the line and their sources cut after the window, so no gate charge reaches the line when it ends")
+note(650, 400, "switches scale with the bit's load; PMOS twice NMOS since at ss -40 C the line sits where the NMOS is nearly off")
 
-# tail units, p and n interleaved
-note(150, 720, "unit 1u/0.2u, 2 fingers: about 37 uA step, the rsil lifting each finger above the diode's 10 uA; short L keeps the line small")
-note(150, 745, "base = 18 units for I0 about 0.66 mA, so code 0 still oscillates at ss and 85 C; bits 0 to 3 = 1, 2, 4, 8 units")
+# tails: base and bits, each one instance over its units with its own source rppd, so each draws its own mismatch
+note(150, 720, "unit 2u/0.5u with 7.5 kOhm rppd in its source: 20 uA, and the drop raises its output resistance against the source node's swing with supply")
+note(150, 745, "base = 36 units for I0 near 0.64 mA, bits 1, 2, 4, 8 units")
 y = 800
-for i in range(1, BASE + 1):
-    nmos(f"MBP{i}", 150 * i, y, "srcp", "bias", "vss", UNIT)
-    nmos(f"MBN{i}", 150 * i, y + 100, "srcn", "bias", "vss", UNIT)
-for k in range(4):
-    y += 200
-    for j in range(1, 2 ** k + 1):
-        nmos(f"M{k}P{j}", 150 * j, y, "srcp", f"bias{k}", "vss", UNIT)
-        nmos(f"M{k}N{j}", 150 * j, y + 100, "srcn", f"bias{k}", "vss", UNIT)
+for side in "pn":
+    for k, (name, gate, units) in enumerate([("B", "line", BASE), ("K", "line", BOOST)] + [(str(b), f"bias{b}", 2 ** b) for b in range(4)]):
+        x = 300 * k
+        nmos(f"M{name}{side.upper()}", x, y, f"src{side}", gate, f"s{name.lower()}{side}", tail(units))
+        bottom = f"boost{side}" if name == "K" else "vss"
+        rppd(f"R{name}{side.upper()}", x + 100, y + 100, f"s{name.lower()}{side}", bottom, units)
+    nmos(f"MSK{side.upper()}", 300 * 6, y, f"boost{side}", "lateb", "vss", "w=16u l=0.13u ng=8")
+    y += 250
 
 # nbias leg
 y += 300
@@ -110,7 +151,7 @@ nmos("MPC2", 300, y, "enbuf", "pcn", "nbias", PC)
 note(130, y + 60, "sense 0.5u/1u: a few uA at final nbias, so the precharge ends below it")
 
 y += 200
-for i, (net, c) in enumerate([("srcp", "20f"), ("srcn", "20f"), ("bias", "20f"), ("bias0", "5f"), ("bias1", "5f"),
+for i, (net, c) in enumerate([("srcp", "20f"), ("srcn", "20f"), ("bias", "20f"), ("line", "20f"), ("bias0", "5f"), ("bias1", "5f"),
                               ("bias2", "10f"), ("bias3", "10f"), ("pbias", "5f"), ("nbias", "20f")]):
     cpara(f"C{i + 1}", 150 * i, y, net, c)
 note(0, y + 60, "wire loads")

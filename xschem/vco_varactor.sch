@@ -50,16 +50,6 @@ C {lab_pin.sym} 600 30 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R2 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l23 lab=gaten}
 C {lab_pin.sym} 600 230 0 0 {name=l24 lab=vss}
-T {Wire loads: gate 3 fF, vtune 10 fF} 800 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l25 lab=gatep}
-C {lab_pin.sym} 800 30 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l27 lab=gaten}
-C {lab_pin.sym} 900 30 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l29 lab=vtune}
-C {lab_pin.sym} 800 230 0 0 {name=l30 lab=vss}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=tankp}
 C {iopin.sym} -200 -80 0 0 {name=p2 lab=tankn}
 C {iopin.sym} -200 -60 0 0 {name=p3 lab=vtune}
