@@ -17,11 +17,12 @@ vcoilp coilp vdd dc 0 ac 0.5
 vcoiln coiln vdd dc 0 ac -0.5
 xcopycoil coilp coiln vdd tank_inductor
 
-* tail copy with its own host reference: both sources through one 1 Ohm sense, so the noise is that of their sum
+* tail copy with its own host reference: both sources on one supply, whose current a noiseless sense reads,
+* so the noise is that of their sum
 xtailreference tailiref host 0 reference
 xcopytail tailiref vdd amp3 amp2 amp1 amp0 tailsum tailsum copytailnbias vdd 0 vco_tail
-rsense tailsum sensed 1
-vsense sensed 0 {vdd-0.5}
+vsense tailsum 0 {vdd-0.5}
+hsense tailsensed 0 vsense 1
 xcopytailload copytailnbias copytailnbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
 iprobe xdut.tankp xdut.tankn dc 0 ac 1
@@ -30,16 +31,21 @@ iprobe xdut.tankp xdut.tankn dc 0 ac 1
 .control
 set num_threads=1
 let supply = @vdd[dc]
-let frequencies = vector(2)
+let frequencies = vector(7)
 let swing = -1
 let runs = 0
+let run = 0
 let tail_current = -1
-let levels = vector(3)
-let slopes = vector(3)
-let point = 0
-let below = 0
-let above = 0
-let c_below = 0
+let tunes = vector(7)
+let tunes[0] = 0.2
+let tunes[1] = 0.24
+let tunes[2] = supply / 2
+let tunes[3] = supply / 2 + 0.04
+let tunes[4] = supply / 2
+let tunes[5] = supply - 0.24
+let tunes[6] = supply - 0.2
+let references = vector(7) * 0 + 50e-6
+let references[4] = 51e-6
 
 * tank conductance and susceptance at 10 GHz
 ac lin 1 10g 10g
@@ -49,32 +55,12 @@ let coil = -i(vcoilp)
 let tank_g = core_g + buffer_g + real(coil)
 let rp_ohm = 1 / tank_g
 let q_loaded = abs(imag(coil)) / tank_g
-let core_c_ff = imag(-i(vcopyp)) / (2 * pi * 10e9) * 1e15
 let core_ms = core_g * 1000
 let buffer_ms = buffer_g * 1000
 let coil_ms = real(coil) * 1000
 echo "tank conductance: core with its pair off $&core_ms mS, buffer $&buffer_ms mS, inductor $&coil_ms mS"
 echo "rp_ohm = $&rp_ohm"
 echo "q_loaded = $&q_loaded"
-
-* varactor slope from the core copy's capacitance at vtune steps of 20 mV
-let const.levels[0] = 0.2
-let const.levels[1] = const.supply / 2
-let const.levels[2] = const.supply - 0.2
-while const.point lt 3
-  let const.below = const.levels[const.point] - 0.01
-  let const.above = const.levels[const.point] + 0.01
-  alter vtune dc = $&const.below
-  ac lin 1 10g 10g
-  let const.c_below = imag(-i(vcopyp)) / (2 * pi * 10e9)
-  alter vtune dc = $&const.above
-  ac lin 1 10g 10g
-  let c_above = imag(-i(vcopyp)) / (2 * pi * 10e9)
-  let const.slopes[const.point] = (c_above - const.c_below) / 0.02
-  let const.point = const.point + 1
-end
-let const.below = const.supply / 2
-alter vtune dc = $&const.below
 
 * equivalent differential noise current of the enabled macro at the tank
 noise v(xdut.tankp, xdut.tankn) iprobe lin 1 10e9 10e9
@@ -87,7 +73,7 @@ let gate_noise_nv = onoise_spectrum * 1e9
 echo "gate_noise_nv = $&gate_noise_nv"
 
 * noise of the two tails' summed current at 1 MHz, and their current
-noise v(tailsum, sensed) iprobe lin 1 1e6 1e6
+noise v(tailsensed) iprobe lin 1 1e6 1e6
 let tail_noise_pa = onoise_spectrum * 1e12
 echo "tail_noise_pa = $&tail_noise_pa"
 op
@@ -95,37 +81,41 @@ let tail_ma = -i(vsense) * 1000 / 2
 let const.tail_current = tail_ma
 echo "tail_ma = $&tail_ma"
 
-* frequency at the host reference and 2 % above it: the slope against tail current
-foreach reference 50u 51u
-  alterparam reference_current = $reference
+* frequencies from transients: vtune 40 mV apart at both window ends and the middle, and the host reference
+* 2 % high at the middle for the slope against tail current
+while const.run lt 7
+  let level = const.tunes[const.run]
+  let reference = const.references[const.run]
+  alterparam vtune_level = $&level
+  alterparam reference_current = $&reference
   reset
   save xdut.tankp xdut.tankn
-  tran 2p 12n 0 2p
+  tran 2p 9n 0 2p
   let tank = v(xdut.tankp) - v(xdut.tankn)
   let first = -1
   let last = -1
   let tank_pp = -1
-  meas tran first when tank=0 rise=1 from=6n
-  meas tran last when tank=0 rise=51 from=6n
-  meas tran tank_pp pp tank from=10n to=12n
+  meas tran first when tank=0 rise=1 from=5n
+  meas tran last when tank=0 rise=36 from=5n
+  meas tran tank_pp pp tank from=7n to=9n
   if first gt 0 and last gt first
-    let const.frequencies[const.runs] = 50 / (last - first)
+    let const.frequencies[const.run] = 35 / (last - first)
     let const.runs = const.runs + 1
-    if const.runs eq 1
-      let const.swing = tank_pp
-    end
   end
+  if const.run eq 2
+    let const.swing = tank_pp
+  end
+  let const.run = const.run + 1
 end
 
 setplot const
-if runs eq 2 and swing gt 0
-  let frequency_ghz = frequencies[0] / 1e9
+if runs eq 7 and swing gt 0
+  let frequency_ghz = frequencies[2] / 1e9
   let tank_mvpp = swing * 1000
-  let current_slope_ghz_per_ma = (frequencies[1] - frequencies[0]) / (0.02 * tail_current) / 1e9
-  let capacitance = 1 / ((2 * pi * frequencies[0]) ^ 2 * 0.40e-9)
-  let tuning_low = frequencies[0] / 2 * slopes[0] / capacitance / 1e9
-  let tuning_middle = frequencies[0] / 2 * slopes[1] / capacitance / 1e9
-  let tuning_high = frequencies[0] / 2 * slopes[2] / capacitance / 1e9
+  let current_slope_ghz_per_ma = (frequencies[4] - frequencies[2]) / (0.02 * tail_current) / 1e9
+  let tuning_low = (frequencies[1] - frequencies[0]) / 0.04 / 1e9
+  let tuning_middle = (frequencies[3] - frequencies[2]) / 0.04 / 1e9
+  let tuning_high = (frequencies[6] - frequencies[5]) / 0.04 / 1e9
   echo "frequency_ghz = $&frequency_ghz"
   echo "tank_mvpp = $&tank_mvpp"
   echo "current_slope_ghz_per_ma = $&current_slope_ghz_per_ma"

@@ -10,11 +10,11 @@ set cs_side 27.7
 
 # varactors: one PMOS of varactor_nf fingers a side
 set varactor_cap_side 28
-set varactor_finger_w 2.5
-set varactor_l 1
-set varactor_nf 12
+set varactor_finger_w 2
+set varactor_l 0.5
+set varactor_nf 24
 set gate_res_w 0.5
-set gate_res_l 12
+set gate_res_l 6
 
 # band bank: two mirrored switch cells of switch_nf fingers a unit; unit_bits from the top
 set bank_cap_side 6.3

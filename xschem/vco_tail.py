@@ -28,13 +28,13 @@ for i, p in enumerate("iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd vss".spli
     lines.append(f"C {{iopin.sym}} -400 {-600 + 20 * i} 0 0 {{name=p{i + 1} lab={p}}}")
 
 
-UNIT_W = 0.9
+UNIT_W = 0.8
 UNIT_L = 0.2
 BASE = 36
 BOOST = 16
 DIODE = "w=2u l=0.2u ng=2"
 DEGENERATION = "w=0.5u l=214u"
-UNIT_RESISTOR_W = 0.5625
+UNIT_RESISTOR_W = 0.5
 UNIT_RESISTOR_L = 14.3
 INV_N = "w=0.5u l=0.13u ng=1"
 INV_P = "w=1u l=0.13u ng=1"
@@ -78,10 +78,11 @@ nmos("MOFF", 450, 200, "bias", "enb", "vss", PD)
 
 # precharge of bias; stops itself when the sense finger sinks more than the pull-up
 pmos("MPU1", 600, 200, "pcb", "vss", "vdd", PU)
-nmos("MSE1", 750, 200, "pcb", "bias", "vss", "w=0.2u l=2u ng=1")
-nmos("MPC1", 900, 200, "enbuf", "pcb", "bias", PC)
-note(600, 120, "pull-up 0.3u/4u: 2 to 4 uA over PVT")
-note(880, 120, "follower 4u: charges the line in about 1 ns")
+nmos("MSE1", 750, 200, "pcb", "bias", "vss", "w=0.3u l=2u ng=1")
+nmos("MPC1", 900, 200, "enbuf", "pcb", "bias", "w=2u l=0.13u ng=1")
+nmos("MPC4", 900, 100, "enbuf", "pcb", "line", "w=1u l=0.13u ng=1")
+note(600, 120, "pull-up 1.2u/4u against sense 1.2u/2u: 8 to 16 uA, so the sense turns the followers off before they carry the line past its final value at ff")
+note(880, 60, "followers 4u on the diode's node and on the line, since at ss and -40 C the line's switch is too weak to charge it in time")
 
 # gate-line filter
 rhigh = lambda name, x, y, top, bottom, size: (
@@ -104,8 +105,8 @@ note(0, 380, "MWS copies the 50 uA of pbias at 1/1000: a few nA into 5 pF, so th
 note(750, 200, "MWF pulls slow up once lateb starts to fall, so the window ends in one sharp edge")
 nmos("MS1N", 750, 300, "bias", "lateb", "line", "w=4u l=0.13u ng=2")
 pmos("MS1P", 900, 300, "line", "late", "bias", "w=16u l=0.13u ng=8")
-nmos("MS2N", 1050, 300, "filtered", "late", "line", "w=2u l=0.13u ng=1")
-pmos("MS2P", 1200, 300, "line", "lateb", "filtered", "w=4u l=0.13u ng=2")
+nmos("MS2N", 1050, 300, "filtered", "late", "line", "w=8u l=0.13u ng=4")
+pmos("MS2P", 1200, 300, "line", "lateb", "filtered", "w=32u l=0.13u ng=16")
 note(750, 200, "MWF pulls slow down once late starts to rise, so the window ends in one sharp edge")
 note(750, 380, "the line swaps from the diode to the filter cap when late rises; with en low it stays on the diode and so is pulled down")
 
