@@ -65,3 +65,8 @@ trim-mismatch: netlist
 	  --out build/trim_mismatch || status=1; \
 	python3 benches/trim_spread.py build/trim_mismatch || status=1; \
 	exit $$status
+
+# Each block's shortest bench at the crossings of the supply, temperature and passive corners.
+.PHONY: crossings
+crossings: netlist layout
+	signoff sim benches/crossings.toml tail buffer bandcap osc --samples 0 -j 4 --out build/crossings

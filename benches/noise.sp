@@ -2,11 +2,17 @@ noise: tank loss, noise sources and the slopes that turn them into phase noise
 .include macro.spice
 .param band=3 amp=8
 
-* tank copy for its loss: the core with its pair off, the buffer and the inductor, each driven differentially around vdd
-vcopyp copyp vdd dc 0 ac 0.5
-vcopyn copyn vdd dc 0 ac -0.5
-xcopycore copyp copyn vdd vdd vtune band2 band1 band0 copybank vdd 0 vco_core
+* tank copy for its loss: the core with its pair off (tank and sources at 0 V), the buffer and the inductor,
+* each driven differentially, with pins of their own so that nothing couples them to the running macro
+vcopyp copyp 0 dc 0 ac 0.5
+vcopyn copyn 0 dc 0 ac -0.5
+xcopycore copyp copyn 0 0 copytune copyband2 copyband1 copyband0 copybank vdd 0 vco_core
 vcopybank copybank 0 0.9
+vcopytune copytune_drive 0 {vtune_level}
+rcopytune copytune_drive copytune 1k
+vcopyband2 copyband2 0 {vdd*band2}
+vcopyband1 copyband1 0 {vdd*band1}
+vcopyband0 copyband0 0 {vdd*band0}
 vbufferp bufferp vdd dc 0 ac 0.5
 vbuffern buffern vdd dc 0 ac -0.5
 xcopybuffer bufferp buffern copyoutp copyoutn copynbias vdd 0 vdd copycm vco_buffer
@@ -20,7 +26,11 @@ xcopycoil coilp coiln vdd tank_inductor
 * tail copy with its own host reference: both sources on one supply, whose current a noiseless sense reads,
 * so the noise is that of their sum
 xtailreference tailiref host 0 reference
-xcopytail tailiref vdd amp3 amp2 amp1 amp0 tailsum tailsum copytailnbias vdd 0 vco_tail
+xcopytail tailiref vdd copyamp3 copyamp2 copyamp1 copyamp0 tailsum tailsum copytailnbias vdd 0 vco_tail
+vcopyamp3 copyamp3 0 {vdd*amp3}
+vcopyamp2 copyamp2 0 {vdd*amp2}
+vcopyamp1 copyamp1 0 {vdd*amp1}
+vcopyamp0 copyamp0 0 {vdd*amp0}
 vsense tailsum 0 {vdd-0.5}
 hsense tailsensed 0 vsense 1
 xcopytailload copytailnbias copytailnbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
