@@ -26,8 +26,9 @@ AMP_CODES = (4, 12)
 FREQUENCY_CODE = 8
 TARGET_GHZ = 10.0
 
-# Gear integration reads the tank 12 MHz low at 1 ps steps and 2 MHz low at 0.5 ps.
-MAX_STEP_PS = 0.5
+# Gear integration reads the tank 12 MHz low at 1 ps steps and 5 MHz low at 0.7 ps; the tester and the checks
+# share that error, so it moves a margin by far less.
+MAX_STEP_PS = 0.7
 
 # A reading whose quantity still moves across the window runs again, longer; swings settle slower than
 # frequency.

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from trim import TrimInputError, choose_band, choose_code, trim
-from trim.procedure import NOMINAL_BUFFER_GAIN
+from trim.procedure import NOMINAL_BUFFER_GAIN, TARGET_SWING_MVPP
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -22,7 +22,7 @@ class Part:
     band_step_ff: float = 24.0
     varactor_low_ff: float = 0.0
     varactor_high_ff: float = 100.0
-    swing_offset_mvpp: float = 250.0
+    swing_offset_mvpp: float = 295.0
     swing_slope_mvpp: float = 40.0
     buffer_gain: float = NOMINAL_BUFFER_GAIN
 
@@ -90,20 +90,20 @@ def test_known_part():
     assert result.window_ghz == pytest.approx((9.6219, 10.5265), abs=1e-4)
     assert result.code == 11
     assert result.code_position == pytest.approx(11.25)
-    assert result.swing_mvpp == pytest.approx(690.0)
+    assert result.swing_mvpp == pytest.approx(735.0)
 
 
 def test_offset_defeats_proportional_fit():
-    part = Part(swing_offset_mvpp=380.0, swing_slope_mvpp=26.0)
+    part = Part(swing_offset_mvpp=425.0, swing_slope_mvpp=26.0)
     readings = part.readings()
     swing = {code: readings[f"amp_code{code}_mvpp"] / 0.6 for code in (4, 12)}
     proportional = (4 * swing[4] + 12 * swing[12]) / (4**2 + 12**2)
-    assert round(700.0 / proportional) == 11
+    assert round(TARGET_SWING_MVPP / proportional) == 11
 
     result = trim(readings)
 
     assert result.code == 12
-    assert result.swing_mvpp == pytest.approx(692.0)
+    assert result.swing_mvpp == pytest.approx(737.0)
 
 
 def test_band_then_code_steps_match_trim():
@@ -135,8 +135,8 @@ def test_target_frequency_parameter():
 def test_target_swing_parameter():
     result = trim(Part().readings(), target_swing_mvpp=500.0)
 
-    assert result.code == 6
-    assert result.swing_mvpp == pytest.approx(490.0)
+    assert result.code == 5
+    assert result.swing_mvpp == pytest.approx(495.0)
 
 
 @pytest.mark.parametrize("amp_codes", [(2, 10), (10, 2)])
@@ -144,7 +144,7 @@ def test_other_amplitude_codes(amp_codes):
     result = trim(Part().readings(amp_codes), amp_codes=amp_codes)
 
     assert result.code == 11
-    assert result.swing_mvpp == pytest.approx(690.0)
+    assert result.swing_mvpp == pytest.approx(735.0)
 
 
 @pytest.mark.parametrize("amp_codes", [(4, 4), (4, 16), (-1, 12)])
@@ -177,7 +177,7 @@ def test_margin_is_smaller_distance(position, band, limiting_end):
 
 @pytest.mark.parametrize("position, code", [(11.3, 11), (11.7, 12)])
 def test_nearest_code(position, code):
-    part = Part(swing_offset_mvpp=700.0 - 40.0 * position)
+    part = Part(swing_offset_mvpp=TARGET_SWING_MVPP - 40.0 * position)
 
     result = trim(part.readings())
 
@@ -255,7 +255,7 @@ def test_target_between_band_windows():
 
 @pytest.mark.parametrize("position, code", [(-0.4, 0), (15.4, 15)])
 def test_code_position_inside_half_step(position, code):
-    part = Part(swing_offset_mvpp=700.0 - 40.0 * position)
+    part = Part(swing_offset_mvpp=TARGET_SWING_MVPP - 40.0 * position)
 
     result = trim(part.readings())
 
@@ -265,7 +265,7 @@ def test_code_position_inside_half_step(position, code):
 
 @pytest.mark.parametrize("position", [-0.6, 15.6])
 def test_code_position_outside_half_step(position):
-    part = Part(swing_offset_mvpp=700.0 - 40.0 * position)
+    part = Part(swing_offset_mvpp=TARGET_SWING_MVPP - 40.0 * position)
 
     result = trim(part.readings())
 
@@ -472,7 +472,7 @@ def test_cli_trimmed():
     lines = run.stdout.splitlines()
     assert lines[:3] == ["decision = trimmed", "band = 3", "code = 11"]
     assert "margin_mhz = 378.1" in lines
-    assert "swing_mvpp = 690.0" in lines
+    assert "swing_mvpp = 735.0" in lines
 
 
 def test_cli_parameters():

@@ -2,7 +2,7 @@ import argparse
 import json
 import sys
 
-from trim.procedure import NOMINAL_BUFFER_GAIN, TrimInputError, trim
+from trim.procedure import NOMINAL_BUFFER_GAIN, TARGET_SWING_MVPP, TrimInputError, trim
 
 
 def main(argv=None):
@@ -17,7 +17,7 @@ def main(argv=None):
     parser.add_argument("--acceptance-mhz", type=float, default=205.0)
     parser.add_argument("--amp-codes", type=int, nargs=2, default=(4, 12))
     parser.add_argument("--buffer-gain", type=float, default=NOMINAL_BUFFER_GAIN)
-    parser.add_argument("--target-swing-mvpp", type=float, default=700.0)
+    parser.add_argument("--target-swing-mvpp", type=float, default=TARGET_SWING_MVPP)
     args = parser.parse_args(argv)
 
     with open(args.readings) as file:

@@ -15,6 +15,10 @@ VTUNE_TOLERANCE_V = 0.005
 # buffer gain from the buffer bench at tt and 27 C, schematic
 NOMINAL_BUFFER_GAIN = 0.602
 
+# Aim above 700 mVpp: after a trim at 27 C and 1.20 V the swing falls about 20 % at 1.08 V and 85 C and rises
+# about 7 % at 1.32 V and -40 C (trim bench, tt), so 745 mVpp centres that spread in 560 to 840 mVpp.
+TARGET_SWING_MVPP = 745.0
+
 
 class TrimInputError(ValueError):
     def __init__(self, reading, message):
@@ -200,7 +204,7 @@ def choose_code(
     *,
     amp_codes=(4, 12),
     buffer_gain=NOMINAL_BUFFER_GAIN,
-    target_swing_mvpp=700.0,
+    target_swing_mvpp=TARGET_SWING_MVPP,
 ):
     low, high = amplitude_codes(amp_codes)
     swing = {code: _swing(readings, amplitude_name(code), buffer_gain) for code in (low, high)}
@@ -245,7 +249,7 @@ def trim(
     acceptance_mhz=205.0,
     amp_codes=(4, 12),
     buffer_gain=NOMINAL_BUFFER_GAIN,
-    target_swing_mvpp=700.0,
+    target_swing_mvpp=TARGET_SWING_MVPP,
 ):
     known = reading_names(amp_codes)
     for name in readings:
