@@ -2,12 +2,283 @@ Design notes
 ============
 
 These notes keep what went wrong while the oscillator was built, with the cause and the fix, and the
-measurements that sized it. Every figure here comes from the schematic, in the run named beside it.
+measurements that sized it. Each figure names the run that made it and whether it comes from the schematic
+or from the extracted core. From the second revision on, every bench simulates the core as drawn and
+extracted (capacitance only), with the tail and buffer as schematics.
+
+Tail bias
+---------
+
+The tail is a simple NMOS mirror from the host's 50 uA. Each unit (0.8 um / 0.2 um) has 7.5 kOhm of rppd
+in its source, and the diode (2.5 units) has the same 150 mV drop in rsil. The drop halves the units'
+current change with drain voltage without a cascode, and the two resistor types set the temperature slope: rsil rises
+3100 ppm/K and rppd 170 ppm/K, so the tails rise about 0.16 %/K, close to the 0.19 %/K that holds the
+swing of a fixed tank against the inductor's loss. That slope comes from a study deck, not kept in the project, that swept ideal
+bench tails in the whole macro on the schematic: they needed 0.696, 0.795 and 0.895 mA for 700 mVpp at -40,
+27 and 85 C (band 4, tt, the same at 1.08, 1.20 and 1.32 V). The base is 36 units
+and the code adds 1, 2, 4 and 8 units.
+
+The tail gate line is filtered by 2 MOhm of rhigh and a 4 pF MIM cap (20 kHz), which takes the host
+reference's and the diode's 1 MHz noise off the tails. A filter that slow cannot follow an enable edge, so
+for a start window of a few hundred microseconds the line takes the diode's node directly through a
+switch, while the cap charges through the resistor. A copy of the buffer's 50 uA PMOS leg at 1/1000
+charges a 5 pF node that ends the window, and a weak feedback device makes that end one sharp edge.
+During the window sixteen boost units join each tail, their gates on the line and their sources switched,
+so every code starts in band 7 at ss and 85 C. A follower precharges the diode's node and the line at
+enable and stops on a sense device.
+
+.. list-table:: Tail bench, signoff sim signoff/portlotrim.toml tail, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Code 0, code 15 during the window (mA)
+     - 0.95, 1.24
+     - 0.80, 1.04
+     - 1.06, 1.37
+   * - Settling to 1 % at code 15 (ns)
+     - 8.4
+     - 11.8
+     - 10.6
+   * - Change from 0.50 to 0.95 V on the source node, code 8 (%)
+     - 9.1
+     - 8.7
+     - 9.6
+   * - End of the start window (us)
+     - 339
+     - 279
+     - 426
+
+Band bank off level
+-------------------
+
+An off unit's switch nodes hang from vbank, the buffer's common-mode level, which two stacked NMOS diodes
+hold near 0.9 V at any supply. They used to follow vdd, which put an off drain 1.6 V above its grounded gate
+at ff, -40 C and 1.32 V, and carried the junctions' capacitance with supply. The switches grew from 40 to
+60 um to cut band 7's loss.
+
+Centring after extraction
+-------------------------
+
+The drawn core added about 110 fF to each tank node at band 0, and the osc bench read 9.42 GHz at tt
+(extracted core, band 3, code 8, vtune 0.6 V) against 9.97 GHz on the schematic. The inductor went from
+0.45 to 0.415 nH, which keeps the core as drawn. The varactor units went from 10 um / 1 um to
+16 um / 0.5 um for less channel resistance at the same gate area, and from 30 to 24 um of gate a side for
+a window near 6 % of f. The table is from
+``signoff sim signoff/portlotrim.toml osc --corner tt --at band=0,3,7 --at vtune_level=0.2,0.54,0.88``
+(extracted core, code 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - vtune 0.2 V (GHz)
+     - vtune 0.54 V (GHz)
+     - vtune 0.88 V (GHz)
+   * - 0
+     - 10.982
+     - 10.425
+     - 10.334
+   * - 3
+     - 10.539
+     - 10.028
+     - 9.953
+   * - 7
+     - 10.026
+     - 9.571
+     - 9.509
+
+Most of the tuning lies between 0.2 and 0.5 V, where the PMOS channel inverts, so the slope there is three
+to five times the window's average. That steep part sets the varactor terms of the phase-noise budget.
+
+Phase-noise budget
+------------------
+
+The noise bench (``benches/noise.sp``) gives the tank's loss from a copy of the core with its pair off, of
+the buffer and of the inductor, the tank's equivalent noise current from .noise of the running macro at
+10 GHz, one varactor gate's noise and the two tails' summed noise current at 1 MHz, and the frequency's
+slopes against vtune and tail current from 9 ns transients. ``benches/noise_budget.py`` turns them into
+Leeson's white term, S_i Rp^2 / A^2 (f0 / 2 Q fm)^2, and FM terms K^2 S / (2 fm^2). The gate term takes
+each gate at half the tuning slope, the vtune term the bench's 1 kOhm drive, and both the steepest of the
+three measured slopes. Every figure below is an estimate from the extracted core at amplitude code 8 and
+band 3, from ``signoff sim signoff/portlotrim.toml noise --corner C`` (and ``--corner ss --at temp=85``).
+ngspice has no periodic noise analysis, so the noise current comes from the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate at 1 MHz (dBc/Hz)
+     - tt
+     - ss, -40 C
+     - ff, 85 C
+     - ss, 85 C
+   * - Leeson white term
+     - -106.6
+     - -106.0
+     - -106.2
+     - -102.6
+   * - Varactor gate resistors
+     - -109.5
+     - -107.9
+     - -104.3
+     - -110.7
+   * - vtune through 1 kOhm
+     - -111.5
+     - -110.3
+     - -105.9
+     - -113.1
+   * - Tail current
+     - -143.5
+     - -121.5
+     - -131.0
+     - -153.8
+   * - Sum
+     - -104.0
+     - -102.9
+     - -100.6
+     - -101.6
+
+.. list-table:: Inputs of the budget
+   :header-rows: 1
+
+   * - Input
+     - tt
+     - ss, -40 C
+     - ff, 85 C
+     - ss, 85 C
+   * - Rp (Ohm), loaded Q
+     - 336, 12.8
+     - 367, 14.0
+     - 311, 11.9
+     - 303, 11.5
+   * - Tank noise current (pA/rtHz)
+     - 13.0
+     - 11.8
+     - 13.8
+     - 14.8
+   * - Swing at code 8 (mVpp)
+     - 724
+     - 605
+     - 753
+     - 512
+   * - Gate noise (nV/rtHz)
+     - 7.3
+     - 6.7
+     - 7.6
+     - 8.3
+   * - Summed tail noise (pA/rtHz)
+     - 32
+     - 25
+     - 42
+     - 31
+   * - Steepest tuning slope (GHz/V)
+     - 0.92
+     - 1.20
+     - 1.61
+     - 0.70
+   * - Slope against one tail's current (MHz/mA)
+     - 5.8
+     - 95
+     - -19
+     - 1.9
+
+At ss and 85 C the swing at code 8 is 512 mVpp; a part trimmed to about 700 mVpp there would have a white
+term about 2.7 dB lower, if the noise current stayed the same. The tail filter took the tails' noise from
+about 90 to 20 pA/rtHz each (a .noise run of one tail at tt with the bench's reference, in a study deck not kept in the project), and its term is now
+far below the others. The gate resistors went from 6 to 3 kOhm. The worst sum, -100.6 dBc/Hz at ff, misses
+the 3 dB margin to -100, and tt misses -104 by a few tenths. Both are set by the varactor's steep low end at
+ff, where the channel inverts near 0.2 V. A varactor whose units are biased at two gate levels would spread
+that slope over the window, which is the next step.
+
+Device stress
+-------------
+
+The stress bench runs the macro at the highest code, band 0 and both window ends at ff, -40 C and 1.32 V,
+and reports for each kind of device the largest voltage across its gate oxide (gate to source and to drain)
+and from drain to source. The kit's process specification is on this machine only as a PDF that no tool
+here turns into text, so the limit is the 1.32 V supply maximum. The pair's drain-to-bulk junction rides on
+vdd with the tank, reaches 1.62 V there, and is printed as junction_v and not judged, since a reverse-biased
+junction is no oxide stress.
+
+Transient step and length of the trim bench
+-------------------------------------------
+
+Each trim reading is a transient from the DC point with a 20 mV differential kick on the tank. The
+frequency comes from rising zero crossings of the buffer output and the swing is the tank's peak-to-peak
+voltage, both read over the run's last 2 ns. The step and length were chosen from single readings of the
+schematic at tt, 1.20 V and 27 C (band 3, amplitude code 2, vtune 0.6 V, no mismatch), each one
+``ngspice -b run.sp`` of the bench's reading deck with the transient given below, written by a study
+script that is not kept in the project. The reference is ``tran 1p 8n 0 0.125p`` read over its last 3 ns:
+9.96431 GHz and 805.29 mVpp. CPU times were taken while other work shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient
+     - Read at (ns)
+     - Frequency error (MHz)
+     - Swing error (%)
+     - CPU per ns of run (s)
+   * - ``tran 1p 20n 0 0.25p``
+     - 20
+     - -0.47
+     - -0.06
+     - 10.6
+   * - ``tran 1p 8n 0 0.5p``
+     - 4
+     - -1.55
+     - +0.01
+     - 5.9
+   * - ``tran 1p 8n 0 0.7p``
+     - 4
+     - -4.72
+     - -0.04
+     - 4.0
+   * - ``tran 1p 12n 0 1p``
+     - 4
+     - -11.49
+     - -0.20
+     - 2.5
+   * - ``tran 1p 12n 0 2p``
+     - 5
+     - -50.62
+     - -1.63
+     - 1.5
+   * - ``tran 1p 12n 0 3p``
+     - 5
+     - -104.64
+     - -4.79
+     - 1.1
+   * - ``tran 1p 6n 0 1p`` with trapezoidal integration
+     - 4
+     - -1.51
+     - +0.03
+     - 2.8
+   * - ``tran 1p 6n 0 0.5p`` with a 350 mV kick
+     - 6
+     - +23.65
+     - +1.06
+     - 7.6
+
+Gear integration lowers both the frequency and the swing as the step grows. The bench uses 0.7 ps: the
+frequency reads about 5 MHz low, and since the tester's readings and the checks share that error, a margin
+moves by much less. Trapezoidal integration would be as accurate for less CPU, but the configuration keeps
+gear integration, which held off the kit's 'timestep too small' stops. A large kick disturbs the bias nodes
+for longer than the oscillation takes to start.
+
+At the slowest point tried (ss, 1.08 V, 85 C, band 7, code 0, vtune 0.54 V, first cut) the frequency read at
+4 ns was 1.5 MHz and the swing 6.7 % off the same run's value at 12 ns, and 0.7 MHz and 0.2 % at 7 ns. So
+frequency readings first run for 4 ns, then 7 and 12 ns if the two halves of the window differ by more than
+1 MHz, and swing readings for 6 ns, then 9 and 14 ns if the window's thirds differ by more than 0.3 %. A
+reading still moving in its longest run stops the bench. ``signoff run`` starts the six trim samples
+together and counts each as one core, so each sample runs its readings on two workers (``TRIM_WORKERS``).
 
 Capacitance per tank node
 -------------------------
 
-The table was measured in AC runs of each block alone, outside CI, with the kit's models at 10 GHz, tt and
+This table belongs to the first cut's schematic (0.45 nH, 40 um bank switches, 10 um / 1 um varactors). It was measured in AC runs of each block alone, outside CI, with the kit's models at 10 GHz, tt and
 27 C. Each block's tank nodes were held at vdd and driven differentially (a tank node sees twice the
 differential capacitance). The pair ran at 0.8 mA a side from ideal bench tails, the varactor at vtune 0.6 V
 and the bank at band 3.
@@ -45,7 +316,7 @@ A third unit brought it to 1130 fF and 9.98 GHz, and the whole macro runs at 9.9
 Start-up against its noise
 --------------------------
 
-The startup bench drives the tank with a seeded differential noise current whose density comes from a
+This run belongs to the first cut's schematic. The startup bench drives the tank with a seeded differential noise current whose density comes from a
 .noise run of the enabled macro (11.5 pA/rtHz at ss and -40 C, 14.5 pA/rtHz at ss and 85 C), plus a 2 fC
 imbalance 2 ns after enable. The table gives t90 at amplitude code 0 with that noise scaled, from
 ``signoff sim signoff/portlotrim.toml startup --corner ss --at noise_scale=0.1,10`` and, for the plain
@@ -144,13 +415,49 @@ ngspice control traps
    In a control section ``>`` redirects output, so comparisons use ``gt``. A vector made by ``let`` belongs
    to the plot that was current, so results kept across analyses live in the const plot.
 
-Supply pushing
-   The macro moves 295 MHz/V with supply at band 3 (pushing bench, tt), twice the stretch goal. The off
-   bank units hold their switch nodes at vdd, so their junction capacitance follows the supply. That is the
-   likely cause, but its share has not been separated from the pair's. This is open.
+Tail current followed the supply
+   The first cut's undegenerated 1 um / 0.2 um units moved 3.8 % per 100 mV of drain voltage. Longer units
+   alone did little (2 um / 0.5 um and 4 um / 1 um moved 3.5 and 3 %, in a study deck of one device); the
+   150 mV source degeneration brought it near 2 %.
 
-Amplitude codes sit at the bottom of their range
-   The trim bench picks amplitude codes 0 to 2 at every corner, because the base tail current already gives
-   a swing near 700 mVpp. Every trimmed swing is inside its limits, but a part that needs less current
-   has no code left below. Moving the base current down is open until the corners and mismatch runs
-   size it.
+Filter cap leaked across its resistor
+   An 8 pF MOS cap behind 0.5 MOhm sat 10 mV under the diode's node, from its gate leakage, so the tails
+   dropped 3 % when the start window ended. The cap is now MIM, behind 2 MOhm.
+
+Start window ended in a slow ramp
+   The window's node crossed its inverter at a few mV per microsecond, so for microseconds both line
+   switches and the boost's pull-down were half on, and the tail current dipped by half (tail bench, tt).
+   A weak PMOS from the inverter's output back to the node now snaps it over, and the boost cuts its
+   units' sources, so no gate charge is pulled off the line.
+
+Filter cap's precharge starved the line
+   A second follower for the filter cap shared the enable buffer's supply with the line's follower, and
+   the line settled in 43 ns at ss. The cap now charges through its resistor alone, during a window of 20
+   or more time constants, drawing under 0.4 uA from the diode.
+
+Line too slow at ss and fast corners
+   After enable the tails must reach 1 % within 10 ns (tail_settling row). The degenerated diode drives the
+   line through a 4.7 kOhm source, and the follower that precharges it stops by a sense device whose
+   balance against a PMOS pull-up shifts with process. At ss and -40 C the line's switch is nearly off and
+   the line lags; at ff the followers carry it 300 mV past its final value. Attempts, from the tail bench:
+   0.5 um units gave 43 ns at ss; 0.2 um units and a wider switch 12 to 13 ns at ss and ff; a follower on
+   the line as well 9.9 ns at ss and 12.3 at ff; a four times stronger sense and pull-up 10.4 at tt and
+   12.6 at ss; smaller followers 8.4 ns at tt, 11.8 at ss and 10.6 at ff. The row stays open. The start-up
+   time, which the settling serves, is met with room.
+
+Extracted core 6 % low
+   See centring after extraction. The wiring inside the drawn devices also cut the band step from 21 to
+   16 fF per unit.
+
+Noise bench read the sense resistor
+   The tails' current was read across 1 Ohm, whose own 4kTR is 128 pA/rtHz and swamped the 20 pA of the
+   tails. A current-controlled source now reads it without noise.
+
+Noise bench copies coupled to the running macro
+   The tank copies shared vtune and the band pins with the macro under test, so the 1 A AC probe on the
+   running tank came back through them, and the core copy read a negative conductance at ff. The copies
+   now have pins of their own.
+
+Supply pushing
+   The first cut moved 295 MHz/V with supply at band 3, twice the stretch goal, with the off bank units'
+   junctions on vdd as the likely cause. Those now sit on vbank.

@@ -108,3 +108,67 @@ design does about it and the run or test that covers it. Cases 12 to 15 come fro
      - medium
      - Not yet covered. The model is not built. The rppd value must come from that noise and the tank Q.
      - phase_noise row, listed as pending
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read against its netlists, benches and sign-off logs, with short runs at one
+corner each, and its phase noise was estimated by a second method. Each case below is from the schematic of
+that cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Band 4, vtune 0.54 V, tt: code 1 gives 713 mVpp at 27 C and 1.20 V but 559 mVpp at 85 C and 1.08 V.
+       The trim only picks codes 0 to 2.
+     - high
+     - The tail current rises about 0.19 %/K through an rsil degeneration under the diode against rppd
+       degeneration under each tail unit, the base current falls to 36 units with 1-unit code steps so a
+       typical part trims near code 7, and the trim aims at 745 mVpp, where the drift over the grid is
+       centred.
+     - trimmed_swing row over the whole supply and temperature grid; ``make trim-mismatch``
+   * - F2
+     - The tail current moves 3.8 % per 100 mV of source-node voltage, and the tail bench held the node at
+       0.45 V while the macro's sources span 0.53 to 0.92 V.
+     - high
+     - Every tail unit has 150 mV of rppd in its source and the diode the same drop in rsil, so the change
+       over 0.50 to 0.95 V is about 2 % per 100 mV. The tail bench runs at the middle of the range and
+       sweeps it.
+     - tail_source_range row
+   * - F3
+     - The trim bench checks swing only at each corner's own supply and temperature, and the window never at
+       1.32 V for tt and ss.
+     - high
+     - After the one trim at 27 C and 1.20 V, the bench checks window and swing at every pair of 1.08, 1.20,
+       1.32 V and -40, 27, 85 C at the corner's process, and prints every value under the row's figure.
+     - trim_margin and trimmed_swing rows
+   * - F4
+     - At the lowest code the swing settles at 309 mVpp at ss, 85 C in band 7, under the start-up bench's
+       400 mVpp floor.
+     - medium to high
+     - Sixteen boost units join each tail for the start window after enable, and the bank switches grew from
+       40 to 60 um.
+     - startup_time row at bands 0 and 7, -40 and 85 C
+   * - F5
+     - At ff, -40 C, 1.32 V and code 15 the tank swings 1615 mVpp, an off bank switch's drain reaches 1.60 V
+       against its grounded gate, and a varactor sees 1.42 V.
+     - medium
+     - The off switch nodes hang from vbank, the buffer's common-mode level near 0.9 V, in place of vdd, and
+       the varactor window top stays at vdd - 0.2 V. The pair's drain-to-bulk junction rides on vdd with
+       the tank and is printed, not judged.
+     - device_stress row at ff, -40 C, both window ends
+   * - F6
+     - The phase noise reaches about -101 dBc/Hz at ss, mostly from the tails' 1 MHz noise through the
+       frequency's slope against tail current, then the varactor gate resistors.
+     - high
+     - A 2 MOhm, 4 pF filter on the tail gate line, bypassed during the start window, cuts the tails'
+       noise from about 90 to 20 pA/rtHz per tail. The gate resistors fell from 6 to 3 kOhm and the
+       varactor from 10 um / 1 um to 16 um / 0.5 um units. The budget still misses the 3 dB margin.
+     - noise bench and its budget in the design notes; phase_noise row, pending until the model exists

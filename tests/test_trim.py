@@ -420,7 +420,7 @@ def test_amplitude_unit_slip(name):
 
 @pytest.mark.parametrize(
     "low_end, high_end, bad_end",
-    [(0.079, 0.081, "low"), (0.081, 0.079, "high"), (0.255, 0.245, "low"), (0.245, 0.255, "high")],
+    [(0.039, 0.041, "low"), (0.041, 0.039, "high"), (0.205, 0.195, "low"), (0.195, 0.205, "high")],
 )
 def test_span_outside_window(low_end, high_end, bad_end):
     with pytest.raises(TrimInputError, match="span") as error:
@@ -428,7 +428,7 @@ def test_span_outside_window(low_end, high_end, bad_end):
     assert error.value.reading == f"f_band0_vtune_{bad_end}_ghz, f_band7_vtune_{bad_end}_ghz"
 
 
-@pytest.mark.parametrize("span", [0.081, 0.245])
+@pytest.mark.parametrize("span", [0.041, 0.195])
 def test_span_inside_window(span):
     choose_band(with_span(span, span))
 

@@ -30,7 +30,7 @@ for i, p in enumerate("iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd vss".spli
 
 UNIT_W = 0.8
 UNIT_L = 0.2
-BASE = 36
+BASE = 38
 BOOST = 16
 DIODE = "w=2u l=0.2u ng=2"
 DEGENERATION = "w=0.5u l=214u"
@@ -73,7 +73,7 @@ note(-100, 250, "iref switch 8u/16u: 60 mV drop at 50 uA (ss), keeps the host so
 nmos("MD", 300, 200, "bias", "bias", "degenerated", DIODE)
 rsil("RD", 300, 300, "degenerated", "vss", DEGENERATION)
 note(280, 120, "diode: 2.5 units at the units' density, 50 uA")
-note(280, 360, "rsil 3 kOhm drops 150 mV like each tail unit's rppd; rsil's 3100 ppm/K against rppd's 170 ppm/K lifts the tails about 0.19 %/K, as the tank's loss needs")
+note(280, 360, "rsil 3 kOhm drops 150 mV like each tail unit's rppd; rsil's 3100 ppm/K against rppd's 170 ppm/K lifts the tails about 0.16 %/K, most of the 0.19 %/K that the tank's loss asks")
 nmos("MOFF", 450, 200, "bias", "enb", "vss", PD)
 
 # precharge of bias; stops itself when the sense finger sinks more than the pull-up
@@ -81,8 +81,8 @@ pmos("MPU1", 600, 200, "pcb", "vss", "vdd", PU)
 nmos("MSE1", 750, 200, "pcb", "bias", "vss", "w=0.3u l=2u ng=1")
 nmos("MPC1", 900, 200, "enbuf", "pcb", "bias", "w=2u l=0.13u ng=1")
 nmos("MPC4", 900, 100, "enbuf", "pcb", "line", "w=1u l=0.13u ng=1")
-note(600, 120, "pull-up 1.2u/4u against sense 1.2u/2u: 8 to 16 uA, so the sense turns the followers off before they carry the line past its final value at ff")
-note(880, 60, "followers 4u on the diode's node and on the line, since at ss and -40 C the line's switch is too weak to charge it in time")
+note(600, 120, "pull-up 0.3u/4u against sense 0.3u/2u: a stronger pair stopped the followers too early at tt and ss")
+note(880, 60, "followers on the diode's node and on the line, since at ss and -40 C the line's switch is too weak to charge it in time; small, so they overshoot less at ff")
 
 # gate-line filter
 rhigh = lambda name, x, y, top, bottom, size: (
@@ -107,7 +107,6 @@ nmos("MS1N", 750, 300, "bias", "lateb", "line", "w=4u l=0.13u ng=2")
 pmos("MS1P", 900, 300, "line", "late", "bias", "w=16u l=0.13u ng=8")
 nmos("MS2N", 1050, 300, "filtered", "late", "line", "w=8u l=0.13u ng=4")
 pmos("MS2P", 1200, 300, "line", "lateb", "filtered", "w=32u l=0.13u ng=16")
-note(750, 200, "MWF pulls slow down once late starts to rise, so the window ends in one sharp edge")
 note(750, 380, "the line swaps from the diode to the filter cap when late rises; with en low it stays on the diode and so is pulled down")
 
 # bit switches
@@ -120,8 +119,8 @@ note(600, 650, "start boost: sixteen more units in each tail, their gates on the
 note(650, 400, "switches scale with the bit's load; PMOS twice NMOS since at ss -40 C the line sits where the NMOS is nearly off")
 
 # tails: base and bits, each one instance over its units with its own source rppd, so each draws its own mismatch
-note(150, 720, "unit 2u/0.5u with 7.5 kOhm rppd in its source: 20 uA, and the drop raises its output resistance against the source node's swing with supply")
-note(150, 745, "base = 36 units for I0 near 0.64 mA, bits 1, 2, 4, 8 units")
+note(150, 720, "unit 0.8u/0.2u with 7.5 kOhm rppd in its source: about 19 uA, and the drop raises its output resistance against the source node's move with supply")
+note(150, 745, "base = 38 units for I0 near 0.71 mA at tt, bits 1, 2, 4, 8 units")
 y = 800
 for side in "pn":
     for k, (name, gate, units) in enumerate([("B", "line", BASE), ("K", "line", BOOST)] + [(str(b), f"bias{b}", 2 ** b) for b in range(4)]):

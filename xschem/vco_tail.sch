@@ -98,7 +98,7 @@ C {sg13g2_pr/rsil.sym} 300 300 0 0 {name=RD w=0.5u l=214u model=rsil body=vss sp
 C {lab_pin.sym} 300 270 0 0 {name=l61 lab=degenerated}
 C {lab_pin.sym} 300 330 0 0 {name=l62 lab=vss}
 T {diode: 2.5 units at the units' density, 50 uA} 280 120 0 0 0.2 0.2 {}
-T {rsil 3 kOhm drops 150 mV like each tail unit's rppd; rsil's 3100 ppm/K against rppd's 170 ppm/K lifts the tails about 0.19 %/K, as the tank's loss needs} 280 360 0 0 0.2 0.2 {}
+T {rsil 3 kOhm drops 150 mV like each tail unit's rppd; rsil's 3100 ppm/K against rppd's 170 ppm/K lifts the tails about 0.16 %/K, most of the 0.19 %/K that the tank's loss asks} 280 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 200 0 0 {name=MOFF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 170 0 0 {name=l63 lab=bias}
 C {lab_pin.sym} 430 200 0 0 {name=l64 lab=enb}
@@ -124,8 +124,8 @@ C {lab_pin.sym} 920 70 0 0 {name=l79 lab=enbuf}
 C {lab_pin.sym} 880 100 0 0 {name=l80 lab=pcb}
 C {lab_pin.sym} 920 130 0 0 {name=l81 lab=line}
 C {lab_pin.sym} 920 100 0 0 {name=l82 lab=vss}
-T {pull-up 1.2u/4u against sense 1.2u/2u: 8 to 16 uA, so the sense turns the followers off before they carry the line past its final value at ff} 600 120 0 0 0.2 0.2 {}
-T {followers 4u on the diode's node and on the line, since at ss and -40 C the line's switch is too weak to charge it in time} 880 60 0 0 0.2 0.2 {}
+T {pull-up 0.3u/4u against sense 0.3u/2u: a stronger pair stopped the followers too early at tt and ss} 600 120 0 0 0.2 0.2 {}
+T {followers on the diode's node and on the line, since at ss and -40 C the line's switch is too weak to charge it in time; small, so they overshoot less at ff} 880 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1050 200 0 0 {name=RF w=0.5e-6 l=735e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 170 0 0 {name=l83 lab=bias}
 C {lab_pin.sym} 1050 230 0 0 {name=l84 lab=filtered}
@@ -194,7 +194,6 @@ C {lab_pin.sym} 1220 270 0 0 {name=l131 lab=filtered}
 C {lab_pin.sym} 1180 300 0 0 {name=l132 lab=lateb}
 C {lab_pin.sym} 1220 330 0 0 {name=l133 lab=line}
 C {lab_pin.sym} 1220 300 0 0 {name=l134 lab=vdd}
-T {MWF pulls slow down once late starts to rise, so the window ends in one sharp edge} 750 200 0 0 0.2 0.2 {}
 T {the line swaps from the diode to the filter cap when late rises; with en low it stays on the diode and so is pulled down} 750 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MTN0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l135 lab=line}
@@ -258,14 +257,14 @@ C {lab_pin.sym} 470 630 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 470 600 0 0 {name=l182 lab=vss}
 T {start boost: sixteen more units in each tail, their gates on the line and their sources cut after the window, so no gate charge reaches the line when it ends} 600 650 0 0 0.2 0.2 {}
 T {switches scale with the bit's load; PMOS twice NMOS since at ss -40 C the line sits where the NMOS is nearly off} 650 400 0 0 0.2 0.2 {}
-T {unit 2u/0.5u with 7.5 kOhm rppd in its source: 20 uA, and the drop raises its output resistance against the source node's swing with supply} 150 720 0 0 0.2 0.2 {}
-T {base = 36 units for I0 near 0.64 mA, bits 1, 2, 4, 8 units} 150 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MBP w=28.8u l=0.2u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit 0.8u/0.2u with 7.5 kOhm rppd in its source: about 19 uA, and the drop raises its output resistance against the source node's move with supply} 150 720 0 0 0.2 0.2 {}
+T {base = 38 units for I0 near 0.71 mA at tt, bits 1, 2, 4, 8 units} 150 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MBP w=30.400000000000002u l=0.2u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l183 lab=srcp}
 C {lab_pin.sym} -20 800 0 0 {name=l184 lab=line}
 C {lab_pin.sym} 20 830 0 0 {name=l185 lab=sbp}
 C {lab_pin.sym} 20 800 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=RBP w=18.0e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=RBP w=19.0e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 870 0 0 {name=l187 lab=sbp}
 C {lab_pin.sym} 100 930 0 0 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MKP w=12.8u l=0.2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -313,12 +312,12 @@ C {lab_pin.sym} 1820 770 0 0 {name=l219 lab=boostp}
 C {lab_pin.sym} 1780 800 0 0 {name=l220 lab=lateb}
 C {lab_pin.sym} 1820 830 0 0 {name=l221 lab=vss}
 C {lab_pin.sym} 1820 800 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1050 0 0 {name=MBN w=28.8u l=0.2u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1050 0 0 {name=MBN w=30.400000000000002u l=0.2u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1020 0 0 {name=l223 lab=srcn}
 C {lab_pin.sym} -20 1050 0 0 {name=l224 lab=line}
 C {lab_pin.sym} 20 1080 0 0 {name=l225 lab=sbn}
 C {lab_pin.sym} 20 1050 0 0 {name=l226 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 1150 0 0 {name=RBN w=18.0e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 1150 0 0 {name=RBN w=19.0e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1120 0 0 {name=l227 lab=sbn}
 C {lab_pin.sym} 100 1180 0 0 {name=l228 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1050 0 0 {name=MKN w=12.8u l=0.2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}

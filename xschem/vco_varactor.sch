@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Varactors: 3 units of 16 um / 0.5 um a side, for a window near 6 % of f: the band step, drift and margins need no more, and a smaller slope lowers the FM noise. L = 0.5 um quarters the channel resistance of 1 um at the same area, which near threshold at ss and -40 C had cost a third of the tank Q} 0 -200 0 0 0.3 0.3 {}
+T {Varactors: 3 units of 16 um / 0.5 um a side, for a window near 6 % of f: the band step, drift and margins need no more, and a smaller slope lowers the FM noise. L = 0.5 um quarters the channel resistance of 1 um at the same gate area} 0 -200 0 0 0.3 0.3 {}
 T {Coupling caps 28 um square, 1.2 pF, so the gates sit at vss and not at the tank's vdd} 0 -170 0 0 0.3 0.3 {}
 T {Gate bias rppd 0.5 um x 6 um, about 3 kOhm. Its 4kTR reaches the gate unfiltered at 1 MHz and tunes through half the tuning slope;} 0 -160 0 0 0.3 0.3 {}
-T {3 kOhm halves that against 6 kOhm for about 2 % less tank Q (noise bench)} 0 -140 0 0 0.3 0.3 {}
+T {3 kOhm halves that noise power against 6 kOhm; the loss it adds is part of the noise bench's tank conductance} 0 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tankp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gatep}
