@@ -22,7 +22,7 @@ class Part:
     band_step_ff: float = 24.0
     varactor_low_ff: float = 0.0
     varactor_high_ff: float = 100.0
-    swing_offset_mvpp: float = 295.0
+    swing_offset_mvpp: float = 285.0
     swing_slope_mvpp: float = 40.0
     buffer_gain: float = NOMINAL_BUFFER_GAIN
 
@@ -90,11 +90,11 @@ def test_known_part():
     assert result.window_ghz == pytest.approx((9.6219, 10.5265), abs=1e-4)
     assert result.code == 11
     assert result.code_position == pytest.approx(11.25)
-    assert result.swing_mvpp == pytest.approx(735.0)
+    assert result.swing_mvpp == pytest.approx(725.0)
 
 
 def test_offset_defeats_proportional_fit():
-    part = Part(swing_offset_mvpp=425.0, swing_slope_mvpp=26.0)
+    part = Part(swing_offset_mvpp=415.0, swing_slope_mvpp=26.0)
     readings = part.readings()
     swing = {code: readings[f"amp_code{code}_mvpp"] / 0.6 for code in (4, 12)}
     proportional = (4 * swing[4] + 12 * swing[12]) / (4**2 + 12**2)
@@ -103,7 +103,7 @@ def test_offset_defeats_proportional_fit():
     result = trim(readings)
 
     assert result.code == 12
-    assert result.swing_mvpp == pytest.approx(737.0)
+    assert result.swing_mvpp == pytest.approx(727.0)
 
 
 def test_band_then_code_steps_match_trim():
@@ -136,7 +136,7 @@ def test_target_swing_parameter():
     result = trim(Part().readings(), target_swing_mvpp=500.0)
 
     assert result.code == 5
-    assert result.swing_mvpp == pytest.approx(495.0)
+    assert result.swing_mvpp == pytest.approx(485.0)
 
 
 @pytest.mark.parametrize("amp_codes", [(2, 10), (10, 2)])
@@ -144,7 +144,7 @@ def test_other_amplitude_codes(amp_codes):
     result = trim(Part().readings(amp_codes), amp_codes=amp_codes)
 
     assert result.code == 11
-    assert result.swing_mvpp == pytest.approx(735.0)
+    assert result.swing_mvpp == pytest.approx(725.0)
 
 
 @pytest.mark.parametrize("amp_codes", [(4, 4), (4, 16), (-1, 12)])
@@ -472,7 +472,7 @@ def test_cli_trimmed():
     lines = run.stdout.splitlines()
     assert lines[:3] == ["decision = trimmed", "band = 3", "code = 11"]
     assert "margin_mhz = 378.1" in lines
-    assert "swing_mvpp = 735.0" in lines
+    assert "swing_mvpp = 725.0" in lines
 
 
 def test_cli_parameters():
