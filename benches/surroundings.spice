@@ -1,12 +1,13 @@
 * Bench surroundings of the macro: its reference current and the next stage
 
 * Host reference: a PMOS mirror that sources 50 uA into iref and stops near vdd when the path is cut.
-* Wide and 2 um long, so it holds 50 uA within 1 % from 1.08 to 1.32 V with the pin near 0.75 V.
+* 16 um wide, so it holds 50 uA within 2 % from 1.08 to 1.32 V with the pin near 0.75 V; its drain capacitance
+* slows the tails after enable, since the pin rises to vdd while en is low, so it is no wider.
 .param reference_current=50u
 .subckt reference iref vdd vss
 ireference gate vss {reference_current}
-xdiode gate gate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-xmirror iref gate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+xdiode gate gate vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xmirror iref gate vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 .ends reference
 
 * Next stage: a CML input pair, one 8 um / 0.13 um gate on each output, and 10 fF of wire

@@ -5,8 +5,8 @@ vddref vddref 0 {vdd}
 
 * host reference, 50 uA from a PMOS mirror
 iref0 pref 0 50u
-xpref pref pref vddref vddref sg13_lv_pmos w=32u l=2u ng=8
-xpout irefx pref vddref vddref sg13_lv_pmos w=32u l=2u ng=8
+xpref pref pref vddref vddref sg13_lv_pmos w=16u l=1u ng=4
+xpout irefx pref vddref vddref sg13_lv_pmos w=16u l=1u ng=4
 viref irefx iref 0
 
 ven enx 0 pwl(0 0 {tedge} 0 {tedge+50p} {vdd})
