@@ -15,7 +15,7 @@ current change with drain voltage without a cascode, and the two resistor types 
 3100 ppm/K and rppd 170 ppm/K, so the tails rise about 0.16 %/K, close to the 0.19 %/K that holds the
 swing of a fixed tank against the inductor's loss. That slope comes from a study deck, not kept in the project, that swept ideal
 bench tails in the whole macro on the schematic: they needed 0.696, 0.795 and 0.895 mA for 700 mVpp at -40,
-27 and 85 C (band 4, tt, the same at 1.08, 1.20 and 1.32 V). The base is 36 units
+27 and 85 C (band 4, tt, the same at 1.08, 1.20 and 1.32 V). The base is 38 units
 and the code adds 1, 2, 4 and 8 units.
 
 The tail gate line is filtered by 2 MOhm of rhigh and a 4 pF MIM cap (20 kHz), which takes the host
@@ -27,7 +27,7 @@ During the window sixteen boost units join each tail, their gates on the line an
 so every code starts in band 7 at ss and 85 C. A follower precharges the diode's node and the line at
 enable and stops on a sense device.
 
-.. list-table:: Tail bench, signoff sim signoff/portlotrim.toml tail, schematic
+.. list-table:: Tail bench in the whole sign-off run of .ci/run, schematic
    :header-rows: 1
 
    * - Figure
@@ -35,21 +35,25 @@ enable and stops on a sense device.
      - ss
      - ff
    * - Code 0, code 15 during the window (mA)
-     - 0.95, 1.24
-     - 0.80, 1.04
-     - 1.06, 1.37
+     - 1.00, 1.28
+     - 0.85, 1.09
+     - 1.10, 1.42
    * - Settling to 1 % at code 15 (ns)
-     - 8.4
-     - 11.8
-     - 10.6
+     - 8.3
+     - 12.3
+     - 11.0
    * - Change from 0.50 to 0.95 V on the source node, code 8 (%)
      - 9.1
-     - 8.7
-     - 9.6
+     - 8.6
+     - 9.5
    * - End of the start window (us)
-     - 339
-     - 279
-     - 426
+     - 337
+     - 274
+     - 423
+   * - Current the boost adds in the window, code 15 (%)
+     - 23
+     - 5
+     - 28
 
 Band bank off level
 -------------------
@@ -461,3 +465,15 @@ Noise bench copies coupled to the running macro
 Supply pushing
    The first cut moved 295 MHz/V with supply at band 3, twice the stretch goal, with the off bank units'
    junctions on vdd as the likely cause. Those now sit on vbank.
+
+Host reference short of headroom at 1.08 V
+   The benches' host reference, a 4 um / 1 um PMOS mirror on its own 1.08 V supply, gave 43.7 uA against
+   47.6 uA at 1.20 V with the pin near 0.75 V (a study deck of the mirror alone), so a part trimmed at
+   1.20 V lost 8 % of its tail current at 1.08 V. A 16 um / 1 um mirror gives 48.4 to 49.8 uA. A
+   32 um / 2 um mirror held it within 1 %, but its drain, charged to vdd while en is low, slowed the tails
+   after enable to 16 ns at ff (whole sign-off run), so the mirror is no wider.
+
+Trim aims above 700 mVpp
+   With the target at 700 mVpp the trim bench at tt gave 552 mVpp at 1.08 V and 85 C, 20 % under the
+   swing at the trim's own conditions, and 7 % above it at 1.32 V and -40 C. The target is now 735 mVpp.
+   At ff the buffer's gain is a few per cent under the nominal 0.602, so ff parts land above the target.

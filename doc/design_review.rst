@@ -130,9 +130,9 @@ that cut.
        The trim only picks codes 0 to 2.
      - high
      - The tail current rises about 0.19 %/K through an rsil degeneration under the diode against rppd
-       degeneration under each tail unit, the base current falls to 36 units with 1-unit code steps so a
-       typical part trims near code 7, and the trim aims at 745 mVpp, where the drift over the grid is
-       centred.
+       degeneration under each tail unit, the code steps are one 19 uA unit on a base of 38, so the trim
+       picks codes 5 to 9 at tt, ss and ff, and the trim aims at 735 mVpp, where the drift over the grid
+       is centred. The benches' host reference was widened, since at 1.08 V it gave 8 % less current.
      - trimmed_swing row over the whole supply and temperature grid; ``make trim-mismatch``
    * - F2
      - The tail current moves 3.8 % per 100 mV of source-node voltage, and the tail bench held the node at
