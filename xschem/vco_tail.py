@@ -20,6 +20,9 @@ def pmos(name, x, y, d, g, s, size, b="vdd"):
 def rsil(name, x, y, top, bottom, size):
     lines.append(f"C {{sg13g2_pr/rsil.sym}} {x} {y} 0 0 {{name={name} {size} model=rsil body=vss spiceprefix=X b=0 m=1}}")
     pin(x, y - 30, top); pin(x, y + 30, bottom)
+def rhigh(name, x, y, top, bottom, size):
+    lines.append(f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name={name} {size} model=rhigh body=vss spiceprefix=X b=0 m=1}}")
+    pin(x, y - 30, top); pin(x, y + 30, bottom)
 def cpara(name, x, y, net, c):
     lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}")
     pin(x, y - 30, net); pin(x, y + 30, "vss")
@@ -60,7 +63,7 @@ def rppd(name, x, y, top, bottom, units):
 nmos("MIEN", 0, 0, "enb", "en", "vss", INV_N); pmos("MIEP", 0, -100, "enb", "en", "vdd", INV_P)
 nmos("MBEN", -150, 0, "enbuf", "enb", "vss", "w=1u l=0.13u ng=1")
 pmos("MBEP", -150, -100, "enbuf", "enb", "vdd", "w=4u l=0.13u ng=2")
-note(-300, -180, "enbuf PMOS 4u: sources both precharge followers, about 0.3 mA for 1 ns")
+note(-300, -180, "enbuf PMOS 4u: sources the precharge followers, about 0.3 mA for 1 ns")
 for k in range(4):
     x = 150 * (k + 1)
     nmos(f"MIN{k}", x, 0, f"ampb{k}", f"amp{k}", "vss", INV_N); pmos(f"MIP{k}", x, -100, f"ampb{k}", f"amp{k}", "vdd", INV_P)
@@ -85,14 +88,11 @@ note(600, 120, "pull-up 0.3u/4u against sense 0.3u/2u: a stronger pair stopped t
 note(880, 60, "followers on the diode's node and on the line, since at ss and -40 C the line's switch is too weak to charge it in time; small, so they overshoot less at ff")
 
 # gate-line filter
-rhigh = lambda name, x, y, top, bottom, size: (
-    lines.append(f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name={name} {size} model=rhigh body=vss spiceprefix=X b=0 m=1}}"),
-    pin(x, y - 30, top), pin(x, y + 30, bottom))
 rhigh("RF", 1050, 200, "bias", "filtered", "w=0.5e-6 l=735e-6")
 lines.append("C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CF model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}")
 pin(1200, 170, "filtered"); pin(1200, 230, "vss")
 
-# start window: the tails take the diode's node directly for about 100 us after enable, while the filter cap charges through RF
+# start window: the tails take the diode's node directly for a few hundred us after enable, while the filter cap charges through RF
 nmos("MWR", 0, 300, "slow", "enb", "vss", "w=1u l=0.13u ng=1")
 pmos("MWS", 150, 300, "slow", "pbias", "vdd", "w=0.15u l=120u ng=1")
 nmos("MWC", 300, 300, "vss", "slow", "vss", "w=20u l=20u ng=2")
@@ -101,7 +101,7 @@ pmos("MWIP", 450, 250, "lateb", "slow", "vdd", "w=0.3u l=2u ng=1")
 nmos("MWLN", 600, 300, "late", "lateb", "vss", INV_N)
 pmos("MWLP", 600, 250, "late", "lateb", "vdd", INV_P)
 pmos("MWF", 750, 250, "slow", "lateb", "vdd", "w=0.15u l=1u ng=1")
-note(0, 380, "MWS copies the 50 uA of pbias at 1/1000: a few nA into 5 pF, so the window lasts a few hundred us, 20 filter time constants; the long-L inverter keeps its crowbar small while slow crosses")
+note(0, 380, "MWS copies the 50 uA of pbias at 1/1000: a few nA into 10 pF, so the window lasts a few hundred us, 20 filter time constants; the long-L inverter keeps its crowbar small while slow crosses")
 note(750, 200, "MWF pulls slow up once lateb starts to fall, so the window ends in one sharp edge")
 nmos("MS1N", 750, 300, "bias", "lateb", "line", "w=4u l=0.13u ng=2")
 pmos("MS1P", 900, 300, "line", "late", "bias", "w=16u l=0.13u ng=8")

@@ -36,7 +36,7 @@ C {lab_pin.sym} -130 -130 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -170 -100 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} -130 -70 0 0 {name=l15 lab=enbuf}
 C {lab_pin.sym} -130 -100 0 0 {name=l16 lab=vdd}
-T {enbuf PMOS 4u: sources both precharge followers, about 0.3 mA for 1 ns} -300 -180 0 0 0.2 0.2 {}
+T {enbuf PMOS 4u: sources the precharge followers, about 0.3 mA for 1 ns} -300 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=MIN0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -30 0 0 {name=l17 lab=ampb0}
 C {lab_pin.sym} 130 0 0 0 {name=l18 lab=amp0}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 770 220 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 730 250 0 0 {name=l116 lab=lateb}
 C {lab_pin.sym} 770 280 0 0 {name=l117 lab=slow}
 C {lab_pin.sym} 770 250 0 0 {name=l118 lab=vdd}
-T {MWS copies the 50 uA of pbias at 1/1000: a few nA into 5 pF, so the window lasts a few hundred us, 20 filter time constants; the long-L inverter keeps its crowbar small while slow crosses} 0 380 0 0 0.2 0.2 {}
+T {MWS copies the 50 uA of pbias at 1/1000: a few nA into 10 pF, so the window lasts a few hundred us, 20 filter time constants; the long-L inverter keeps its crowbar small while slow crosses} 0 380 0 0 0.2 0.2 {}
 T {MWF pulls slow up once lateb starts to fall, so the window ends in one sharp edge} 750 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 300 0 0 {name=MS1N w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 270 0 0 {name=l119 lab=bias}
