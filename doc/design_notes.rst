@@ -206,6 +206,59 @@ here turns into text, so the limit is the 1.32 V supply maximum. The pair's drai
 vdd with the tank, reaches 1.62 V there, and is printed as junction_v and not judged, since a reverse-biased
 junction is no oxide stress.
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench where the sign-off corners do not reach, from
+``benches/crossings.toml``: tail, buffer, bandcap (the core extracted, with its bias) and osc (the whole
+macro, band 3, code 8). The table is its run on the revision that the clean-clone CI run in the README
+judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Tail settling, buffer bias settling (ns)
+     - Tail change over the source range (%)
+     - Buffer gain, headroom (mV)
+     - Band steps, least and largest
+     - osc: GHz, output mVpp
+   * - ss, 1.08 V, 85 C
+     - 13.6, 11.8
+     - 9.0
+     - 0.667, 71
+     - 0.995, 1.006
+     - 9.761, 432
+   * - ff, 1.08 V, 85 C
+     - 1.4, 5.3
+     - 9.6
+     - 0.589, 214
+     - 0.995, 1.006
+     - 10.070, 445
+   * - ff, 1.32 V, -40 C
+     - 7.8, 7.5
+     - 9.3
+     - 0.527, 384
+     - 0.995, 1.007
+     - 10.011, 477
+   * - ss, -40 C, res and cap bcs
+     - 11.0, 9.6
+     - 9.5
+     - 0.517, 141
+     - 0.995, 1.006
+     - 10.234, 385
+   * - ff, 85 C, res and cap wcs
+     - 11.3, 10.5
+     - 8.8
+     - 0.646, 285
+     - 0.995, 1.006
+     - 9.619, 496
+
+Every block works at every crossing. The settling rows miss there as they do at the sign-off corners
+(see line too slow at ss and fast corners), and every other figure holds its row's limit. The buffer's gain
+spans 0.52 to 0.67 across the crossings against the trim's nominal 0.602, which is the largest error the
+trim carries into the swing.
+
 Transient step and length of the trim bench
 -------------------------------------------
 
