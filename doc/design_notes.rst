@@ -11,18 +11,18 @@ Tail bias
 
 The tail is a simple NMOS mirror from the host's 50 uA. Each unit (0.8 um / 0.2 um) has 7.5 kOhm of rppd
 in its source, and the diode (2.5 units) has the same 150 mV drop in rsil. The drop halves the units'
-current change with drain voltage without a cascode, and the two resistor types set the temperature slope: rsil rises
-3100 ppm/K and rppd 170 ppm/K, so the tails rise about 0.16 %/K, close to the 0.19 %/K that holds the
-swing of a fixed tank against the inductor's loss. That slope comes from a study deck, not kept in the project, that swept ideal
-bench tails in the whole macro on the schematic: they needed 0.696, 0.795 and 0.895 mA for 700 mVpp at -40,
-27 and 85 C (band 4, tt, the same at 1.08, 1.20 and 1.32 V). The base is 38 units
-and the code adds 1, 2, 4 and 8 units.
+current change with drain voltage without a cascode, and the two resistor types set the temperature slope.
+rsil rises 3100 ppm/K and rppd 170 ppm/K, so the tails rise about 0.16 %/K, close to the 0.19 %/K that
+holds the swing of a fixed tank against the inductor's loss. That slope comes from a study deck, not kept
+in the project, that swept ideal bench tails in the whole macro on the schematic. They needed 0.696, 0.795
+and 0.895 mA for 700 mVpp at -40, 27 and 85 C (band 4, tt, the same at 1.08, 1.20 and 1.32 V). The base is
+38 units and the code adds 1, 2, 4 and 8 units.
 
 The tail gate line is filtered by 2 MOhm of rhigh and a 4 pF MIM cap (20 kHz), which takes the host
 reference's and the diode's 1 MHz noise off the tails. A filter that slow cannot follow an enable edge, so
 for a start window of a few hundred microseconds the line takes the diode's node directly through a
 switch, while the cap charges through the resistor. A copy of the buffer's 50 uA PMOS leg at 1/1000
-charges a 5 pF node that ends the window, and a weak feedback device makes that end one sharp edge.
+charges a 10 pF node that ends the window, and a weak feedback device makes that end one sharp edge.
 During the window sixteen boost units join each tail, their gates on the line and their sources switched,
 so every code starts in band 7 at ss and 85 C. A follower precharges the diode's node and the line at
 enable and stops on a sense device.
@@ -190,7 +190,8 @@ ngspice has no periodic noise analysis, so the noise current comes from the oper
 
 At ss and 85 C the swing at code 8 is 512 mVpp; a part trimmed to about 700 mVpp there would have a white
 term about 2.7 dB lower, if the noise current stayed the same. The tail filter took the tails' noise from
-about 90 to 20 pA/rtHz each (a .noise run of one tail at tt with the bench's reference, in a study deck not kept in the project), and its term is now
+about 90 to 20 pA/rtHz each (a .noise run of one tail at tt with the bench's reference, in a study
+deck not kept in the project), and its term is now
 far below the others. The gate resistors went from 6 to 3 kOhm. The worst sum, -100.6 dBc/Hz at ff, misses
 the 3 dB margin to -100, and tt misses -104 by a few tenths. Both are set by the varactor's steep low end at
 ff, where the channel inverts near 0.2 V. A varactor whose units are biased at two gate levels would spread
@@ -335,8 +336,8 @@ together and counts each as one core, so each sample runs its readings on two wo
 Capacitance per tank node
 -------------------------
 
-This table belongs to the first cut's schematic (0.45 nH, 40 um bank switches, 10 um / 1 um varactors). It was measured in AC runs of each block alone, outside CI, with the kit's models at 10 GHz, tt and
-27 C. Each block's tank nodes were held at vdd and driven differentially (a tank node sees twice the
+This table belongs to the first cut's schematic (0.45 nH, 40 um bank switches, 10 um / 1 um varactors).
+It was measured in AC runs of each block alone, outside CI, with the kit's models at 10 GHz, tt and 27 C. Each block's tank nodes were held at vdd and driven differentially (a tank node sees twice the
 differential capacitance). The pair ran at 0.8 mA a side from ideal bench tails, the varactor at vtune 0.6 V
 and the bank at band 3.
 
@@ -373,8 +374,8 @@ A third unit brought it to 1130 fF and 9.98 GHz, and the whole macro runs at 9.9
 Start-up against its noise
 --------------------------
 
-This run belongs to the first cut's schematic. The startup bench drives the tank with a seeded differential noise current whose density comes from a
-.noise run of the enabled macro (11.5 pA/rtHz at ss and -40 C, 14.5 pA/rtHz at ss and 85 C), plus a 2 fC
+This run belongs to the first cut's schematic. The startup bench drives the tank with a seeded
+differential noise current whose density comes from a .noise run of the enabled macro (11.5 pA/rtHz at ss and -40 C, 14.5 pA/rtHz at ss and 85 C), plus a 2 fC
 imbalance 2 ns after enable. The table gives t90 at amplitude code 0 with that noise scaled, from
 ``signoff sim signoff/portlotrim.toml startup --corner ss --at noise_scale=0.1,10`` and, for the plain
 noise, the whole sign-off run.

@@ -113,7 +113,7 @@ and `signoff run` starts all six together. The noise bench is not run by CI, bec
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V; vdd also feeds the inductor's centre tap |
-| iref | input | the host sources 50 uA into it, with the pin near 0.75 V; with en low the path is cut and the pin may rise to vdd |
+| iref | input | the host sources 50 uA into it at about 0.75 V; with en low the path is cut and the pin may rise to vdd |
 | en | input | high runs the oscillator and buffer, low leaves only leakage |
 | vtune | input | varactor control, used from 0.2 V to vdd - 0.2 V |
 | band2, band1, band0 | input | band code, 0 is the highest frequency |
