@@ -337,7 +337,8 @@ Capacitance per tank node
 -------------------------
 
 This table belongs to the first cut's schematic (0.45 nH, 40 um bank switches, 10 um / 1 um varactors).
-It was measured in AC runs of each block alone, outside CI, with the kit's models at 10 GHz, tt and 27 C. Each block's tank nodes were held at vdd and driven differentially (a tank node sees twice the
+It was measured in AC runs of each block alone, outside CI, with the kit's models at 10 GHz, tt and 27 C.
+Each block's tank nodes were held at vdd and driven differentially (a tank node sees twice the
 differential capacitance). The pair ran at 0.8 mA a side from ideal bench tails, the varactor at vtune 0.6 V
 and the bank at band 3.
 
@@ -375,7 +376,8 @@ Start-up against its noise
 --------------------------
 
 This run belongs to the first cut's schematic. The startup bench drives the tank with a seeded
-differential noise current whose density comes from a .noise run of the enabled macro (11.5 pA/rtHz at ss and -40 C, 14.5 pA/rtHz at ss and 85 C), plus a 2 fC
+differential noise current whose density comes from a .noise run of the enabled macro (11.5 pA/rtHz at ss
+and -40 C, 14.5 pA/rtHz at ss and 85 C), plus a 2 fC
 imbalance 2 ns after enable. The table gives t90 at amplitude code 0 with that noise scaled, from
 ``signoff sim signoff/portlotrim.toml startup --corner ss --at noise_scale=0.1,10`` and, for the plain
 noise, the whole sign-off run.
