@@ -160,9 +160,10 @@ that cut.
      - At ff, -40 C, 1.32 V and code 15 the tank swings 1615 mVpp, an off bank switch's drain reaches 1.60 V
        against its grounded gate, and a varactor sees 1.42 V.
      - medium
-     - The off switch nodes hang from vbank, the buffer's common-mode level near 0.9 V, in place of vdd, and
-       the varactor window top stays at vdd - 0.2 V. The pair's drain-to-bulk junction rides on vdd with
-       the tank and is printed, not judged.
+     - The off switch nodes hang from vbank, the buffer's common-mode level near 0.9 V, in place of vdd,
+       which brings the switch to 1.08 V. The varactor still sees 1.34 V at vtune 1.12 V, which stays open
+       until its gates are biased above ground from a quiet level. The pair's drain-to-bulk junction rides
+       on vdd with the tank and is printed, not judged.
      - device_stress row at ff, -40 C, both window ends
    * - F6
      - The phase noise reaches about -101 dBc/Hz at ss, mostly from the tails' 1 MHz noise through the
