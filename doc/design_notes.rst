@@ -260,6 +260,45 @@ Every block works at every crossing. The settling rows miss there as they do at 
 spans 0.52 to 0.67 across the crossings against the trim's nominal 0.602, which is the largest error the
 trim carries into the swing.
 
+Trim over mismatch
+------------------
+
+``make trim-mismatch`` ran the trim bench at 10 fixed-seed samples at each of tt, ss and ff (extracted core,
+70 minutes on 8 cores), on the revision that the clean-clone CI run in the README judged. Each sample was
+trimmed once at 27 C and 1.20 V and checked at every pair of 1.08, 1.20, 1.32 V and -40, 27, 85 C. No sample
+was missed by the trim, and every margin and swing held its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 10 samples (least, median, largest)
+     - tt
+     - ss
+     - ff
+   * - Band code
+     - 4, 4, 4
+     - 3, 3, 3
+     - 6, 6, 6
+   * - Amplitude code
+     - 3, 6, 9
+     - 2, 5.5, 8
+     - 5, 8, 11
+   * - Least margin over the grid (MHz)
+     - 245.7, 249.8, 254.5
+     - 224.5, 227.8, 233.4
+     - 174.8, 176.9, 181.7
+   * - Lowest swing over the grid (mVpp)
+     - 635.9, 662.0, 692.1
+     - 597.8, 631.5, 659.0
+     - 628.0, 675.2, 709.1
+   * - Highest swing over the grid (mVpp)
+     - 747.6, 761.3, 784.1
+     - 708.4, 731.0, 752.7
+     - 793.5, 814.0, 830.6
+
+The least margins and lowest swings sit at 1.08 V and 85 C, the highest swings at 1.32 V. The ff parts'
+highest swing comes within 10 mV of 840 mVpp, because the buffer's gain at ff is under the trim's nominal.
+
 Transient step and length of the trim bench
 -------------------------------------------
 
