@@ -85,7 +85,7 @@ else
   set ok = 0
 end
 
-* filter swap, code 15: the line leaves the diode for the filter cap tens of us after enable
+* filter swap, code 15: the line leaves the diode for the filter cap a few hundred us after enable
 tran 100n 1.5m
 let ip = -i(vsrcp)
 let swap = -1
