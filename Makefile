@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LEAVES := vco_pair vco_varactor vco_bank vco_tail vco_buffer
+LEAVES := vco_pair vco_varactor vco_bank vco_tail vco_buffer vco_gatebias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlist sim test clean layout layout-png

@@ -27,8 +27,9 @@ rband0 band0_drive band0 1k
 * tank nodes held at vdd, as the inductor's centre tap holds them, and driven differentially
 vtankp tankp vdd dc 0 ac 0.5
 vtankn tankn vdd dc 0 ac -0.5
-xcore tankp tankn srcp srcn vtune band2 band1 band0 vbank vdd 0 vco_core
-xtail iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd 0 vco_tail
+xcore tankp tankn srcp srcn vtune band2 band1 band0 vbank gate_low gate_high vdd 0 vco_core
+xgatebias bias gate_low gate_high 0 vco_gatebias
+xtail iref en amp3 amp2 amp1 amp0 srcp srcn nbias bias vdd 0 vco_tail
 xbuffer tankp tankn outp outn nbias vdd 0 en vbank vco_buffer
 xnext outp outn vdd 0 next_stage
 

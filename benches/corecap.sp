@@ -12,6 +12,10 @@ vband1 band1_drive 0 0
 rband1 band1_drive band1 1k
 vband0 band0_drive 0 0
 rband0 band0_drive band0 1k
+vgate_low gate_low_drive 0 0.05
+rgate_low gate_low_drive gate_low 1k
+vgate_high gate_high_drive 0 0.3
+rgate_high gate_high_drive gate_high 1k
 
 * tails as ideal sinks
 isrcp srcp 0 0.8m
@@ -20,7 +24,7 @@ isrcn srcn 0 0.8m
 * both tank nodes at vdd; one carries the AC signal while the other is AC ground
 vtankp tankp vdd dc 0 ac 1
 vtankn tankn vdd dc 0 ac 0
-xcore tankp tankn srcp srcn vtune band2 band1 band0 vbank vdd 0 vco_core
+xcore tankp tankn srcp srcn vtune band2 band1 band0 vbank gate_low gate_high vdd 0 vco_core
 
 .control
 set num_threads=1

@@ -6,7 +6,8 @@ noise: tank loss, noise sources and the slopes that turn them into phase noise
 * each driven differentially, with pins of their own so that nothing couples them to the running macro
 vcopyp copyp 0 dc 0 ac 0.5
 vcopyn copyn 0 dc 0 ac -0.5
-xcopycore copyp copyn 0 0 copytune copyband2 copyband1 copyband0 copybank vdd 0 vco_core
+xcopycore copyp copyn 0 0 copytune copyband2 copyband1 copyband0 copybank copylow copyhigh vdd 0 vco_core
+xcopygatebias copytailbias copylow copyhigh 0 vco_gatebias
 vcopybank copybank 0 0.9
 vcopytune copytune_drive 0 {vtune_level}
 rcopytune copytune_drive copytune 1k
@@ -26,7 +27,7 @@ xcopycoil coilp coiln vdd tank_inductor
 * tail copy with its own host reference: both sources on one supply, whose current a noiseless sense reads,
 * so the noise is that of their sum
 xtailreference tailiref host 0 reference
-xcopytail tailiref vdd copyamp3 copyamp2 copyamp1 copyamp0 tailsum tailsum copytailnbias vdd 0 vco_tail
+xcopytail tailiref vdd copyamp3 copyamp2 copyamp1 copyamp0 tailsum tailsum copytailnbias copytailbias vdd 0 vco_tail
 vcopyamp3 copyamp3 0 {vdd*amp3}
 vcopyamp2 copyamp2 0 {vdd*amp2}
 vcopyamp1 copyamp1 0 {vdd*amp1}
@@ -36,26 +37,30 @@ hsense tailsensed 0 vsense 1
 xcopytailload copytailnbias copytailnbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
 iprobe xdut.tankp xdut.tankn dc 0 ac 1
+
+* Extra tail current for the slope against it: sinks beside the tails, since a step of the host reference
+* would also move the varactor's gate levels, which their filter holds still at 1 MHz.
+.param extra_current=0
+iextrap xdut.srcp 0 {extra_current}
+iextran xdut.srcn 0 {extra_current}
 .ic v(xdut.tankp)={vdd+0.01} v(xdut.tankn)={vdd-0.01}
 
 .control
 set num_threads=1
 let supply = @vdd[dc]
-let frequencies = vector(7)
+let frequencies = vector(10)
 let swing = -1
 let runs = 0
 let run = 0
 let tail_current = -1
-let tunes = vector(7)
-let tunes[0] = 0.2
-let tunes[1] = 0.24
-let tunes[2] = supply / 2
-let tunes[3] = supply / 2 + 0.04
-let tunes[4] = supply / 2
-let tunes[5] = supply - 0.24
-let tunes[6] = supply - 0.2
-let references = vector(7) * 0 + 50e-6
-let references[4] = 51e-6
+let tunes = vector(10)
+let point = 0
+while point lt 9
+  let tunes[point] = 0.2 + point * (supply - 0.4) / 8
+  let point = point + 1
+end
+let tunes[9] = supply / 2
+let extras = vector(10) * 0
 
 * tank conductance and susceptance at 10 GHz
 ac lin 1 10g 10g
@@ -77,10 +82,19 @@ noise v(xdut.tankp, xdut.tankn) iprobe lin 1 10e9 10e9
 let tank_noise_pa = inoise_spectrum * 1e12
 echo "tank_noise_pa = $&tank_noise_pa"
 
-* varactor gate noise at 1 MHz, one gate
-noise v(xdut.xcore.xvaractor_gatep) iprobe lin 1 1e6 1e6
+* varactor gate noise at 1 MHz, one gate of each group, and the two gate levels
+noise v(xdut.xcore.xvaractor_gatep_low) iprobe lin 1 1e6 1e6
 let gate_noise_nv = onoise_spectrum * 1e9
 echo "gate_noise_nv = $&gate_noise_nv"
+noise v(xdut.xcore.xvaractor_gatep_high) iprobe lin 1 1e6 1e6
+let gate_noise_nv = onoise_spectrum * 1e9
+echo "gate_noise_nv = $&gate_noise_nv"
+noise v(xdut.gate_low) iprobe lin 1 1e6 1e6
+let level_noise_nv = onoise_spectrum * 1e9
+echo "level_noise_nv = $&level_noise_nv"
+noise v(xdut.gate_high) iprobe lin 1 1e6 1e6
+let level_noise_nv = onoise_spectrum * 1e9
+echo "level_noise_nv = $&level_noise_nv"
 
 * noise of the two tails' summed current at 1 MHz, and their current
 noise v(tailsensed) iprobe lin 1 1e6 1e6
@@ -89,15 +103,15 @@ echo "tail_noise_pa = $&tail_noise_pa"
 op
 let tail_ma = -i(vsense) * 1000 / 2
 let const.tail_current = tail_ma
+let const.extras[9] = 0.02 * tail_ma / 1000
 echo "tail_ma = $&tail_ma"
 
-* frequencies from transients: vtune 40 mV apart at both window ends and the middle, and the host reference
-* 2 % high at the middle for the slope against tail current
-while const.run lt 7
+* frequencies from transients: vtune at nine points over the window, and 2 % more tail current at the middle
+while const.run lt 10
   let level = const.tunes[const.run]
-  let reference = const.references[const.run]
+  let extra = const.extras[const.run]
   alterparam vtune_level = $&level
-  alterparam reference_current = $&reference
+  alterparam extra_current = $&extra
   reset
   save xdut.tankp xdut.tankn
   tran 2p 9n 0 2p
@@ -112,26 +126,29 @@ while const.run lt 7
     let const.frequencies[const.run] = 35 / (last - first)
     let const.runs = const.runs + 1
   end
-  if const.run eq 2
+  if const.run eq 4
     let const.swing = tank_pp
   end
   let const.run = const.run + 1
 end
 
 setplot const
-if runs eq 7 and swing gt 0
-  let frequency_ghz = frequencies[2] / 1e9
+if runs eq 10 and swing gt 0
+  let frequency_ghz = frequencies[4] / 1e9
   let tank_mvpp = swing * 1000
-  let current_slope_ghz_per_ma = (frequencies[4] - frequencies[2]) / (0.02 * tail_current) / 1e9
-  let tuning_low = (frequencies[1] - frequencies[0]) / 0.04 / 1e9
-  let tuning_middle = (frequencies[3] - frequencies[2]) / 0.04 / 1e9
-  let tuning_high = (frequencies[6] - frequencies[5]) / 0.04 / 1e9
+  let current_slope_ghz_per_ma = (frequencies[9] - frequencies[4]) / (0.02 * tail_current) / 1e9
   echo "frequency_ghz = $&frequency_ghz"
   echo "tank_mvpp = $&tank_mvpp"
   echo "current_slope_ghz_per_ma = $&current_slope_ghz_per_ma"
-  echo "tuning_low_ghz_per_v = $&tuning_low"
-  echo "tuning_middle_ghz_per_v = $&tuning_middle"
-  echo "tuning_high_ghz_per_v = $&tuning_high"
+  let point = 0
+  while point lt 8
+    let next = point + 1
+    let tuning = (frequencies[next] - frequencies[point]) / (tunes[next] - tunes[point]) / 1e9
+    let shown = tunes[point]
+    echo "from vtune $&shown V:"
+    echo "tuning_ghz_per_v = $&tuning"
+    let point = point + 1
+  end
 end
 .endc
 .end

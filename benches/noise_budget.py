@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase-noise estimate at 1 MHz from the noise bench's figures: Leeson's white term and three FM terms."""
+"""Phase-noise estimate at 1 MHz from the noise bench's figures: Leeson's white term and four FM terms."""
 
 import math
 import os
@@ -11,9 +11,10 @@ BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
 VTUNE_SOURCE_OHM = 1e3
 NEEDED = (
-    "rp_ohm", "q_loaded", "tank_noise_pa", "gate_noise_nv", "tail_noise_pa", "frequency_ghz", "tank_mvpp",
-    "current_slope_ghz_per_ma", "tuning_low_ghz_per_v", "tuning_middle_ghz_per_v", "tuning_high_ghz_per_v",
+    "rp_ohm", "q_loaded", "tank_noise_pa", "tail_noise_pa", "frequency_ghz", "tank_mvpp", "current_slope_ghz_per_ma",
 )
+# one gate of each varactor group, the two gate levels, and the tuning slope over eight steps of the window
+REPEATED = {"gate_noise_nv": 2, "level_noise_nv": 2, "tuning_ghz_per_v": 8}
 
 
 def dbc(value):
@@ -34,13 +35,17 @@ def fm(slope_hz_per_unit, noise_per_hz, offset_hz=OFFSET_HZ):
 def budget(figures, temperature_c):
     kelvin = temperature_c + 273.15
     frequency = figures["frequency_ghz"] * 1e9
-    tuning = 1e9 * max(abs(figures[name]) for name in ("tuning_low_ghz_per_v", "tuning_middle_ghz_per_v",
-                                                      "tuning_high_ghz_per_v"))
+    tuning = 1e9 * max(abs(slope) for slope in figures["tuning_ghz_per_v"])
+    gate_noise = max(figures["gate_noise_nv"]) * 1e-9
+    level_noise = max(figures["level_noise_nv"]) * 1e-9
     terms = {
         "white": white((figures["tank_noise_pa"] * 1e-12) ** 2, figures["rp_ohm"], figures["q_loaded"],
                        figures["tank_mvpp"] * 1e-3, frequency),
-        # each gate's resistor moves half the varactor, and the two are uncorrelated
-        "gates": fm(tuning / 2, 2 * (figures["gate_noise_nv"] * 1e-9) ** 2),
+        # Each side's groups move half the varactor between them, from uncorrelated resistors; taking the
+        # steepest total slope for each side bounds the sum of the groups' squares.
+        "gates": fm(tuning / 2, 2 * gate_noise ** 2),
+        # a level is common to both sides, and its group moves at most the whole slope
+        "levels": fm(tuning, level_noise ** 2),
         "vtune": fm(tuning, 4 * BOLTZMANN * kelvin * VTUNE_SOURCE_OHM),
         # both tails move together: half their summed noise current against the slope of one tail
         "tail": fm(figures["current_slope_ghz_per_ma"] * 1e12, (figures["tail_noise_pa"] * 1e-12 / 2) ** 2),
@@ -56,7 +61,13 @@ def read_figures(text):
         if not found:
             raise ValueError(f"noise budget: no figure {name} in the run's log")
         figures[name] = float(found[-1])
-        if not math.isfinite(figures[name]):
+    for name, count in REPEATED.items():
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+        if len(found) != count:
+            raise ValueError(f"noise budget: {len(found)} figures {name} in the run's log, not {count}")
+        figures[name] = [float(value) for value in found]
+    for name, value in figures.items():
+        if not all(math.isfinite(number) for number in (value if isinstance(value, list) else [value])):
             raise ValueError(f"noise budget: {name} is not finite")
     for name in ("rp_ohm", "q_loaded", "tank_noise_pa", "frequency_ghz", "tank_mvpp"):
         if figures[name] <= 0:

@@ -19,7 +19,7 @@ while const.point lt 2
   let level = const.tunes[const.point]
   alterparam vtune_level = $&level
   reset
-  save xdut.tankp xdut.tankn xdut.srcp xdut.srcn vtune xdut.vbank band0 xdut.xcore.xvaractor_gatep xdut.xcore.xvaractor_gaten xdut.xcore.xbank_a0 xdut.xcore.xbank_b0 xdut.xtail.line xdut.xtail.sbp vdd
+  save xdut.tankp xdut.tankn xdut.srcp xdut.srcn vtune xdut.vbank band0 xdut.xcore.xvaractor_gatep_low xdut.xcore.xvaractor_gaten_low xdut.xcore.xvaractor_gatep_high xdut.xcore.xvaractor_gaten_high xdut.xcore.xbank_a0 xdut.xcore.xbank_b0 xdut.xtail.line xdut.xtail.sbp vdd
   tran 2p 10n 0 2p
   let tankp = v(xdut.tankp)
   let tankn = v(xdut.tankn)
@@ -52,9 +52,13 @@ while const.point lt 2
   let bank = bank * (bank ge x) + x * (x gt bank)
 
   * varactor: gate against its channel, source, drain and bulk, all on vtune
-  let x = abs(v(xdut.xcore.xvaractor_gatep) - tune)
+  let x = abs(v(xdut.xcore.xvaractor_gatep_low) - tune)
   let varactor = x
-  let x = abs(v(xdut.xcore.xvaractor_gaten) - tune)
+  let x = abs(v(xdut.xcore.xvaractor_gaten_low) - tune)
+  let varactor = varactor * (varactor ge x) + x * (x gt varactor)
+  let x = abs(v(xdut.xcore.xvaractor_gatep_high) - tune)
+  let varactor = varactor * (varactor ge x) + x * (x gt varactor)
+  let x = abs(v(xdut.xcore.xvaractor_gaten_high) - tune)
   let varactor = varactor * (varactor ge x) + x * (x gt varactor)
 
   * tail: drain on the source node against gate and source

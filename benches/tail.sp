@@ -29,7 +29,10 @@ xbuf1 bufd nbias 0 0 sg13_lv_nmos w=60u l=0.5u ng=30
 xbuf2 bufd nbias 0 0 sg13_lv_nmos w=60u l=0.5u ng=30
 vbuf bufd 0 0.45
 
-xdut iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd 0 vco_tail
+xdut iref en amp3 amp2 amp1 amp0 srcp srcn nbias bias vdd 0 vco_tail
+
+* the varactor gate levels' load on bias, about 0.4 uA
+rgatebias bias 0 2meg
 
 .control
 set num_threads=1

@@ -66,12 +66,12 @@ at ff, -40 C and 1.32 V, and carried the junctions' capacitance with supply. The
 Centring after extraction
 -------------------------
 
-The drawn core added about 110 fF to each tank node at band 0, and the osc bench read 9.42 GHz at tt
-(extracted core, band 3, code 8, vtune 0.6 V) against 9.97 GHz on the schematic. The inductor went from
-0.45 to 0.415 nH, which keeps the core as drawn. The varactor units went from 10 um / 1 um to
-16 um / 0.5 um for less channel resistance at the same gate area, and from 30 to 24 um of gate a side for
-a window near 6 % of f. The table is from
-``signoff sim signoff/portlotrim.toml osc --corner tt --at band=0,3,7 --at vtune_level=0.2,0.54,0.88``
+The first drawn core added about 110 fF to each tank node at band 0, and the osc bench read 9.42 GHz at tt
+(extracted core, band 3, code 8, vtune 0.6 V) against 9.97 GHz on the schematic. The varactor units went
+from 10 um / 1 um to 16 um / 0.5 um for less channel resistance at the same gate area, and from 30 to 24 um
+of gate a side for a window near 6 % of f. With the two-level varactor (see varactor gate levels) the
+inductor is 0.435 nH. The table is from
+``signoff sim signoff/portlotrim.toml osc --corner tt --at band=0,3,7 --at vtune_level=0.2,0.6,1.0``
 (extracted core, code 8).
 
 .. list-table::
@@ -79,36 +79,73 @@ a window near 6 % of f. The table is from
 
    * - Band
      - vtune 0.2 V (GHz)
-     - vtune 0.54 V (GHz)
-     - vtune 0.88 V (GHz)
+     - vtune 0.6 V (GHz)
+     - vtune 1.0 V (GHz)
    * - 0
-     - 10.982
-     - 10.425
-     - 10.334
+     - 10.746
+     - 10.442
+     - 10.106
    * - 3
-     - 10.539
-     - 10.028
-     - 9.953
+     - 10.304
+     - 10.033
+     - 9.732
    * - 7
-     - 10.026
-     - 9.571
-     - 9.509
+     - 9.796
+     - 9.562
+     - 9.299
 
-Most of the tuning lies between 0.2 and 0.5 V, where the PMOS channel inverts, so the slope there is three
-to five times the window's average. That steep part sets the varactor terms of the phase-noise budget.
+Varactor gate levels
+--------------------
+
+With every varactor gate at 0 V, most of the tuning lay between vtune 0.2 and 0.5 V, where the PMOS
+channel inverts, and the slope there reached about 1.9 GHz/V at tt and ff, three to five times the
+window's average. Each side now has two groups of 24 um / 0.5 um, with their own 0.6 pF coupling caps and
+gate resistors: the low group's gates sit near 0.07 V and the high group's near 0.36 V, so one group
+inverts in the lower half of the window and the other in the upper half. The window's tuning became
+nearly linear, and the steepest slope halved. The low level also keeps the oxide under the supply
+maximum at the window's top (see device stress).
+
+``vco_gatebias`` makes both levels from the tail's diode node, which the host's reference holds and vdd
+does not move. A 1 um / 1 um PMOS diode hangs under that node and feeds about 1.9 MOhm of rhigh, so
+gate_high sits one PMOS |Vgs| under one NMOS Vgs and rhigh's divider gives gate_low. The level moves
+little with process and rises about 0.55 mV/K, where the varactor's own threshold falls. Each level then
+passes 4 MOhm of rhigh into 8 pF of MIM (5 kHz), because a level moves its group as vtune does. The
+levels measured (schematic operating points, a study deck not kept in the project) 0.070 and 0.361 V at
+tt, 0.067 and 0.349 V at ss and -40 C, 0.072 and 0.361 V at ff and 85 C, and gate_high moved 6.5 mV from
+1.08 to 1.32 V. The filters' time constant is 32 us, so the frequency settles within about 150 us of
+enable.
+
+A first version took the levels from vbank, the buffer's common-mode level, through a PMOS diode. It
+tracked the varactor's threshold over process better, but vbank moves about 0.4 V per volt of supply
+through its rppd feed, and supply pushing rose from 105 to 266 MHz/V (whole sign-off run). A second
+version fed NMOS diodes from a copy of the tail's PMOS bias; its levels moved the wrong way over process,
+and the short mirrors still let them follow vdd. With a 4 um / 1 um diode gate_high sat near 0.41 V at tt,
+and the trim bench at ss predicted only 176 and 181 MHz of margin, under the procedure's 205 MHz
+acceptance, so both ss parts were reported as misses. The 1 um / 1 um diode lowers both levels by about
+45 mV, which gives the window more range at ss (218 and 223 MHz predicted) and costs 0.2 dB of the
+budget at ff.
+
+The study that chose the levels ran the osc bench's deck on the schematic with 110 fF per tank node for
+the wiring and ideal level sources, outside the project. At tt, levels of 0 V gave 640 MHz over the window
+with a peak of 1.97 GHz/V, and 0.05 and 0.35 V gave 654 MHz with a peak of 1.11 GHz/V. Wider levels (0.15 and
+0.55 V) flattened ff further but left ss at -40 C only 350 MHz of window at 1.08 V, so the high level stays
+near 0.36 V. The gate resistors went from 3 to 1.5 kOhm (1 um / 6 um of rppd), which took the gate term
+down 3 dB; with four of them the loaded Q at tt fell from 12.8 to 11.3 (noise bench).
 
 Phase-noise budget
 ------------------
 
 The noise bench (``benches/noise.sp``) gives the tank's loss from a copy of the core with its pair off, of
 the buffer and of the inductor, the tank's equivalent noise current from .noise of the running macro at
-10 GHz, one varactor gate's noise and the two tails' summed noise current at 1 MHz, and the frequency's
-slopes against vtune and tail current from 9 ns transients. ``benches/noise_budget.py`` turns them into
-Leeson's white term, S_i Rp^2 / A^2 (f0 / 2 Q fm)^2, and FM terms K^2 S / (2 fm^2). The gate term takes
-each gate at half the tuning slope, the vtune term the bench's 1 kOhm drive, and both the steepest of the
-three measured slopes. Every figure below is an estimate from the extracted core at amplitude code 8 and
-band 3, from ``signoff sim signoff/portlotrim.toml noise --corner C`` (and ``--corner ss --at temp=85``).
-ngspice has no periodic noise analysis, so the noise current comes from the operating point.
+10 GHz, and at 1 MHz the noise of one gate of each varactor group, of both gate levels and of the two tails'
+summed current. 9 ns transients give the frequency at nine vtune points over the window and its slope
+against tail current. ``benches/noise_budget.py`` turns them into Leeson's white term,
+S_i Rp^2 / A^2 (f0 / 2 Q fm)^2, and FM terms K^2 S / (2 fm^2), all with the steepest of the eight tuning
+steps. The gate term takes each side at half that slope with the noisier gate, which bounds the sum over
+the two groups; the level term takes the noisier level at the whole slope, and the vtune term the bench's
+1 kOhm drive. Every figure below is an estimate from the extracted core at amplitude code 8 and band 3, from
+``signoff sim signoff/portlotrim.toml noise --corner C`` (and ``--corner ss --at temp=85``). ngspice has no
+periodic noise analysis, so the noise current comes from the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -119,30 +156,35 @@ ngspice has no periodic noise analysis, so the noise current comes from the oper
      - ff, 85 C
      - ss, 85 C
    * - Leeson white term
+     - -106.4
      - -106.6
-     - -106.0
-     - -106.2
-     - -102.6
-   * - Varactor gate resistors
-     - -109.5
-     - -107.9
+     - -104.7
      - -104.3
-     - -110.7
+   * - Varactor gate resistors
+     - -112.2
+     - -112.1
+     - -112.1
+     - -111.7
+   * - Gate levels
+     - -122.1
+     - -124.0
+     - -119.5
+     - -122.8
    * - vtune through 1 kOhm
-     - -111.5
-     - -110.3
-     - -105.9
-     - -113.1
+     - -110.8
+     - -111.0
+     - -110.5
+     - -110.7
    * - Tail current
-     - -143.5
-     - -121.5
-     - -131.0
-     - -153.8
+     - -136.2
+     - -127.7
+     - -130.1
+     - -129.4
    * - Sum
-     - -104.0
-     - -102.9
-     - -100.6
-     - -101.6
+     - -104.2
+     - -104.4
+     - -103.0
+     - -102.7
 
 .. list-table:: Inputs of the budget
    :header-rows: 1
@@ -153,49 +195,50 @@ ngspice has no periodic noise analysis, so the noise current comes from the oper
      - ff, 85 C
      - ss, 85 C
    * - Rp (Ohm), loaded Q
-     - 336, 12.8
-     - 367, 14.0
-     - 311, 11.9
-     - 303, 11.5
+     - 311, 11.3
+     - 336, 12.3
+     - 291, 10.6
+     - 284, 10.4
    * - Tank noise current (pA/rtHz)
-     - 13.0
-     - 11.8
-     - 13.8
-     - 14.8
+     - 12.5
+     - 11.0
+     - 15.2
+     - 13.9
    * - Swing at code 8 (mVpp)
-     - 724
-     - 605
-     - 753
-     - 512
-   * - Gate noise (nV/rtHz)
-     - 7.3
-     - 6.7
-     - 7.6
-     - 8.3
+     - 715
+     - 635
+     - 725
+     - 618
+   * - Noisier gate, noisier level (nV/rtHz)
+     - 4.9, 1.11
+     - 4.5, 0.81
+     - 5.2, 1.58
+     - 5.6, 1.11
    * - Summed tail noise (pA/rtHz)
+     - 34
+     - 26
+     - 43
      - 32
-     - 25
-     - 42
-     - 31
-   * - Steepest tuning slope (GHz/V)
-     - 0.92
-     - 1.20
-     - 1.61
-     - 0.70
+   * - Steepest tuning step (GHz/V)
+     - 1.00
+     - 1.11
+     - 0.95
+     - 0.93
    * - Slope against one tail's current (MHz/mA)
-     - 5.8
-     - 95
-     - -19
-     - 1.9
+     - -13
+     - 45
+     - -20
+     - 30
 
-At ss and 85 C the swing at code 8 is 512 mVpp; a part trimmed to about 700 mVpp there would have a white
-term about 2.7 dB lower, if the noise current stayed the same. The tail filter took the tails' noise from
-about 90 to 20 pA/rtHz each (a .noise run of one tail at tt with the bench's reference, in a study
-deck not kept in the project), and its term is now
-far below the others. The gate resistors went from 6 to 3 kOhm. The worst sum, -100.6 dBc/Hz at ff, misses
-the 3 dB margin to -100, and tt misses -104 by a few tenths. Both are set by the varactor's steep low end at
-ff, where the channel inverts near 0.2 V. A varactor whose units are biased at two gate levels would spread
-that slope over the window, which is the next step.
+With the varactor on two gate levels the steepest slope fell from 1.61 to 0.95 GHz/V at ff and 85 C (and the
+old figure, read at the window's ends and middle only, missed the steep part). Its FM terms now lie about 6 dB
+or more under the white term everywhere, and tt meets -104. The worst sum, -102.7 dBc/Hz at ss and 85 C,
+still misses the 3 dB margin to -100 by 0.3 dB. There the white term alone is -104.3: the inductor's Q of
+15 bounds the loaded Q near 10.4 when hot, and the swing at code 8 is 618 mVpp. A trimmed ss part runs at
+code 7 (trim bench at ss), so trimming does not lift it. Scaling the measured terms, 3 kOhm gates would
+lower the white term by about 0.3 dB and raise the gate term by 3 dB, so the gates are near their best.
+Attempts, each from this bench: the first drawn core gave -100.6 at ff with 3 kOhm gates on one level; the two levels and 1.5 kOhm gates give -102.7 at
+ss and 85 C.
 
 Device stress
 -------------
@@ -204,8 +247,12 @@ The stress bench runs the macro at the highest code, band 0 and both window ends
 and reports for each kind of device the largest voltage across its gate oxide (gate to source and to drain)
 and from drain to source. The kit's process specification is on this machine only as a PDF that no tool
 here turns into text, so the limit is the 1.32 V supply maximum. The pair's drain-to-bulk junction rides on
-vdd with the tank, reaches 1.62 V there, and is printed as junction_v and not judged, since a reverse-biased
+vdd with the tank, reaches 1.57 V there, and is printed as junction_v and not judged, since a reverse-biased
 junction is no oxide stress.
+
+With every varactor gate at 0 V a gate saw 1.34 V at vtune 1.12 V, code 15. The low group's gates now sit
+near 0.08 V there, and the largest figure is the varactor's 1.22 V (stress bench in the whole sign-off run,
+extracted core). The off bank switch, whose drain used to reach 1.60 V, stays near 1.06 V on vbank.
 
 Crossings
 ---------
@@ -229,31 +276,31 @@ judged.
      - 9.0
      - 0.667, 71
      - 0.995, 1.006
-     - 9.761, 432
+     - 9.911, 394
    * - ff, 1.08 V, 85 C
-     - 1.4, 5.3
+     - 1.4, 5.2
      - 9.6
      - 0.589, 214
-     - 0.995, 1.006
-     - 10.070, 445
+     - 0.995, 1.007
+     - 10.184, 396
    * - ff, 1.32 V, -40 C
-     - 7.8, 7.5
+     - 7.9, 7.5
      - 9.3
      - 0.527, 384
      - 0.995, 1.007
-     - 10.011, 477
+     - 10.040, 423
    * - ss, -40 C, res and cap bcs
      - 11.0, 9.6
-     - 9.5
+     - 9.6
      - 0.517, 141
-     - 0.995, 1.006
-     - 10.234, 385
+     - 0.995, 1.007
+     - 10.383, 334
    * - ff, 85 C, res and cap wcs
-     - 11.3, 10.5
+     - 11.4, 10.5
      - 8.8
      - 0.646, 285
      - 0.995, 1.006
-     - 9.619, 496
+     - 9.697, 453
 
 Every block works at every crossing. The settling rows miss there as they do at the sign-off corners
 (see line too slow at ss and fast corners), and every other figure holds its row's limit. The buffer's gain
@@ -572,3 +619,14 @@ Trim aims above 700 mVpp
    With the target at 700 mVpp the trim bench at tt gave 552 mVpp at 1.08 V and 85 C, 20 % under the
    swing at the trim's own conditions, and 7 % above it at 1.32 V and -40 C. The target is now 735 mVpp.
    At ff the buffer's gain is a few per cent under the nominal 0.602, so ff parts land above the target.
+
+Gate rppd shortened in the layout script
+   Setting the script's gate resistor to 3 um left both of its ends unconnected, and LVS found the four
+   gate nets open. The resistor is 1 um wide and 6 um long instead, which gives the same 1.5 kOhm in the
+   geometry that the script's routing was drawn for.
+
+Noise bench's tail slope moved the gate levels
+   The slope against tail current came from a run with the host reference 2 % high, which also moved the
+   tail's diode node and with it the varactor's gate levels, so the slope read 0.19 GHz/mA at ff instead of
+   a few tens of MHz/mA. The levels' filter holds them still at 1 MHz, so that slope overstated the tail
+   term. The bench now adds 2 % to each tail with a sink beside it.

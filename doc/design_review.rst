@@ -161,15 +161,16 @@ that cut.
        against its grounded gate, and a varactor sees 1.42 V.
      - medium
      - The off switch nodes hang from vbank, the buffer's common-mode level near 0.9 V, in place of vdd,
-       which brings the switch to 1.08 V. The varactor still sees 1.34 V at vtune 1.12 V, which stays open
-       until its gates are biased above ground from a quiet level. The pair's drain-to-bulk junction rides
-       on vdd with the tank and is printed, not judged.
+       which brings the switch to about 1.06 V. The varactor's gates sit on two filtered levels above
+       ground, near 0.08 and 0.42 V there, which brings the varactor from 1.34 to 1.22 V. The pair's
+       drain-to-bulk junction rides on vdd with the tank and is printed, not judged.
      - device_stress row at ff, -40 C, both window ends
    * - F6
      - The phase noise reaches about -101 dBc/Hz at ss, mostly from the tails' 1 MHz noise through the
        frequency's slope against tail current, then the varactor gate resistors.
      - high
      - A 2 MOhm, 4 pF filter on the tail gate line, bypassed during the start window, cuts the tails'
-       noise from about 90 to 20 pA/rtHz per tail. The gate resistors fell from 6 to 3 kOhm and the
-       varactor from 10 um / 1 um to 16 um / 0.5 um units. The budget still misses the 3 dB margin.
+       noise from about 90 to 20 pA/rtHz per tail. The varactor has two groups a side on two gate levels,
+       which halves its steepest slope, with 1.5 kOhm gate resistors. The budget meets -104 at tt and
+       misses the 3 dB margin at ss and 85 C by 0.4 dB, where the white term sets it.
      - noise bench and its budget in the design notes; phase_noise row, pending until the model exists

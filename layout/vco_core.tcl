@@ -8,12 +8,13 @@ set dummy_nf 2
 set cds_side 13.7
 set cs_side 27.7
 
-# varactors: one PMOS of varactor_nf fingers a side
-set varactor_cap_side 28
+# varactors: two groups a side, low inside and high outside, each a cap and a PMOS of varactor_nf fingers
+set varactor_cap_w 14
+set varactor_cap_h 28
 set varactor_finger_w 2
 set varactor_l 0.5
-set varactor_nf 24
-set gate_res_w 0.5
+set varactor_nf 12
+set gate_res_w 1
 set gate_res_l 6
 
 # band bank: two mirrored switch cells of switch_nf fingers a unit; unit_bits from the top
@@ -239,18 +240,21 @@ proc draw_pair {} {
     dict set ::pair bottom [expr {$cs_y - $cs_box / 2}]
 }
 
-# varactors: a coupling cap, one PMOS of all fingers (S, D and well on vtune) and the gate bias rppd
-# a side
+# varactors: two groups a side, each a coupling cap, a PMOS under it (S, D and well on vtune) and the
+# rppd from its gate to its bias line; the gate routes run down between the two PMOS of a side
 proc draw_varactor {} {
-    global varactor_cap_side varactor_finger_w varactor_l varactor_nf gate_res_w gate_res_l
+    global varactor_cap_w varactor_cap_h varactor_finger_w varactor_l varactor_nf gate_res_w gate_res_l
     load vco_varactor
-    set cap_box [expr {$varactor_cap_side + 1.2}]
-    set cap_x [expr {1.5 + $cap_box / 2}]
+    set cap_box_w [expr {$varactor_cap_w + 1.2}]
+    set cap_box_h [expr {$varactor_cap_h + 1.2}]
+    set cap_gap 0.6
+    set caps [dict create \
+        low [expr {1.5 + $cap_box_w / 2}] \
+        high [expr {1.5 + $cap_gap + 1.5 * $cap_box_w}]]
     set pitch [expr {$varactor_l + 0.38}]
     set cell_w [expr {$varactor_nf * $pitch + 0.3}]
-    set mos_x [expr {0.6 + $cell_w / 2}]
-    set row_half [expr {$mos_x + $cell_w / 2}]
-    set plate_bottom [expr {-$cap_box / 2}]
+    set row_half [expr {[dict get $caps high] + $cell_w / 2}]
+    set plate_bottom [expr {-$cap_box_h / 2}]
     set mos_y [expr {$plate_bottom - 3.6}]
     set diff_top [expr {$mos_y + $varactor_finger_w / 2 - 0.095}]
     set diff_bottom [expr {$diff_top - $varactor_finger_w}]
@@ -259,33 +263,43 @@ proc draw_varactor {} {
     set tap_bottom [expr {$tap_top - 0.3}]
     set res_y [expr {$tap_bottom - 1.6}]
     set res_end [expr {$gate_res_l / 2 + 0.28}]
-    set res_x [expr {$row_half + 0.8 - $res_end}]
-    set tie_top [expr {$res_y - 1.2}]
+    set lines [dict create low [expr {$res_y - 1.0}] high [expr {$res_y - 2.0}]]
+    set tie_top [expr {[dict get $lines high] - 1.0}]
     set stack_y [expr {$plate_bottom - 1.2}]
+    set top_half [expr {$varactor_cap_h / 2.0 - 0.2}]
 
     foreach net {gatep gaten} side {-1 1} {
-        device cv_$net cap_cmim [expr {$side * $cap_x}] 0 [list w $varactor_cap_side l $varactor_cap_side]
-        set x [expr {$side * $mos_x}]
-        device mv_$net sg13_lv_pmos $x $mos_y [list w $varactor_finger_w l $varactor_l nf $varactor_nf conn_gates 1 viagate 0 topc 1 botc 0]
-        rect m5 [expr {$x - 0.5}] $stack_y [expr {$x + 0.5}] $plate_bottom
-        stack 1 5 $x $stack_y
-        rect m1 [expr {$x - 0.41}] $bar_y [expr {$x + 0.41}] $stack_y
-        for {set k 0} {$k <= $varactor_nf} {incr k} {
-            set sx [strip_x $x $varactor_nf $pitch $k]
-            rect via2 [expr {$sx - 0.1}] [expr {$diff_bottom + 0.2}] [expr {$sx + 0.1}] [expr {$diff_top - 0.2}]
-            rect m1 [expr {$sx - 0.15}] $tap_bottom [expr {$sx + 0.15}] [expr {$diff_bottom + 0.1}]
+        foreach group {low high} inward {-1 1} {
+            set name ${net}_$group
+            set x [expr {$side * [dict get $caps $group]}]
+            device cv_$name cap_cmim $x 0 [list w $varactor_cap_w l $varactor_cap_h]
+            device mv_$name sg13_lv_pmos $x $mos_y [list w $varactor_finger_w l $varactor_l nf $varactor_nf conn_gates 1 viagate 0 topc 1 botc 0]
+            rect m5 [expr {$x - 0.5}] $stack_y [expr {$x + 0.5}] $plate_bottom
+            stack 1 5 $x $stack_y
+            rect m1 [expr {$x - 0.41}] $bar_y [expr {$x + 0.41}] $stack_y
+            for {set k 0} {$k <= $varactor_nf} {incr k} {
+                set sx [strip_x $x $varactor_nf $pitch $k]
+                rect via2 [expr {$sx - 0.1}] [expr {$diff_bottom + 0.2}] [expr {$sx + 0.1}] [expr {$diff_top - 0.2}]
+                rect m1 [expr {$sx - 0.15}] $tap_bottom [expr {$sx + 0.15}] [expr {$diff_bottom + 0.1}]
+            }
+
+            # gate in metal2 past the PMOS's end, through the rppd away from that end, down to the line
+            set route [expr {$x - $inward * $side * ($cell_w / 2 + 0.8)}]
+            set far [expr {$route + $inward * $side * 2 * $res_end}]
+            device r_$name rppd [expr {($route + $far) / 2}] $res_y [list w $gate_res_w l $gate_res_l bar 0 vias 0 guard 0] 90
+            rect m1 [expr {$route - 0.3}] [expr {$res_y - 0.23}] [expr {$route + 0.3}] [expr {$res_y + 0.23}]
+            via 1 [expr {$route - 0.2}] [expr {$res_y - 0.2}] [expr {$route + 0.2}] [expr {$res_y + 0.2}]
+            rect m2 [expr {$route - 0.25}] [expr {$res_y - 0.26}] [expr {$route + 0.25}] [expr {$stack_y + 0.41}]
+            rect m2 [expr {min($route, $x)}] [expr {$stack_y - 0.25}] [expr {max($route, $x)}] [expr {$stack_y + 0.25}]
+            set line_y [dict get $lines $group]
+            rect m1 [expr {$far - 0.3}] [expr {$line_y - 0.3}] [expr {$far + 0.3}] [expr {$res_y + 0.23}]
+            via 1 [expr {$far - 0.2}] [expr {$line_y - 0.2}] [expr {$far + 0.2}] [expr {$line_y + 0.2}]
         }
 
-        # rppd from the gate, round the PMOS in metal2, to the vss spine
-        set x [expr {$side * $res_x}]
-        device r_$net rppd $x $res_y [list w $gate_res_w l $gate_res_l bar 0 vias 0 guard 0] 90
-        set outer [expr {$side * ($row_half + 0.8)}]
-        rect m1 [expr {$outer - 0.3}] [expr {$res_y - 0.23}] [expr {$outer + 0.3}] [expr {$res_y + 0.23}]
-        via 1 [expr {$outer - 0.2}] [expr {$res_y - 0.2}] [expr {$outer + 0.2}] [expr {$res_y + 0.2}]
-        rect m2 [expr {$outer - 0.25}] [expr {$res_y - 0.26}] [expr {$outer + 0.25}] [expr {$stack_y + 0.41}]
-        rect m2 [expr {min($outer, $side * $mos_x)}] [expr {$stack_y - 0.25}] [expr {max($outer, $side * $mos_x)}] [expr {$stack_y + 0.25}]
-        set inner [expr {$side * ($res_x - $res_end)}]
-        rect m1 [expr {min(0, $inner + $side * 0.3)}] [expr {$res_y - 0.23}] [expr {max(0, $inner + $side * 0.3)}] [expr {$res_y + 0.23}]
+        # top plates joined across the gap, where the spine drops
+        set inner [expr {$side * ([dict get $caps low] + $varactor_cap_w / 2.0 - 1)}]
+        set outer [expr {$side * ([dict get $caps high] - $varactor_cap_w / 2.0 + 1)}]
+        rect m6 [expr {min($inner, $outer)}] -$top_half [expr {max($inner, $outer)}] $top_half
     }
 
     rect m3 -$row_half $diff_bottom $row_half $diff_top
@@ -296,12 +310,17 @@ proc draw_varactor {} {
     rect m1 -0.41 [expr {$tie_top - 0.3}] 0.41 $res_y
     stack 1 5 0 $res_y
 
-    set pin_x [expr {$cap_x + $cap_box / 2}]
+    set pin_x [expr {[dict get $caps high] + $cap_box_w / 2}]
     rect m3 -$pin_x $diff_bottom -$row_half $diff_top
     dict set ::pins vtune [list m3 -$pin_x $diff_bottom [expr {1 - $pin_x}] $diff_top]
-    dict set ::varactor top [expr {$cap_box / 2}]
+    foreach group {low high} {
+        set y [dict get $lines $group]
+        rect m2 -$pin_x [expr {$y - 0.3}] $pin_x [expr {$y + 0.3}]
+        dict set ::pins gate_$group [list m2 [expr {$pin_x - 1}] [expr {$y - 0.3}] $pin_x [expr {$y + 0.3}]]
+    }
+    dict set ::varactor top [expr {$cap_box_h / 2}]
     dict set ::varactor bottom [expr {$tie_top - 0.8}]
-    dict set ::varactor cap_half [expr {$varactor_cap_side / 2.0}]
+    dict set ::varactor cap_half [expr {$varactor_cap_h / 2.0}]
 }
 
 # TopVia2s down from a spine onto a TopMetal1 plate between y1 and y2
@@ -504,7 +523,9 @@ proc draw_core {} {
     foreach net {srcp srcn} {
         label_pin $net {*}[dict get $::pins $net]
     }
-    label_pin vtune {*}[shifted [dict get $::pins vtune] $varactor_y]
+    foreach net {vtune gate_low gate_high} {
+        label_pin $net {*}[shifted [dict get $::pins $net] $varactor_y]
+    }
     foreach net {band2 band1 band0 vbank vdd} {
         label_pin $net {*}[shifted [dict get $::pins $net] $bank_y]
     }

@@ -1,7 +1,7 @@
 * tank_inductor: lumped differential inductor with centre tap
 
 .subckt tank_inductor p n ct
-.param inductance=0.425n quality=15 frequency_q=10g coupling=0.5
+.param inductance=0.435n quality=15 frequency_q=10g coupling=0.5
 .param half_inductance={inductance/(2*(1+coupling))}
 .param half_resistance={2*3.14159265*frequency_q*inductance/quality/2}
 

@@ -6,17 +6,21 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from noise_budget import NEEDED, budget, dbc, fm, read_figures, white  # noqa: E402
+from noise_budget import NEEDED, REPEATED, budget, dbc, fm, read_figures, white  # noqa: E402
 
 FIGURES = {
-    "rp_ohm": 300.0, "q_loaded": 10.0, "tank_noise_pa": 10.0, "gate_noise_nv": 10.0, "tail_noise_pa": 20.0,
+    "rp_ohm": 300.0, "q_loaded": 10.0, "tank_noise_pa": 10.0, "tail_noise_pa": 20.0,
     "frequency_ghz": 10.0, "tank_mvpp": 700.0, "current_slope_ghz_per_ma": 0.01,
-    "tuning_low_ghz_per_v": 0.5, "tuning_middle_ghz_per_v": 1.0, "tuning_high_ghz_per_v": 0.1,
+    "gate_noise_nv": [10.0, 7.0], "level_noise_nv": [1.0, 2.0],
+    "tuning_ghz_per_v": [0.1, 0.5, 1.0, 0.9, -0.2, 0.3, 0.4, 0.1],
 }
 
 
 def log_of(figures):
-    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+    lines = []
+    for name, value in figures.items():
+        lines += [f"{name} = {number}\n" for number in (value if isinstance(value, list) else [value])]
+    return "".join(lines)
 
 
 def test_white_known_answer():
@@ -38,23 +42,39 @@ def test_budget_terms():
 
     assert terms["white"] == pytest.approx(-107.36, abs=0.01)
     assert terms["gates"] == pytest.approx(dbc(fm(0.5e9, 2e-16)), abs=1e-9)
+    assert terms["levels"] == pytest.approx(dbc(fm(1e9, 4e-18)), abs=1e-9)
     assert terms["tail"] == pytest.approx(dbc(fm(1e10, 1e-22)), abs=1e-9)
-    total = sum(10 ** (terms[name] / 10) for name in ("white", "gates", "vtune", "tail"))
+    total = sum(10 ** (terms[name] / 10) for name in ("white", "gates", "levels", "vtune", "tail"))
     assert terms["total"] == pytest.approx(dbc(total), abs=1e-9)
 
 
-@pytest.mark.parametrize("low, middle", [(1.0, 0.5), (0.5, 1.0)])
-def test_budget_takes_steepest_tuning(low, middle):
-    figures = dict(FIGURES, tuning_low_ghz_per_v=low, tuning_middle_ghz_per_v=middle)
+@pytest.mark.parametrize("slopes", [[1.0, 0.5] + [0.1] * 6, [0.1] * 6 + [0.5, -1.0]])
+def test_budget_takes_steepest_tuning(slopes):
+    figures = dict(FIGURES, tuning_ghz_per_v=slopes)
 
     assert budget(figures, 27.0)["vtune"] == pytest.approx(budget(FIGURES, 27.0)["vtune"], abs=1e-9)
+
+
+@pytest.mark.parametrize("noises", [[10.0, 7.0], [7.0, 10.0]])
+def test_budget_takes_noisier_gate(noises):
+    figures = dict(FIGURES, gate_noise_nv=noises)
+
+    assert budget(figures, 27.0)["gates"] == pytest.approx(budget(FIGURES, 27.0)["gates"], abs=1e-9)
+
+
+@pytest.mark.parametrize("name", sorted(REPEATED))
+def test_short_repeated_figure_fails(name):
+    figures = dict(FIGURES, **{name: FIGURES[name][1:]})
+
+    with pytest.raises(ValueError, match=name):
+        read_figures(log_of(figures))
 
 
 def test_read_figures():
     assert read_figures(log_of(FIGURES)) == FIGURES
 
 
-@pytest.mark.parametrize("name", NEEDED)
+@pytest.mark.parametrize("name", NEEDED + tuple(REPEATED))
 def test_missing_figure_fails(name):
     figures = {key: value for key, value in FIGURES.items() if key != name}
 

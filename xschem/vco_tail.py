@@ -27,7 +27,7 @@ def cpara(name, x, y, net, c):
     lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}")
     pin(x, y - 30, net); pin(x, y + 30, "vss")
 
-for i, p in enumerate("iref en amp3 amp2 amp1 amp0 srcp srcn nbias vdd vss".split()):
+for i, p in enumerate("iref en amp3 amp2 amp1 amp0 srcp srcn nbias bias vdd vss".split()):
     lines.append(f"C {{iopin.sym}} -400 {-600 + 20 * i} 0 0 {{name=p{i + 1} lab={p}}}")
 
 

@@ -14,8 +14,9 @@ C {iopin.sym} -400 -500 0 0 {name=p6 lab=amp0}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=srcp}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=srcn}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=nbias}
-C {iopin.sym} -400 -420 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 -400 0 0 {name=p11 lab=vss}
+C {iopin.sym} -400 -420 0 0 {name=p10 lab=bias}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -400 -380 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIEN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}

@@ -4,14 +4,15 @@ PortLoTrim is a hard-macro 10 GHz LC oscillator for an X-band transceiver on IHP
 devices only and runs from 1.08 to 1.32 V over -40 to 85 C. An NMOS cross-coupled pair with
 capacitive-divided feedback (a drain-to-source and a source-to-ground MIM cap in each half, each source with
 its own tail) drives a tank made of a lumped differential inductor, PMOS varactors and a 3-bit MIM band bank
-whose off switches rest on the buffer's common-mode level. A degenerated NMOS mirror with a 4-bit amplitude
+whose off switches rest on the buffer's common-mode level. The varactors are two groups a side whose gates
+sit on two filtered levels, so that the tuning spreads evenly over the vtune window. A degenerated NMOS mirror with a 4-bit amplitude
 code feeds the two tails from a 50 uA reference through a gate-line filter; for a start window after
 enable the line bypasses its filter and extra boost units join the tails. A degenerated CML buffer drives
 the next stage. Band, amplitude and enable are static pins. A production trim at 27 C picks the band and
 amplitude codes from buffer readings.
 
 The core (pair, divider, varactors and bank) is drawn in Magic, and every bench simulates it extracted.
-The inductor, 0.425 nH with a Q of 15 at 10 GHz, is a model outside the drawn core, and its two terminals
+The inductor, 0.435 nH with a Q of 15 at 10 GHz, is a model outside the drawn core, and its two terminals
 land on the core's TopMetal2 pins.
 
 ```
@@ -23,7 +24,10 @@ land on the core's TopMetal2 pins.
  | filter,boost|             +--------------+        +-------------+
  +-------------+               ^ inp inn   | vbank
    srcp  srcn                  |           v
-    |     |                    |
+    |     |                    |      +--------------+
+    |     |                    |      | vco_gatebias |
+    |     |                    |      +--------------+
+    |     |                    |        gate_low, gate_high
  +----------------------------- vco_core (drawn) ---+   +---------------+
  | vco_pair: M1/M2, Cds, Cs | vco_varactor | vco_bank|---| tank_inductor |
  +--------------------------------------------------+   | L, Q=15 model |
@@ -81,10 +85,10 @@ ngspice, Python 3 with pytest, and `signoff`, the project's sign-off command. On
 signed off.
 
 Leaf cells are xschem schematics in `xschem/`. `vco_bank.sch` and `vco_tail.sch` are written by the
-scripts beside them, because their units are many repeated instances. `vco_pair.sch`,
-`vco_varactor.sch` and `vco_buffer.sch` are hand-written. The levels above are SPICE in `cells/`, the
-inductor model is in `models/`, and the benches are ngspice decks in `benches/`. The core's layout is drawn
-by `layout/vco_core.tcl` with the kit's device generators. The trim bench is a Python command
+scripts beside them, because their units are many repeated instances; the other leaves' schematics are
+their own sources. The levels above are SPICE in `cells/`, the inductor model is in `models/`, and the
+benches are ngspice decks in `benches/`. The core's layout is drawn by `layout/vco_core.tcl` with the kit's
+device generators. The trim bench is a Python command
 (`benches/trim_bench.py`) that simulates the tester's readings and runs the trim procedure in `trim/`.
 
 ### CPU budget
@@ -123,7 +127,8 @@ and `signoff run` starts all six together. The noise bench is not run by CI, bec
 Digital pins swing rail to rail. After power-up, the host sets en high and writes the band and amplitude
 codes found by the trim. The oscillator reaches its swing within tens of nanoseconds, but for the first few
 hundred microseconds the tails run from the unfiltered mirror with their boost units on, and the end of
-that window steps the tail current down by 5 to 30 % (tail bench). A loop should lock after the window.
+that window steps the tail current down by 5 to 30 % (tail bench), and the varactor's gate levels settle
+with a 32 us time constant. A loop should lock after the window.
 
 The tester trims at 27 C and 1.20 V with `python3 -m trim READINGS.json`. The readings are the buffer
 frequency at bands 0 and 7 with vtune at 0.2 V and 0.88 V, then the buffer amplitude at codes 4 and 12 in
