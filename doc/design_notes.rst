@@ -82,17 +82,17 @@ inductor is 0.435 nH. The table is from
      - vtune 0.6 V (GHz)
      - vtune 1.0 V (GHz)
    * - 0
-     - 10.746
-     - 10.442
-     - 10.106
+     - 10.749
+     - 10.417
+     - 10.098
    * - 3
-     - 10.304
-     - 10.033
-     - 9.732
+     - 10.306
+     - 10.012
+     - 9.725
    * - 7
-     - 9.796
-     - 9.562
-     - 9.299
+     - 9.798
+     - 9.545
+     - 9.293
 
 Varactor gate levels
 --------------------
@@ -156,34 +156,34 @@ periodic noise analysis, so the noise current comes from the operating point.
      - ff, 85 C
      - ss, 85 C
    * - Leeson white term
-     - -106.4
+     - -106.2
      - -106.6
-     - -104.7
+     - -104.8
      - -104.3
    * - Varactor gate resistors
+     - -112.1
      - -112.2
-     - -112.1
-     - -112.1
-     - -111.7
+     - -111.4
+     - -111.6
    * - Gate levels
-     - -122.1
+     - -122.0
      - -124.0
-     - -119.5
-     - -122.8
+     - -118.8
+     - -122.7
    * - vtune through 1 kOhm
-     - -110.8
-     - -111.0
-     - -110.5
+     - -110.7
+     - -111.1
+     - -109.7
      - -110.7
    * - Tail current
-     - -136.2
-     - -127.7
-     - -130.1
-     - -129.4
+     - -129.3
+     - -126.5
+     - -132.2
+     - -131.0
    * - Sum
-     - -104.2
+     - -104.1
      - -104.4
-     - -103.0
+     - -102.8
      - -102.7
 
 .. list-table:: Inputs of the budget
@@ -197,22 +197,22 @@ periodic noise analysis, so the noise current comes from the operating point.
    * - Rp (Ohm), loaded Q
      - 311, 11.3
      - 336, 12.3
-     - 291, 10.6
+     - 292, 10.6
      - 284, 10.4
    * - Tank noise current (pA/rtHz)
-     - 12.5
+     - 12.7
      - 11.0
-     - 15.2
+     - 15.1
      - 13.9
    * - Swing at code 8 (mVpp)
-     - 715
+     - 714
      - 635
-     - 725
+     - 724
      - 618
    * - Noisier gate, noisier level (nV/rtHz)
      - 4.9, 1.11
      - 4.5, 0.81
-     - 5.2, 1.58
+     - 5.2, 1.57
      - 5.6, 1.11
    * - Summed tail noise (pA/rtHz)
      - 34
@@ -220,25 +220,26 @@ periodic noise analysis, so the noise current comes from the operating point.
      - 43
      - 32
    * - Steepest tuning step (GHz/V)
-     - 1.00
-     - 1.11
-     - 0.95
+     - 1.01
+     - 1.10
+     - 1.04
      - 0.93
    * - Slope against one tail's current (MHz/mA)
-     - -13
-     - 45
-     - -20
-     - 30
+     - -29
+     - 51
+     - 16
+     - 25
 
-With the varactor on two gate levels the steepest slope fell from 1.61 to 0.95 GHz/V at ff and 85 C (and the
-old figure, read at the window's ends and middle only, missed the steep part). Its FM terms now lie about 6 dB
-or more under the white term everywhere, and tt meets -104. The worst sum, -102.7 dBc/Hz at ss and 85 C,
-still misses the 3 dB margin to -100 by 0.3 dB. There the white term alone is -104.3: the inductor's Q of
-15 bounds the loaded Q near 10.4 when hot, and the swing at code 8 is 618 mVpp. A trimmed ss part runs at
-code 7 (trim bench at ss), so trimming does not lift it. Scaling the measured terms, 3 kOhm gates would
-lower the white term by about 0.3 dB and raise the gate term by 3 dB, so the gates are near their best.
-Attempts, each from this bench: the first drawn core gave -100.6 at ff with 3 kOhm gates on one level; the two levels and 1.5 kOhm gates give -102.7 at
-ss and 85 C.
+With the varactor on two gate levels the steepest slope fell from 1.61 to 1.04 GHz/V at ff and 85 C (and the
+old figure, read at the window's ends and middle only, missed the steep part). The FM terms now lie about
+5 dB or more under the white term everywhere, and tt meets -104 by 0.1 dB. The worst sum, -102.8 dBc/Hz at
+ff and 85 C, misses the 3 dB margin to -100 by 0.2 dB, and ss at 85 C gives -102.7. In both the white term
+sets it: the inductor's Q of 15 bounds the loaded Q near 10.5 when hot, and at ss the swing at code 8 is
+618 mVpp. A trimmed ss part runs at code 7 (trim bench at ss), so trimming does not lift it. Scaling the
+measured terms, 3 kOhm gates would lower the white term by about 0.3 dB and raise the gate term by 3 dB,
+so the gates are near their best. Attempts, each from this bench: the first drawn core gave -100.6 at ff
+with 3 kOhm gates on one level; two levels near 0.07 and 0.41 V with 1.5 kOhm gates gave -103.0 at ff and
+-102.7 at ss and 85 C; the levels lowered by 45 mV for the trim's window at ss give the table above.
 
 Device stress
 -------------
@@ -251,7 +252,7 @@ vdd with the tank, reaches 1.57 V there, and is printed as junction_v and not ju
 junction is no oxide stress.
 
 With every varactor gate at 0 V a gate saw 1.34 V at vtune 1.12 V, code 15. The low group's gates now sit
-near 0.08 V there, and the largest figure is the varactor's 1.22 V (stress bench in the whole sign-off run,
+near 0.06 V there, and the largest figure is the varactor's 1.24 V (stress bench in the whole sign-off run,
 extracted core). The off bank switch, whose drain used to reach 1.60 V, stays near 1.06 V on vbank.
 
 Crossings
@@ -606,7 +607,13 @@ Noise bench copies coupled to the running macro
 
 Supply pushing
    The first cut moved 295 MHz/V with supply at band 3, twice the stretch goal, with the off bank units'
-   junctions on vdd as the likely cause. Those now sit on vbank.
+   junctions on vdd as the likely cause. Those now sit on vbank, and pushing fell to 105 MHz/V. With the
+   two-level varactor it rose again: 266 MHz/V with the levels taken from vbank, 151 MHz/V from the tail's
+   diode node through a 4 um / 1 um PMOS diode (pushing bench at tt), and 173 MHz/V with the 1 um / 1 um
+   diode (whole sign-off run). The levels now move 6.5 mV over the supply range, so most of it is likely the
+   varactor itself: at vtune 0.6 V the gates-at-0 V curve was flat, and the new one tunes at 1 GHz/V, so a
+   swing that follows the supply moves the varactor's capacitance averaged over the swing. The stretch row
+   stays missed.
 
 Host reference short of headroom at 1.08 V
    The benches' host reference, a 4 um / 1 um PMOS mirror on its own 1.08 V supply, gave 43.7 uA against

@@ -162,7 +162,7 @@ that cut.
      - medium
      - The off switch nodes hang from vbank, the buffer's common-mode level near 0.9 V, in place of vdd,
        which brings the switch to about 1.06 V. The varactor's gates sit on two filtered levels above
-       ground, near 0.08 and 0.42 V there, which brings the varactor from 1.34 to 1.22 V. The pair's
+       ground, near 0.06 and 0.30 V there, which brings the varactor from 1.34 to 1.24 V. The pair's
        drain-to-bulk junction rides on vdd with the tank and is printed, not judged.
      - device_stress row at ff, -40 C, both window ends
    * - F6
@@ -171,6 +171,6 @@ that cut.
      - high
      - A 2 MOhm, 4 pF filter on the tail gate line, bypassed during the start window, cuts the tails'
        noise from about 90 to 20 pA/rtHz per tail. The varactor has two groups a side on two gate levels,
-       which halves its steepest slope, with 1.5 kOhm gate resistors. The budget meets -104 at tt and
-       misses the 3 dB margin at ss and 85 C by 0.4 dB, where the white term sets it.
+       which about halves its steepest slope, with 1.5 kOhm gate resistors. The budget meets -104 at tt
+       and misses the 3 dB margin at ff and 85 C by 0.2 dB, where the white term sets it.
      - noise bench and its budget in the design notes; phase_noise row, pending until the model exists

@@ -6,7 +6,7 @@ S {}
 E {}
 T {PMOS diode under the tail's diode node, which iref holds and vdd does not move: gate_high sits one PMOS |Vgs| under one NMOS Vgs,} 0 -220 0 0 0.3 0.3 {}
 T {so the level moves little with process and rises when hot, where the varactor's threshold falls} 0 -200 0 0 0.3 0.3 {}
-T {Divider of about 1 MOhm, 0.4 uA from the tail's diode node: gate_low near 0.07 V} 0 -180 0 0 0.3 0.3 {}
+T {1 um / 1 um diode and 1.9 MOhm divider, 0.2 uA from the tail's diode node: gate_high near 0.36 V and gate_low near 0.07 V at tt} 0 -180 0 0 0.3 0.3 {}
 T {4 MOhm and 8 pF filter each level at 5 kHz: a level moves its group as vtune does, so at 1 MHz it must stay near 1 nV/rtHz} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l7 lab=bias}

@@ -44,25 +44,25 @@ model agreement rows have no figure; the design notes give a phase-noise budget 
 
 | Row | Bench | Corners | Limit | Worst |
 |---|---|---|---|---|
-| osc_frequency | osc | tt | 9.7 to 10.3 GHz | 9.88 GHz |
-| osc_output | osc | tt, ss, ff | at least 300 mVpp | 411 mVpp (ss) |
-| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 177 MHz (ff) |
-| trimmed_swing | trim | as trim_margin | 560 to 840 mVpp | 639 to 823 mVpp |
-| startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 9.51 ns (85 C, band 7) |
-| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.988 |
-| band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.012 |
-| supply_current | current | tt | at most 12 mA | 4.76 mA |
-| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 105 MHz/V |
+| osc_frequency | osc | tt | 9.7 to 10.3 GHz | 10.01 GHz |
+| osc_output | osc | tt, ss, ff | at least 300 mVpp | 368 mVpp (ss) |
+| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 217 MHz (ss) |
+| trimmed_swing | trim | as trim_margin | 560 to 840 mVpp | 639 to 803 mVpp |
+| startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 11.2 ns (85 C, band 7) |
+| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.987 |
+| band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.011 |
+| supply_current | current | tt | at most 12 mA | 4.75 mA |
+| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 173 MHz/V, missed |
 | idle_current (own) | idle | tt, ss, ff | at most 10 uA | 2.11 uA (ff) |
 | buffer_headroom (own) | buffer | tt, ss, ff | at least 50 mV | 97 mV (ss) |
-| tail_source_range (own) | tail | tt, ss, ff | at most 12 % | 9.5 % (ff) |
+| tail_source_range (own) | tail | tt, ss, ff | at most 12 % | 9.6 % (ff) |
 | tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 12.3 ns (ss), missed |
 | buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 10.5 ns (ss), missed |
-| device_stress (own) | stress | ff at -40 C | at most 1.32 V | 1.34 V (varactor), missed |
+| device_stress (own) | stress | ff at -40 C | at most 1.32 V | 1.24 V (varactor) |
 
 `signoff run signoff/vco_core.toml` judges the drawn core alone: DRC clean, LVS matched, and its tank
-capacitance imbalance at bands 0 and 7 at most 0.105 % against 1 % (ss), with the planted asymmetric Cds
-caught. The core measures 61 um by 168 um; `doc/vco_core.png` shows it.
+capacitance imbalance at bands 0 and 7 at most 0.099 % against 1 % (ss), with the planted asymmetric Cds
+caught. The core measures 65 um by 170 um; `doc/vco_core.png` shows it.
 The verdict of the whole macro is SIGNOFF OPEN. Only a SIGNOFF PASS verdict is signed off. What is still
 open, with its reason, stands in `signoff/pending`, which CI prints.
 
