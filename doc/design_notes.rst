@@ -311,10 +311,11 @@ trim carries into the swing.
 Trim over mismatch
 ------------------
 
-``make trim-mismatch`` ran the trim bench at 10 fixed-seed samples at each of tt, ss and ff (extracted core,
-70 minutes on 8 cores), on the revision that the clean-clone CI run in the README judged. Each sample was
-trimmed once at 27 C and 1.20 V and checked at every pair of 1.08, 1.20, 1.32 V and -40, 27, 85 C. No sample
-was missed by the trim, and every margin and swing held its row.
+``make trim-mismatch`` ran the trim bench at 10 fixed-seed samples at each of tt, ss and ff (extracted core),
+on the revision that the clean-clone CI run in the README judged; it took about 115 minutes on 8 cores that
+it shared with a whole sign-off run and the CI run. Each sample was trimmed once at 27 C and 1.20 V and
+checked at every pair of 1.08, 1.20, 1.32 V and -40, 27, 85 C. No sample was missed by the trim, and every
+margin and swing held its row.
 
 .. list-table::
    :header-rows: 1
@@ -324,28 +325,28 @@ was missed by the trim, and every margin and swing held its row.
      - ss
      - ff
    * - Band code
-     - 4, 4, 4
      - 3, 3, 3
-     - 6, 6, 6
+     - 2, 2, 2
+     - 5, 5, 5
    * - Amplitude code
-     - 3, 6, 9
-     - 2, 5.5, 8
-     - 5, 8, 11
+     - 7, 8, 10
+     - 5, 7, 9
+     - 9, 10.5, 13
    * - Least margin over the grid (MHz)
-     - 245.7, 249.8, 254.5
-     - 224.5, 227.8, 233.4
-     - 174.8, 176.9, 181.7
+     - 220.3, 223.1, 225.0
+     - 217.4, 219.3, 223.0
+     - 253.6, 255.7, 258.2
    * - Lowest swing over the grid (mVpp)
-     - 635.9, 662.0, 692.1
-     - 597.8, 631.5, 659.0
-     - 628.0, 675.2, 709.1
+     - 662.2, 674.6, 694.5
+     - 618.4, 642.1, 671.1
+     - 677.4, 693.0, 729.4
    * - Highest swing over the grid (mVpp)
-     - 747.6, 761.3, 784.1
-     - 708.4, 731.0, 752.7
-     - 793.5, 814.0, 830.6
+     - 745.3, 758.8, 773.9
+     - 711.0, 731.9, 758.1
+     - 787.2, 801.6, 825.0
 
-The least margins and lowest swings sit at 1.08 V and 85 C, the highest swings at 1.32 V. The ff parts'
-highest swing comes within 10 mV of 840 mVpp, because the buffer's gain at ff is under the trim's nominal.
+The least margins and lowest swings sit at 1.08 V and 85 C, the highest swings at 1.32 V and 27 C. Each
+sample's least margin lies within 22 MHz of the margin that the trim itself predicted at 27 C.
 
 Transient step and length of the trim bench
 -------------------------------------------

@@ -93,20 +93,21 @@ device generators. The trim bench is a Python command
 
 ### CPU budget
 
-The whole CI run took 20 minutes on 8 cores, 19 of them in `signoff run signoff/portlotrim.toml`. The
-table sums the wall time of each ngspice run in it; up to twelve runs shared the 8 cores, so a run took
-longer than it would alone. Every ngspice run uses one thread.
+The whole CI run took 27 minutes on 8 cores, 26 of them in `signoff run signoff/portlotrim.toml`. For its
+first 20 minutes the machine also ran the last samples of `make trim-mismatch`, so every time here is
+longer than the run alone would take. The table sums the wall time of each ngspice run in it; up to twelve
+runs shared the 8 cores. Every ngspice run uses one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 198 readings | 200 | 108 |
-| startup | 4 | 31 | 495 |
-| osc | 3 | 4.4 | 89 |
-| bandcap | 30 | 2.2 | 6 |
-| tail | 3 | 1.8 | 38 |
-| pushing | 1 | 1.7 | 103 |
-| current | 1 | 1.0 | 62 |
-| stress | 1 | 0.8 | 51 |
+| trim | 6 samples, 198 readings | 277 | 143 |
+| startup | 4 | 42 | 735 |
+| osc | 3 | 7.6 | 159 |
+| current | 1 | 2.1 | 125 |
+| bandcap | 30 | 2.0 | 7 |
+| pushing | 1 | 1.9 | 115 |
+| tail | 3 | 1.8 | 36 |
+| stress | 1 | 0.9 | 54 |
 | buffer, idle | 6 | 0.1 | 2 |
 
 The trim samples bound the run: each takes about 33 readings of 4 to 6 ns at 0.7 ps steps on two workers,
