@@ -31,8 +31,7 @@ vbuf bufd 0 0.45
 
 xdut iref en amp3 amp2 amp1 amp0 srcp srcn nbias bias vdd 0 vco_tail
 
-* the varactor gate levels' load on bias, about 0.2 uA
-rgatebias bias 0 4meg
+xgatebias bias gate_low gate_high 0 vco_gatebias
 
 .control
 set num_threads=1

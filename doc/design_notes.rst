@@ -638,3 +638,14 @@ Noise bench's tail slope moved the gate levels
    tail's diode node and with it the varactor's gate levels, so the slope read 0.19 GHz/mA at ff instead of
    a few tens of MHz/mA. The levels' filter holds them still at 1 MHz, so that slope overstated the tail
    term. The bench now adds 2 % to each tail with a sink beside it.
+
+Trim bench lacked the gate bias cell
+   The trim bench is a command, so sign-off gives it only the cells that its configuration lists, and every
+   reading stopped on an unknown vco_gatebias. The bench's cell list now names it.
+
+Tail bench loaded bias with a resistor
+   The tail bench first stood in for the gate bias with a resistor from the diode node. With the real
+   vco_gatebias as the load, the PMOS diode under the diode node draws on it while its divider charges after
+   enable, and the tails settled to 1 % in 17.8 ns at tt, 19.5 ns at ss and 8.1 ns at ff (tail bench at each
+   corner), against 8.3, 12.3 and 11.0 ns before. The bench now carries the real cell. A series resistor
+   that limits that draw is the next attempt; the clean-clone CI run in the README ran before this change.

@@ -38,7 +38,9 @@ land on the core's TopMetal2 pins.
 
 Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a
 clean clone of this revision, from the bench named beside it, with the core extracted from its layout
-(capacitance only) and the tail and buffer as schematics. The worst value over the corners, supplies,
+(capacitance only) and the tail and buffer as schematics. The two tail settling rows come instead from
+`signoff sim signoff/portlotrim.toml tail --corner C` after that run, once the tail bench carried the
+varactor gate bias as its load (see the design notes). The worst value over the corners, supplies,
 temperatures and samples that the row names is given. The model does not exist yet, so the phase noise and
 model agreement rows have no figure; the design notes give a phase-noise budget from the noise bench.
 
@@ -56,8 +58,8 @@ model agreement rows have no figure; the design notes give a phase-noise budget 
 | idle_current (own) | idle | tt, ss, ff | at most 10 uA | 2.11 uA (ff) |
 | buffer_headroom (own) | buffer | tt, ss, ff | at least 50 mV | 97 mV (ss) |
 | tail_source_range (own) | tail | tt, ss, ff | at most 12 % | 9.6 % (ff) |
-| tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 12.3 ns (ss), missed |
-| buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 10.5 ns (ss), missed |
+| tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 19.5 ns (ss), missed |
+| buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 18.3 ns (ss), missed |
 | device_stress (own) | stress | ff at -40 C | at most 1.32 V | 1.24 V (varactor) |
 
 `signoff run signoff/vco_core.toml` judges the drawn core alone: DRC clean, LVS matched, and its tank
