@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
+import trim.__main__ as cli
 from trim import TrimInputError, choose_band, choose_code, trim
-from trim.procedure import NOMINAL_BUFFER_GAIN, TARGET_SWING_MVPP
+from trim.procedure import NOMINAL_BUFFER_GAIN, TARGET_SWING_MVPP, frequency_name
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -74,6 +75,24 @@ def with_span(low_end, high_end):
 def swapped(readings, first, second):
     readings = dict(readings)
     readings[first], readings[second] = readings[second], readings[first]
+    return readings
+
+
+def with_margin(margin_mhz):
+    low, high = 20.0, 100.0
+    for _ in range(100):
+        varactor = 0.5 * (low + high)
+        if Part(varactor_high_ff=varactor).centred_at(3.0).margin_mhz(3) < margin_mhz:
+            low = varactor
+        else:
+            high = varactor
+    return Part(varactor_high_ff=varactor).centred_at(3.0)
+
+
+def with_swings(**swings_mvpp):
+    readings = Part().readings()
+    for code, swing in swings_mvpp.items():
+        readings[f"amp_{code}_mvpp"] = NOMINAL_BUFFER_GAIN * swing
     return readings
 
 
@@ -213,6 +232,21 @@ def test_band_position_outside_half_step(position):
     assert result.code == 11
 
 
+@pytest.mark.parametrize(
+    "position, band", [(-0.499, 0), (-0.501, None), (7.499, 7), (7.501, None)]
+)
+def test_band_position_edge(position, band):
+    part = Part(fixed_ff=560.0).centred_at(position)
+
+    result = trim(part.readings())
+
+    assert result.band_position == pytest.approx(position, abs=1e-6)
+    assert result.band == band
+    assert result.trimmed == (band is not None)
+    if band is None:
+        assert result.misses == (f"band position {position:.3f} outside -0.5 to 7.5",)
+
+
 def test_acceptance_margin_edge():
     readings = Part().readings()
     margin = Part().margin_mhz(3)
@@ -224,6 +258,19 @@ def test_acceptance_margin_edge():
     assert result.margin_mhz == pytest.approx(margin, abs=0.01)
     assert result.code == 11
     assert result.misses == (f"margin {margin:.0f} MHz under {margin + 1:g} MHz",)
+
+
+@pytest.mark.parametrize("margin, trimmed", [(205.01, True), (204.99, False)])
+def test_default_acceptance_margin_edge(margin, trimmed):
+    part = with_margin(margin)
+    assert part.margin_mhz(3) == pytest.approx(margin, abs=1e-6)
+
+    result = trim(part.readings())
+
+    assert result.band == 3
+    assert result.margin_mhz == pytest.approx(margin, abs=1e-6)
+    assert result.trimmed == trimmed
+    assert result.misses == (() if trimmed else ("margin 204 MHz under 205 MHz",))
 
 
 @pytest.mark.parametrize("procedure", [trim, choose_band])
@@ -277,6 +324,19 @@ def test_code_position_outside_half_step(position):
     assert any("code position" in miss for miss in result.misses)
 
 
+@pytest.mark.parametrize("position, code", [(-0.499, 0), (-0.501, None), (15.499, 15), (15.501, None)])
+def test_code_position_edge(position, code):
+    part = Part(swing_offset_mvpp=TARGET_SWING_MVPP - 40.0 * position)
+
+    result = trim(part.readings())
+
+    assert result.code_position == pytest.approx(position)
+    assert result.code == code
+    assert result.trimmed == (code is not None)
+    if code is None:
+        assert result.misses == (f"code position {position:.3f} outside -0.5 to 15.5",)
+
+
 # Swapped inputs
 
 @pytest.mark.parametrize("band", [0, 7])
@@ -300,6 +360,60 @@ def test_bands_swapped():
     assert error.value.reading == "f_band7_vtune_low_ghz"
 
 
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_bands_swapped_at_one_end(end):
+    readings = swapped(Part().readings(), f"f_band0_vtune_{end}_ghz", f"f_band7_vtune_{end}_ghz")
+
+    with pytest.raises(TrimInputError, match=f": bands swapped at the vtune {end} end\\?$") as error:
+        trim(readings)
+    assert error.value.reading == f"f_band7_vtune_{end}_ghz"
+
+
+@pytest.mark.parametrize("band", [0, 7])
+def test_vtune_ends_swapped_names_band(band):
+    readings = swapped(
+        Part().readings(), f"f_band{band}_vtune_low_ghz", f"f_band{band}_vtune_high_ghz"
+    )
+
+    with pytest.raises(TrimInputError, match=f": band {band} vtune ends swapped\\?$"):
+        trim(readings)
+
+
+def test_vtune_ends_swapped_in_both_bands():
+    readings = Part().readings()
+    for band in (0, 7):
+        readings = swapped(readings, f"f_band{band}_vtune_low_ghz", f"f_band{band}_vtune_high_ghz")
+
+    with pytest.raises(TrimInputError, match=": vtune ends swapped in both bands\\?$") as error:
+        trim(readings)
+    assert error.value.reading == "f_band0_vtune_low_ghz"
+
+
+def test_bands_swapped_names_both_ends():
+    readings = Part().readings()
+    for end in ("low", "high"):
+        readings = swapped(readings, f"f_band0_vtune_{end}_ghz", f"f_band7_vtune_{end}_ghz")
+
+    with pytest.raises(TrimInputError, match=": bands swapped at both vtune ends\\?$"):
+        trim(readings)
+
+
+def test_frequencies_out_of_order_without_a_swap():
+    readings = frequency_readings((10.8, 10.8), (9.9, 9.4))
+
+    with pytest.raises(TrimInputError, match="frequency must fall with vtune and with band") as error:
+        choose_band(readings)
+    assert error.value.reading == "f_band0_vtune_low_ghz"
+
+
+def test_vtune_readings_swapped():
+    readings = swapped(Part().readings(), "vtune_low_v", "vtune_high_v")
+
+    with pytest.raises(TrimInputError, match="vtune readings swapped") as error:
+        trim(readings)
+    assert error.value.reading == "vtune_low_v, vtune_high_v"
+
+
 @pytest.mark.parametrize(
     "band0, band7, end",
     [((9.8, 9.0), (10.2, 8.7), "low"), ((10.8, 9.0), (9.6, 9.3), "high")],
@@ -318,6 +432,16 @@ def test_amplitudes_swapped():
     with pytest.raises(TrimInputError, match="readings swapped") as error:
         trim(readings)
     assert error.value.reading == "amp_code12_mvpp"
+
+
+@pytest.mark.parametrize("amp_codes", [(4, 12), (12, 4), (2, 10), (10, 2)])
+def test_amplitudes_swapped_either_order(amp_codes):
+    first, second = amp_codes
+    readings = swapped(Part().readings(amp_codes), f"amp_code{first}_mvpp", f"amp_code{second}_mvpp")
+
+    with pytest.raises(TrimInputError, match="amplitude readings swapped") as error:
+        trim(readings, amp_codes=amp_codes)
+    assert error.value.reading == f"amp_code{max(amp_codes)}_mvpp"
 
 
 # Garbled inputs
@@ -343,6 +467,46 @@ def test_not_a_finite_number(name, value):
     assert error.value.reading == name
 
 
+@pytest.mark.parametrize("scale", [0.0, -1.0])
+@pytest.mark.parametrize("name", list(Part().readings()))
+def test_not_positive(name, scale):
+    readings = Part().readings()
+    readings[name] *= scale
+
+    with pytest.raises(TrimInputError, match="not positive") as error:
+        trim(readings)
+    assert error.value.reading == name
+
+
+def test_too_large_for_a_float():
+    readings = Part().readings()
+    readings["f_band0_vtune_low_ghz"] = 10**400
+
+    with pytest.raises(TrimInputError, match="not finite") as error:
+        trim(readings)
+    assert error.value.reading == "f_band0_vtune_low_ghz"
+
+
+def code_after_band(readings):
+    return choose_code(choose_band(frequency_readings((10.8, 10.2), (9.9, 9.4))), readings)
+
+
+@pytest.mark.parametrize(
+    "readings, kind",
+    [
+        ([1.0, 2.0], "an array"),
+        (10.2, "a number"),
+        ("10.2", "a string"),
+        (None, "null"),
+        (True, "true or false"),
+    ],
+)
+@pytest.mark.parametrize("procedure", [trim, choose_band, code_after_band])
+def test_not_an_object(procedure, readings, kind):
+    with pytest.raises(TrimInputError, match=f"^readings: {kind}, expected an object of readings$"):
+        procedure(readings)
+
+
 def test_unknown_reading():
     readings = Part().readings()
     readings["f_band0_vtune_low_mhz"] = readings.pop("f_band0_vtune_low_ghz")
@@ -350,6 +514,34 @@ def test_unknown_reading():
     with pytest.raises(TrimInputError, match="unknown reading") as error:
         trim(readings)
     assert error.value.reading == "f_band0_vtune_low_mhz"
+
+
+@pytest.mark.parametrize(
+    "name, other",
+    [
+        ("amp_code4_mvpp", "amp_code5_mvpp"),
+        ("amp_code12_mvpp", "amp_code11_mvpp"),
+        ("f_band0_vtune_low_ghz", "f_band1_vtune_low_ghz"),
+        ("f_band7_vtune_high_ghz", "f_band6_vtune_high_ghz"),
+        ("f_band0_vtune_high_ghz", "f_band0_vtune_middle_ghz"),
+    ],
+)
+def test_reading_for_another_code(name, other):
+    readings = Part().readings()
+    readings[other] = readings.pop(name)
+
+    with pytest.raises(TrimInputError, match="unknown reading") as error:
+        trim(readings)
+    assert error.value.reading == other
+
+
+def test_unknown_name_stays_on_one_line():
+    readings = Part().readings()
+    readings["amp_code4\nmvpp"] = readings.pop("amp_code4_mvpp")
+
+    with pytest.raises(TrimInputError, match="unknown reading") as error:
+        trim(readings)
+    assert "\n" not in str(error.value)
 
 
 @pytest.mark.parametrize(
@@ -388,6 +580,21 @@ def test_frequency_outside_window(value):
 )
 def test_frequency_inside_window(band0, band7):
     choose_band(frequency_readings(band0, band7))
+
+
+@pytest.mark.parametrize("value", [7.999, 12.001])
+@pytest.mark.parametrize("name", [frequency_name(band, end) for band in (0, 7) for end in ("low", "high")])
+def test_frequency_just_outside_window(name, value):
+    readings = frequency_readings((11.999, 9.2), (10.9, 8.001))
+    readings[name] = value
+
+    with pytest.raises(TrimInputError, match=f"{value:g} GHz outside 8 to 12 GHz") as error:
+        choose_band(readings)
+    assert error.value.reading == name
+
+
+def test_frequency_just_inside_window():
+    choose_band(frequency_readings((11.999, 9.2), (10.9, 8.001)))
 
 
 @pytest.mark.parametrize(
@@ -434,6 +641,26 @@ def test_span_inside_window(span):
 
 
 @pytest.mark.parametrize(
+    "low_end, high_end, bad_end",
+    [
+        (0.0399, 0.0401, "low"),
+        (0.0401, 0.0399, "high"),
+        (0.2001, 0.1999, "low"),
+        (0.1999, 0.2001, "high"),
+    ],
+)
+def test_span_just_outside_window(low_end, high_end, bad_end):
+    with pytest.raises(TrimInputError, match="span (3.99|20.01) % outside 4 to 20 %") as error:
+        choose_band(with_span(low_end, high_end))
+    assert error.value.reading == f"f_band0_vtune_{bad_end}_ghz, f_band7_vtune_{bad_end}_ghz"
+
+
+@pytest.mark.parametrize("span", [0.0401, 0.1999])
+def test_span_just_inside_window(span):
+    choose_band(with_span(span, span))
+
+
+@pytest.mark.parametrize(
     "name, amplitude", [("amp_code4_mvpp", 118.0), ("amp_code12_mvpp", 905.0)]
 )
 def test_swing_outside_window(name, amplitude):
@@ -456,6 +683,45 @@ def test_swing_window_after_buffer_gain():
     trim(readings, buffer_gain=0.3)
 
 
+@pytest.mark.parametrize("swing", [199.9, 1500.1])
+@pytest.mark.parametrize("code", ["code4", "code12"])
+def test_swing_just_outside_window(code, swing):
+    readings = with_swings(**{code: swing})
+
+    with pytest.raises(TrimInputError, match=f"estimate {swing:.1f} mVpp outside 200 to 1500 mVpp") as error:
+        trim(readings)
+    assert error.value.reading == f"amp_{code}_mvpp"
+
+
+def test_swing_just_inside_window():
+    result = trim(with_swings(code4=200.1, code12=1499.9))
+
+    assert result.code_position == pytest.approx(4 + 8 * (TARGET_SWING_MVPP - 200.1) / 1299.8)
+
+
+# Parameters
+
+@pytest.mark.parametrize(
+    "parameters, message",
+    [
+        ({"target_ghz": 7.9}, "target 7.9 GHz"),
+        ({"target_ghz": math.nan}, "target nan GHz"),
+        ({"vtune_low": 0.88, "vtune_high": 0.2}, "vtune window"),
+        ({"vtune_low": 0.0}, "vtune window"),
+        ({"vtune_high": math.inf}, "vtune window"),
+        ({"acceptance_mhz": -1.0}, "acceptance margin"),
+        ({"acceptance_mhz": math.nan}, "acceptance margin"),
+        ({"buffer_gain": 0.0}, "buffer gain"),
+        ({"buffer_gain": math.nan}, "buffer gain"),
+        ({"target_swing_mvpp": math.inf}, "target swing"),
+    ],
+)
+def test_bad_parameters(parameters, message):
+    with pytest.raises(ValueError, match=message) as error:
+        trim(Part().readings(), **parameters)
+    assert not isinstance(error.value, TrimInputError)
+
+
 # Command line
 
 def run_cli(*args):
@@ -469,27 +735,56 @@ def test_cli_trimmed():
     run = run_cli(str(CASES / "nominal.json"))
 
     assert run.returncode == 0, run.stderr
-    lines = run.stdout.splitlines()
-    assert lines[:3] == ["decision = trimmed", "band = 3", "code = 11"]
-    assert "margin_mhz = 378.1" in lines
-    assert "swing_mvpp = 725.0" in lines
+    assert run.stdout.splitlines() == [
+        "decision = trimmed", "band = 3", "code = 11", "margin_mhz = 378.1", "swing_mvpp = 725.0"
+    ]
+    assert run.stderr == ""
 
 
 def test_cli_parameters():
+    run = run_cli(str(CASES / "nominal.json"), "--buffer-gain", "0.5")
+
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[:3] == ["decision = trimmed", "band = 3", "code = 8"]
+
     run = run_cli(str(CASES / "nominal.json"), "--acceptance-mhz", "400", "--buffer-gain", "0.5")
 
     assert run.returncode == 1
-    lines = run.stdout.splitlines()
-    assert lines[:3] == ["decision = miss", "band = 3", "code = 8"]
-    assert "miss = margin 378 MHz under 400 MHz" in lines
+    assert run.stdout.splitlines() == ["decision = miss", "miss = margin 378 MHz under 400 MHz"]
+    assert run.stderr == ""
 
 
 def test_cli_miss():
     run = run_cli(str(CASES / "narrow_varactor.json"))
 
     assert run.returncode == 1
-    assert run.stdout.splitlines()[0] == "decision = miss"
-    assert "under 205 MHz" in run.stdout
+    assert run.stdout.splitlines() == ["decision = miss", "miss = margin 170 MHz under 205 MHz"]
+    assert run.stderr == ""
+
+
+@pytest.mark.parametrize(
+    "part, misses",
+    [
+        (Part(fixed_ff=560.0).centred_at(-0.6), ["band position -0.600 outside -0.5 to 7.5"]),
+        (
+            Part(swing_offset_mvpp=TARGET_SWING_MVPP - 40.0 * 15.6),
+            ["code position 15.600 outside -0.5 to 15.5"],
+        ),
+        (
+            Part(fixed_ff=560.0, swing_offset_mvpp=TARGET_SWING_MVPP + 40.0 * 0.6).centred_at(7.6),
+            ["band position 7.600 outside -0.5 to 7.5", "code position -0.600 outside -0.5 to 15.5"],
+        ),
+    ],
+)
+def test_cli_miss_gives_no_codes(tmp_path, part, misses):
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(part.readings()))
+
+    run = run_cli(str(path))
+
+    assert run.returncode == 1
+    assert run.stdout.splitlines() == ["decision = miss"] + [f"miss = {miss}" for miss in misses]
+    assert run.stderr == ""
 
 
 def test_cli_error():
@@ -505,3 +800,113 @@ def test_case_files_match_parts():
     nominal = json.loads((CASES / "nominal.json").read_text())
     for name, value in Part().readings().items():
         assert nominal[name] == pytest.approx(value, abs=1e-3)
+
+
+GARBLED_FILES = {
+    "empty": ("", "not JSON: Expecting value at line 1 column 1"),
+    "text": ("band 3 code 11\n", "not JSON: Expecting value at line 1 column 1"),
+    "cut short": ('{"vtune_low_v": 0.2,', "not JSON"),
+    "latin-1": (b'{"vtune_low_v": 0.2 \xb5}', "not JSON: not UTF-8 text"),
+    "array": ("[0.2, 0.88]", "readings: an array, expected an object of readings"),
+    "number": ("10.2", "readings: a number, expected an object of readings"),
+    "null": ("null", "readings: null, expected an object of readings"),
+    "nested": ('{"readings": {"vtune_low_v": 0.2}}', "readings: unknown reading"),
+    "twice": ('{"vtune_low_v": 0.2, "vtune_low_v": 0.2}', "vtune_low_v: given twice"),
+    "deep": ("[" * 100000 + "]" * 100000, "not JSON readings: nested too deep"),
+}
+
+
+@pytest.mark.parametrize("content, message", GARBLED_FILES.values(), ids=GARBLED_FILES)
+def test_cli_garbled_file(tmp_path, content, message):
+    path = tmp_path / "readings.json"
+    if isinstance(content, bytes):
+        path.write_bytes(content)
+    else:
+        path.write_text(content)
+
+    run = run_cli(str(path))
+
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert len(run.stderr.splitlines()) == 1
+    assert run.stderr.startswith("error = ")
+    assert message in run.stderr
+
+
+@pytest.mark.parametrize(
+    "name, message", [("missing.json", "No such file or directory"), ("", "Is a directory")]
+)
+def test_cli_no_file(tmp_path, name, message):
+    run = run_cli(str(tmp_path / name))
+
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert run.stderr == f"error = {tmp_path / name}: {message}\n"
+
+
+GARBLED_READINGS = {
+    "missing": (lambda readings: readings.pop("amp_code12_mvpp"), "amp_code12_mvpp: missing"),
+    "string": (lambda readings: readings.update(vtune_low_v="0.2"), "vtune_low_v: not a number: '0.2'"),
+    "nan": (lambda readings: readings.update(f_band7_vtune_low_ghz=math.nan), "not finite: nan"),
+    "infinite": (lambda readings: readings.update(f_band7_vtune_low_ghz=math.inf), "not finite: inf"),
+    "negative": (lambda readings: readings.update(amp_code4_mvpp=-267.89), "not positive: -267.89"),
+    "zero": (lambda readings: readings.update(f_band0_vtune_high_ghz=0), "not positive: 0"),
+    "MHz": (lambda readings: readings.update(f_band0_vtune_high_ghz=10247.8), "looks like MHz, expected GHz"),
+    "Hz": (lambda readings: readings.update(f_band7_vtune_high_ghz=8.9419e9), "looks like Hz, expected GHz"),
+    "V": (lambda readings: readings.update(amp_code12_mvpp=0.46053), "looks like V, expected mVpp"),
+    "other vtune": (lambda readings: readings.update(vtune_high_v=1.0), "trim window end is 0.88 V"),
+    "other code": (
+        lambda readings: readings.update(amp_code5_mvpp=readings.pop("amp_code4_mvpp")),
+        "amp_code5_mvpp: unknown reading",
+    ),
+    "bands swapped": (
+        lambda readings: readings.update(f_band0_vtune_high_ghz=8.9419, f_band7_vtune_high_ghz=10.2478),
+        "bands swapped at the vtune high end?",
+    ),
+}
+
+
+@pytest.mark.parametrize("garble, message", GARBLED_READINGS.values(), ids=GARBLED_READINGS)
+def test_cli_garbled_reading(tmp_path, garble, message):
+    readings = json.loads((CASES / "nominal.json").read_text())
+    garble(readings)
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(readings))
+
+    run = run_cli(str(path))
+
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert len(run.stderr.splitlines()) == 1
+    assert message in run.stderr
+
+
+@pytest.mark.parametrize(
+    "options, message",
+    [
+        (["--amp-codes", "4", "4"], "amplitude codes (4, 4)"),
+        (["--buffer-gain", "0"], "buffer gain 0"),
+        (["--acceptance-mhz", "nan"], "acceptance margin nan MHz"),
+        (["--target-ghz", "20"], "target 20 GHz"),
+        (["--vtune-low", "0.9"], "vtune window 0.9 to 0.88 V"),
+    ],
+)
+def test_cli_bad_option(options, message):
+    run = run_cli(str(CASES / "nominal.json"), *options)
+
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert run.stderr.startswith(f"error = {message}")
+    assert len(run.stderr.splitlines()) == 1
+
+
+def test_cli_unforeseen_failure(monkeypatch, capsys):
+    def fails(readings, **parameters):
+        raise ZeroDivisionError("float division\nby zero")
+
+    monkeypatch.setattr(cli, "trim", fails)
+
+    assert cli.main([str(CASES / "nominal.json")]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == "error = internal: ZeroDivisionError: float division by zero\n"

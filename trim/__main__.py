@@ -5,6 +5,31 @@ import sys
 from trim.procedure import NOMINAL_BUFFER_GAIN, TARGET_SWING_MVPP, TrimInputError, trim
 
 
+def unique(pairs):
+    readings = {}
+    for name, value in pairs:
+        if name in readings:
+            raise TrimInputError(name, "given twice")
+        readings[name] = value
+    return readings
+
+
+def read_readings(path):
+    try:
+        with open(path, encoding="utf-8") as file:
+            return json.load(file, object_pairs_hook=unique)
+    except OSError as error:
+        raise TrimInputError(path, error.strerror or "cannot be read") from None
+    except UnicodeDecodeError:
+        raise TrimInputError(path, "not JSON: not UTF-8 text") from None
+    except json.JSONDecodeError as error:
+        raise TrimInputError(
+            path, f"not JSON: {error.msg} at line {error.lineno} column {error.colno}"
+        ) from None
+    except RecursionError:
+        raise TrimInputError(path, "not JSON readings: nested too deep") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m trim",
@@ -20,11 +45,9 @@ def main(argv=None):
     parser.add_argument("--target-swing-mvpp", type=float, default=TARGET_SWING_MVPP)
     args = parser.parse_args(argv)
 
-    with open(args.readings) as file:
-        readings = json.load(file)
     try:
         result = trim(
-            readings,
+            read_readings(args.readings),
             target_ghz=args.target_ghz,
             vtune_low=args.vtune_low,
             vtune_high=args.vtune_high,
@@ -33,21 +56,31 @@ def main(argv=None):
             buffer_gain=args.buffer_gain,
             target_swing_mvpp=args.target_swing_mvpp,
         )
-    except TrimInputError as error:
+
+    # garbled readings and bad options
+    except ValueError as error:
         print(f"error = {error}", file=sys.stderr)
         return 2
 
-    def show(value, form):
-        return "none" if value is None else format(value, form)
+    # Python exits 1 on an uncaught error, which the tester reads as a miss, so anything unforeseen is an
+    # error line too.
+    except Exception as error:
+        message = " ".join(str(error).split())
+        print(f"error = internal: {type(error).__name__}: {message}", file=sys.stderr)
+        return 2
 
-    print(f"decision = {'trimmed' if result.trimmed else 'miss'}")
-    print(f"band = {show(result.band, 'd')}")
-    print(f"code = {show(result.code, 'd')}")
-    print(f"margin_mhz = {show(result.margin_mhz, '.1f')}")
-    print(f"swing_mvpp = {show(result.swing_mvpp, '.1f')}")
-    for miss in result.misses:
-        print(f"miss = {miss}")
-    return 0 if result.trimmed else 1
+    if not result.trimmed:
+        print("decision = miss")
+        for miss in result.misses:
+            print(f"miss = {miss}")
+        return 1
+
+    print("decision = trimmed")
+    print(f"band = {result.band}")
+    print(f"code = {result.code}")
+    print(f"margin_mhz = {result.margin_mhz:.1f}")
+    print(f"swing_mvpp = {result.swing_mvpp:.1f}")
+    return 0
 
 
 if __name__ == "__main__":

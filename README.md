@@ -136,4 +136,8 @@ with a 32 us time constant. A loop should lock after the window.
 The tester trims at 27 C and 1.20 V with `python3 -m trim READINGS.json`. The readings are the buffer
 frequency at bands 0 and 7 with vtune at 0.2 V and 0.88 V, then the buffer amplitude at codes 4 and 12 in
 the chosen band. The trim aims the tank at 735 mVpp, where the swing's drift over supply and temperature is
-centred. A part whose margin or codes fall outside their range is reported as a miss and not trimmed.
+centred. A trimmed part prints `decision = trimmed` with its band, code, predicted margin and swing and
+exits with 0. A part whose margin or codes fall outside their range prints `decision = miss` and one
+`miss = REASON` line for each reason, with no band or code, and exits with 1. Readings that are missing,
+garbled, in the wrong unit, taken at the wrong vtune or code, or swapped give one `error =` line on stderr,
+no decision and exit status 2.
