@@ -630,8 +630,9 @@ Trim aims above 700 mVpp
 
 Gate rppd shortened in the layout script
    Setting the script's gate resistor to 3 um left both of its ends unconnected, and LVS found the four
-   gate nets open. The resistor is 1 um wide and 6 um long instead, which gives the same 1.5 kOhm in the
-   geometry that the script's routing was drawn for.
+   gate nets open. The resistor is 1 um wide and 6 um long instead. The rppd now stands under its gate
+   route and the varactor cell grows with its length, which added 6.2 um to the core's height; with it
+   3, 6 and 60 um long gate resistors are all DRC clean and match in LVS.
 
 Noise bench's tail slope moved the gate levels
    The slope against tail current came from a run with the host reference 2 % high, which also moved the

@@ -241,7 +241,8 @@ proc draw_pair {} {
 }
 
 # varactors: two groups a side, each a coupling cap, a PMOS under it (S, D and well on vtune) and the
-# rppd from its gate to its bias line; the gate routes run down between the two PMOS of a side
+# rppd from its gate to its bias line; the gate routes and the rppd run down between the two PMOS of a
+# side, so that the cell grows with gate_res_l
 proc draw_varactor {} {
     global varactor_cap_w varactor_cap_h varactor_finger_w varactor_l varactor_nf gate_res_w gate_res_l
     load vco_varactor
@@ -261,9 +262,9 @@ proc draw_varactor {} {
     set bar_y [expr {$diff_top + 0.14}]
     set tap_top [expr {$diff_bottom - 0.5}]
     set tap_bottom [expr {$tap_top - 0.3}]
-    set res_y [expr {$tap_bottom - 1.6}]
-    set res_end [expr {$gate_res_l / 2 + 0.28}]
-    set lines [dict create low [expr {$res_y - 1.0}] high [expr {$res_y - 2.0}]]
+    set res_y [expr {$tap_bottom - 1.25}]
+    set res_far [expr {$res_y - $gate_res_l - 0.56}]
+    set lines [dict create low [expr {$res_far - 1.0}] high [expr {$res_far - 2.0}]]
     set tie_top [expr {[dict get $lines high] - 1.0}]
     set stack_y [expr {$plate_bottom - 1.2}]
     set top_half [expr {$varactor_cap_h / 2.0 - 0.2}]
@@ -283,17 +284,16 @@ proc draw_varactor {} {
                 rect m1 [expr {$sx - 0.15}] $tap_bottom [expr {$sx + 0.15}] [expr {$diff_bottom + 0.1}]
             }
 
-            # gate in metal2 past the PMOS's end, through the rppd away from that end, down to the line
+            # gate in metal2 past the PMOS's end, down through the rppd to the line
             set route [expr {$x - $inward * $side * ($cell_w / 2 + 0.8)}]
-            set far [expr {$route + $inward * $side * 2 * $res_end}]
-            device r_$name rppd [expr {($route + $far) / 2}] $res_y [list w $gate_res_w l $gate_res_l bar 0 vias 0 guard 0] 90
+            device r_$name rppd $route [expr {($res_y + $res_far) / 2}] [list w $gate_res_w l $gate_res_l bar 0 vias 0 guard 0]
             rect m1 [expr {$route - 0.3}] [expr {$res_y - 0.23}] [expr {$route + 0.3}] [expr {$res_y + 0.23}]
             via 1 [expr {$route - 0.2}] [expr {$res_y - 0.2}] [expr {$route + 0.2}] [expr {$res_y + 0.2}]
             rect m2 [expr {$route - 0.25}] [expr {$res_y - 0.26}] [expr {$route + 0.25}] [expr {$stack_y + 0.41}]
             rect m2 [expr {min($route, $x)}] [expr {$stack_y - 0.25}] [expr {max($route, $x)}] [expr {$stack_y + 0.25}]
             set line_y [dict get $lines $group]
-            rect m1 [expr {$far - 0.3}] [expr {$line_y - 0.3}] [expr {$far + 0.3}] [expr {$res_y + 0.23}]
-            via 1 [expr {$far - 0.2}] [expr {$line_y - 0.2}] [expr {$far + 0.2}] [expr {$line_y + 0.2}]
+            rect m1 [expr {$route - 0.3}] [expr {$line_y - 0.3}] [expr {$route + 0.3}] [expr {$res_far + 0.23}]
+            via 1 [expr {$route - 0.2}] [expr {$line_y - 0.2}] [expr {$route + 0.2}] [expr {$line_y + 0.2}]
         }
 
         # top plates joined across the gap, where the spine drops

@@ -64,7 +64,7 @@ model agreement rows have no figure; the design notes give a phase-noise budget 
 
 `signoff run signoff/vco_core.toml` judges the drawn core alone: DRC clean, LVS matched, and its tank
 capacitance imbalance at bands 0 and 7 at most 0.099 % against 1 % (ss), with the planted asymmetric Cds
-caught. The core measures 65 um by 170 um; `doc/vco_core.png` shows it.
+caught. The core measures 65 um by 176 um; `doc/vco_core.png` shows it.
 The verdict of the whole macro is SIGNOFF OPEN. Only a SIGNOFF PASS verdict is signed off. What is still
 open, with its reason, stands in `signoff/pending`, which CI prints.
 
