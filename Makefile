@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LEAVES := vco_pair vco_varactor vco_bank vco_tail vco_buffer vco_gatebias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test clean layout layout-png
+.PHONY: all netlist sim test clean layout layout-png plots
 
 all: netlist
 
@@ -43,6 +43,11 @@ layout-png: doc/vco_core.png
 
 doc/vco_core.png: build/layout/vco_core.gds layout/vco_core_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/vco_core_png.py
+
+# The datasheet's plots, from the run folders of a whole signoff run of the macro (RUN) and the drawn core.
+RUN ?= build/signoff/portlotrim
+plots: doc/vco_core.png
+	python3 doc/plots.py $(RUN)
 
 sim: netlist
 	signoff sim signoff/portlotrim.toml osc --corner tt

@@ -1,4 +1,4 @@
-noise: tank loss, noise sources and the slopes that turn them into phase noise
+noise: tank loss, noise sources and the tail slope that the model turns into phase noise
 .include macro.spice
 .param band=3 amp=8
 
@@ -47,20 +47,12 @@ iextran xdut.srcn 0 {extra_current}
 
 .control
 set num_threads=1
-let supply = @vdd[dc]
-let frequencies = vector(10)
+let frequencies = vector(2)
 let swing = -1
 let runs = 0
 let run = 0
 let tail_current = -1
-let tunes = vector(10)
-let point = 0
-while point lt 9
-  let tunes[point] = 0.2 + point * (supply - 0.4) / 8
-  let point = point + 1
-end
-let tunes[9] = supply / 2
-let extras = vector(10) * 0
+let extras = vector(2) * 0
 
 * tank conductance and susceptance at 10 GHz
 ac lin 1 10g 10g
@@ -103,14 +95,12 @@ echo "tail_noise_pa = $&tail_noise_pa"
 op
 let tail_ma = -i(vsense) * 1000 / 2
 let const.tail_current = tail_ma
-let const.extras[9] = 0.02 * tail_ma / 1000
+let const.extras[1] = 0.02 * tail_ma / 1000
 echo "tail_ma = $&tail_ma"
 
-* frequencies from transients: vtune at nine points over the window, and 2 % more tail current at the middle
-while const.run lt 10
-  let level = const.tunes[const.run]
+* frequency from two transients, the second with 2 % more tail current
+while const.run lt 2
   let extra = const.extras[const.run]
-  alterparam vtune_level = $&level
   alterparam extra_current = $&extra
   reset
   save xdut.tankp xdut.tankn
@@ -126,29 +116,20 @@ while const.run lt 10
     let const.frequencies[const.run] = 35 / (last - first)
     let const.runs = const.runs + 1
   end
-  if const.run eq 4
+  if const.run eq 0
     let const.swing = tank_pp
   end
   let const.run = const.run + 1
 end
 
 setplot const
-if runs eq 10 and swing gt 0
-  let frequency_ghz = frequencies[4] / 1e9
+if runs eq 2 and swing gt 0
+  let frequency_ghz = frequencies[0] / 1e9
   let tank_mvpp = swing * 1000
-  let current_slope_ghz_per_ma = (frequencies[9] - frequencies[4]) / (0.02 * tail_current) / 1e9
+  let current_slope_ghz_per_ma = (frequencies[1] - frequencies[0]) / (0.02 * tail_current) / 1e9
   echo "frequency_ghz = $&frequency_ghz"
   echo "tank_mvpp = $&tank_mvpp"
   echo "current_slope_ghz_per_ma = $&current_slope_ghz_per_ma"
-  let point = 0
-  while point lt 8
-    let next = point + 1
-    let tuning = (frequencies[next] - frequencies[point]) / (tunes[next] - tunes[point]) / 1e9
-    let shown = tunes[point]
-    echo "from vtune $&shown V:"
-    echo "tuning_ghz_per_v = $&tuning"
-    let point = point + 1
-  end
 end
 .endc
 .end

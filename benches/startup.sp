@@ -38,5 +38,8 @@ if final_pp gt 0.4
 end
 let final_mvpp = final_pp * 1000
 echo "final_mvpp = $&final_mvpp"
+
+* waveform for the datasheet's plot
+wrdata startup_tank.txt tank
 .endc
 .end

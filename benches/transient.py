@@ -1,0 +1,155 @@
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Gear integration reads the tank 12 MHz low at 1 ps steps and 5 MHz low at 0.7 ps; every reading shares that
+# error, so it moves a difference between readings by far less.
+MAX_STEP_PS = 0.7
+
+# A reading whose quantity still moves across the window runs again, longer; swings settle slower than
+# frequency.
+STOP_NS = {"frequency": (4, 7, 12), "tank": (6, 9, 14), "out": (6, 9, 14)}
+WINDOW_NS = 2
+PERIODS = 14
+SLICES = 3
+SETTLED_MHZ = 1.0
+SETTLED_SWING = 0.003
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Reading:
+    name: str
+    quantity: str
+    vdd: float
+    temp: float
+    band: int
+    amp: int
+    vtune: float
+
+
+def deck(reading, stop_ns):
+    """One transient from the DC point with a 20 mV differential kick on the tank."""
+    stop = stop_ns * 1e-9
+    start = stop - WINDOW_NS * 1e-9
+    lines = [
+        f"trim reading {reading.name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'benches' / 'macro.spice'}",
+        f".param vdd={reading.vdd:g}",
+        f".temp {reading.temp:g}",
+        f".param band={reading.band} amp={reading.amp} vtune_level={reading.vtune:g}",
+        ".ic v(xdut.tankp)={vdd+0.01} v(xdut.tankn)={vdd-0.01}",
+        ".control",
+        "set num_threads=1",
+        "save vdd outp outn xdut.tankp xdut.tankn",
+        f"tran 1p {stop:g} 0 {MAX_STEP_PS:g}p",
+        "let out = v(outp) - v(outn)",
+        "let tank = v(xdut.tankp) - v(xdut.tankn)",
+    ]
+
+    half = PERIODS // 2
+    crossings = {"first": 1, "centre": half + 1, "last": PERIODS + 1}
+    swings = {f"{signal}_pp": (signal, start, stop) for signal in ("out", "tank")}
+    slice_length = (stop - start) / SLICES
+    for signal in ("out", "tank"):
+        for index in range(SLICES):
+            swings[f"{signal}_slice{index}"] = (signal, start + index * slice_length, start + (index + 1) * slice_length)
+
+    # a failed meas keeps the -1
+    lines += [f"let {name} = -1" for name in ("supply", *crossings, *swings)]
+    lines.append(f"meas tran supply avg v(vdd) from=0 to={stop:g}")
+    lines += [f"meas tran {name} when out=0 rise={rise} from={start:g}" for name, rise in crossings.items()]
+    lines += [f"meas tran {name} pp {signal} from={low:g} to={high:g}" for name, (signal, low, high) in swings.items()]
+
+    lines += [
+        "echo \"value supply_v = $&supply\"",
+        "if first gt 0 and centre gt first and last gt centre",
+        f"  let frequency_ghz = {PERIODS} / (last - first) / 1e9",
+        f"  let early_ghz = {half} / (centre - first) / 1e9",
+        f"  let late_ghz = {PERIODS - half} / (last - centre) / 1e9",
+        "  echo \"value frequency_ghz = $&frequency_ghz\"",
+        "  echo \"value early_ghz = $&early_ghz\"",
+        "  echo \"value late_ghz = $&late_ghz\"",
+        "end",
+    ]
+    for name in swings:
+        lines += [
+            f"if {name} gt 0",
+            f"  let {name}_mv = {name} * 1000",
+            f"  echo \"value {name}_mv = $&{name}_mv\"",
+            "end",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate_once(reading, stop_ns):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / reading.name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"run_{stop_ns}ns.sp"
+    path.write_text(deck(reading, stop_ns))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = path.with_suffix(".log")
+    log.write_text(done.stdout + done.stderr)
+
+    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small|aborted", line, re.I)]
+    if done.returncode or errors:
+        raise BenchError(f"ngspice failed on reading {reading.name}: {errors[0] if errors else f'exit {done.returncode}'}; "
+                         f"see {log}")
+    values = {match[1]: float(match[2]) for match in re.finditer(r"^value (\w+) = (\S+)$", done.stdout, re.M)}
+    wanted = ["supply_v", "frequency_ghz", "early_ghz", "late_ghz", "out_pp_mv", "tank_pp_mv"]
+    wanted += [f"{signal}_slice{index}_mv" for signal in ("out", "tank") for index in range(SLICES)]
+    if missing := [name for name in wanted if name not in values]:
+        raise BenchError(f"reading {reading.name} measured no {', '.join(missing)} (no oscillation in the window?); see {log}")
+
+    temperatures = sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)})
+    if len(temperatures) != 1 or abs(temperatures[0] - reading.temp) > 0.01:
+        raise BenchError(f"reading {reading.name} ran at {temperatures or 'no'} C, not {reading.temp:g} C; see {log}")
+    if abs(values["supply_v"] - reading.vdd) > 1e-3:
+        raise BenchError(f"reading {reading.name} ran at {values['supply_v']:g} V, not {reading.vdd:g} V; see {log}")
+    values["temp_c"] = temperatures[0]
+    return values
+
+
+def unsettled(reading, values):
+    if reading.quantity == "frequency":
+        drift = 1e3 * abs(values["late_ghz"] - values["early_ghz"])
+        return f"its frequency moves {drift:.2f} MHz" if drift > SETTLED_MHZ else None
+    slices = [values[f"{reading.quantity}_slice{index}_mv"] for index in range(SLICES)]
+    spread = (max(slices) - min(slices)) / min(slices)
+    return f"its {reading.quantity} swing moves {100 * spread:.2f} %" if spread > SETTLED_SWING else None
+
+
+def simulate(reading):
+    for stop_ns in STOP_NS[reading.quantity]:
+        values = simulate_once(reading, stop_ns)
+        if not (movement := unsettled(reading, values)):
+            return reading, stop_ns, values
+    raise BenchError(f"reading {reading.name} is not settled after {stop_ns} ns: {movement} across the last "
+                     f"{WINDOW_NS} ns; see {Path(os.environ['SIGNOFF_DIR']) / reading.name}")
+
+
+def simulate_all(readings, workers):
+    """Each reading is its own ngspice run; the sample's seed draws the same mismatch in every run."""
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(simulate, reading) for reading in readings]
+        try:
+            results = [future.result() for future in futures]
+        except BenchError:
+            for future in futures:
+                future.cancel()
+            raise
+    for reading, stop_ns, values in results:
+        print(f"run {reading.name}: {values['temp_c']:g} C, {values['supply_v']:g} V, {stop_ns} ns")
+    return {reading.name: values for reading, _, values in results}
