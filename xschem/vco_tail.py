@@ -53,8 +53,8 @@ def tail(units):
     return f"w={units * UNIT_W}u l={UNIT_L}u ng={units}"
 
 
-def rppd(name, x, y, top, bottom, units):
-    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={units * UNIT_RESISTOR_W}e-6 l={UNIT_RESISTOR_L}e-6 "
+def rppd(name, x, y, top, bottom, units, length=UNIT_RESISTOR_L):
+    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={units * UNIT_RESISTOR_W}e-6 l={length}e-6 "
                  f"model=rppd body=vss spiceprefix=X b=0 m=1}}")
     pin(x, y - 30, top); pin(x, y + 30, bottom)
 
@@ -70,10 +70,10 @@ for k in range(4):
 note(150, -180, "minimum inverters: they only drive switch gates")
 
 # reference path
-nmos("MSWN", 0, 200, "iref", "en", "bias", "w=8u l=0.13u ng=4")
-pmos("MSWP", 150, 200, "bias", "enb", "iref", "w=16u l=0.13u ng=8")
+nmos("MSWN", 0, 200, "iref", "en", "drain", "w=8u l=0.13u ng=4")
+pmos("MSWP", 150, 200, "drain", "enb", "iref", "w=16u l=0.13u ng=8")
 note(-100, 250, "iref switch 8u/16u: 60 mV drop at 50 uA (ss), keeps the host source in saturation")
-nmos("MD", 300, 200, "bias", "bias", "degenerated", DIODE)
+nmos("MD", 300, 200, "drain", "bias", "degenerated", DIODE)
 rsil("RD", 300, 300, "degenerated", "vss", DEGENERATION)
 note(280, 120, "diode: 2.5 units at the units' density, 50 uA")
 note(280, 360, "rsil 3 kOhm drops 150 mV like each tail unit's rppd; rsil's 3100 ppm/K against rppd's 170 ppm/K lifts the tails about 0.16 %/K, most of the 0.19 %/K that the tank's loss asks")
@@ -86,6 +86,27 @@ nmos("MPC1", 900, 200, "enbuf", "pcb", "bias", "w=2u l=0.13u ng=1")
 nmos("MPC4", 900, 100, "enbuf", "pcb", "line", "w=1u l=0.13u ng=1")
 note(600, 120, "pull-up 0.3u/4u against sense 0.3u/2u: a stronger pair stopped the followers too early at tt and ss")
 note(880, 60, "followers on the diode's node and on the line, since at ss and -40 C the line's switch is too weak to charge it in time; small, so they overshoot less at ff")
+
+# settling amplifier: iref reaches the diode's drain, which sits above bias by the current that the diode
+# still lacks times RDR; the amplifier feeds bias with that difference times its gain until the diode takes
+# all of iref
+rppd("RDR", 1500, 200, "drain", "bias", 1, 38.2)
+note(1480, 120, "20 kOhm: in the window the drain sits up to 23 mV over bias (ss, the amplifier's offset), which takes 1.2 uA off the diode; 40 kOhm settled slower against the drain's own capacitance (8.9 ns at ff)")
+nmos("MAI", 1650, 200, "amplifier_drain", "drain", "amplifier_source", "w=1u l=0.5u ng=1")
+nmos("MAB", 1800, 200, "bias", "bias", "amplifier_source", "w=4u l=0.5u ng=4")
+pmos("MAP", 1650, 100, "amplifier_drain", "amplifier_drain", "vdd", "w=2u l=0.5u ng=1")
+pmos("MAO", 1800, 100, "bias", "amplifier_drain", "vdd", "w=8u l=0.5u ng=4")
+note(1630, 20, "input pair 1 : 4 under a 1 : 4 mirror: balanced at equal inputs, sources up to four times its tail into bias and sinks up to one")
+rppd("RAT", 1950, 300, "amplifier_source", "amplifier_tail", 1, 4.8)
+note(1930, 380, "rppd tail: 58 to 69 uA over corners, since the pair's source sits near 0.21 V at each")
+nmos("MAW", 2100, 300, "amplifier_tail", "window", "amplifier_switch", "w=2u l=0.13u ng=1")
+nmos("MAE", 2250, 300, "amplifier_switch", "en", "vss", "w=2u l=0.13u ng=1")
+pmos("MAU1", 2100, 100, "amplifier_drain", "window", "vdd", PD)
+pmos("MAU2", 2250, 100, "amplifier_drain", "en", "vdd", PD)
+nmos("MWKN", 2400, 300, "window", "late", "vss", INV_N)
+pmos("MWKP", 2400, 200, "window", "late", "vdd", INV_P)
+note(2080, 20, "on only in the start window: after it the offset would move the tails, and the line sits on its filter anyway")
+note(2380, 120, "window from late, not lateb: lateb sags over the window's last hundred us and would unbalance the amplifier")
 
 # gate-line filter
 rhigh("RF", 1050, 200, "bias", "filtered", "w=0.5e-6 l=735e-6")
