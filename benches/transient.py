@@ -13,7 +13,7 @@ MAX_STEP_PS = 0.7
 
 # A reading whose quantity still moves across the window runs again, longer; swings settle slower than
 # frequency.
-STOP_NS = {"frequency": (4, 7, 12), "tank": (6, 9, 14), "out": (6, 9, 14)}
+STOP_NS = {"frequency": (3, 5, 9), "tank": (4, 7, 12), "out": (4, 7, 12)}
 WINDOW_NS = 2
 PERIODS = 14
 SLICES = 3

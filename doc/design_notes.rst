@@ -27,6 +27,16 @@ During the window sixteen boost units join each tail, their gates on the line an
 so every code starts in band 7 at ss and 85 C. A follower precharges the diode's node and the line at
 enable and stops on a sense device.
 
+The diode's node and the line carry about 460 fF against the diode's 5.3 kOhm, a time constant of 2.2 to
+2.6 ns, and at ss and -40 C the follower cannot lift the line to its final level, so the line settled in
+8 to 13 ns on its own. A settling amplifier closes the gap during the start window: iref enters the diode's
+drain, which sits 20 kOhm of rppd above the diode's gate, so that drain rises by the current that the diode
+still lacks. A 1 : 4 NMOS pair under a 1 : 4 PMOS mirror compares the two and feeds the gate until the
+diode takes all of iref. It runs only in the window, since its offset (the drain up to 23 mV over the gate
+at ss) would otherwise move the tails; after the window the tails are as they were, and the varactor's
+gate levels, the tail current at each code and the levels' noise moved by less than 0.1 % (tail and noise
+benches at tt).
+
 .. list-table:: Tail bench in the whole sign-off run of .ci/run, schematic
    :header-rows: 1
 
@@ -415,9 +425,13 @@ gear integration, which held off the kit's 'timestep too small' stops. A large k
 for longer than the oscillation takes to start.
 
 At the slowest point tried (ss, 1.08 V, 85 C, band 7, code 0, vtune 0.54 V, first cut) the frequency read at
-4 ns was 1.5 MHz and the swing 6.7 % off the same run's value at 12 ns, and 0.7 MHz and 0.2 % at 7 ns. So
-frequency readings first run for 4 ns, then 7 and 12 ns if the two halves of the window differ by more than
-1 MHz, and swing readings for 6 ns, then 9 and 14 ns if the window's thirds differ by more than 0.3 %. A
+4 ns was 1.5 MHz and the swing 6.7 % off the same run's value at 12 ns, and 0.7 MHz and 0.2 % at 7 ns.
+The drawn core settles faster: with the previous revision's extracted core, at ss, 1.08 V, 85 C, band 7,
+code 5 and vtune 0.88 V a 3 ns frequency reading was 0.15 MHz off the 4 ns one with its halves 0.4 MHz
+apart, and a 4 ns swing reading was 0.14 % off the 6 ns one with its thirds 0.14 % apart (tt, band 3,
+code 8: 0.1 MHz and 0.08 %). Frequency readings therefore first run for 3 ns, then 5 and 9 ns if the two
+halves of the window differ by more than 1 MHz, and swing readings for 4 ns, then 7 and 12 ns if the
+window's thirds differ by more than 0.3 %; this cut the trim bench's simulated time by about 30 %. A
 reading still moving in its longest run stops the bench. ``signoff run`` starts the six trim samples
 together and counts each as one core, so each sample runs its readings on two workers (``TRIM_WORKERS``).
 
@@ -590,8 +604,14 @@ Line too slow at ss and fast corners
    the line lags; at ff the followers carry it 300 mV past its final value. Attempts, from the tail bench:
    0.5 um units gave 43 ns at ss; 0.2 um units and a wider switch 12 to 13 ns at ss and ff; a follower on
    the line as well 9.9 ns at ss and 12.3 at ff; a four times stronger sense and pull-up 10.4 at tt and
-   12.6 at ss; smaller followers 8.4 ns at tt, 11.8 at ss and 10.6 at ff. The row stays open. The start-up
-   time, which the settling serves, is met with room.
+   12.6 at ss; smaller followers 8.4 ns at tt, 11.8 at ss and 10.6 at ff. With the varactor's gate bias on
+   the diode's node as the tail bench's load the tails took 17.8 ns at tt and 19.5 at ss. Three more
+   attempts, the first two in study decks of the tail bench's code-15 enable edge (not kept in the
+   project): 0.5 MOhm of rhigh between the node and the gate bias's PMOS diode gave 10.3, 13.3 and 10.0 ns
+   at tt, ss and ff but dropped gate_high from 0.36 to 0.29 V; the gate bias at ten times its current gave
+   10.9, 14.5 and 11.7 ns and drew 2.6 % from the tails; and with an ideal 0.19 uA load in its place the
+   line still took 12.4 ns at ss, so the line itself was too slow. The settling amplifier (see tail bias)
+   fixed it.
 
 Extracted core 6 % low
    See centring after extraction. The wiring inside the drawn devices also cut the band step from 21 to

@@ -787,6 +787,51 @@ def test_cli_miss_gives_no_codes(tmp_path, part, misses):
     assert run.stderr == ""
 
 
+def frequency_readings(path, tmp_path):
+    readings = {name: value for name, value in json.loads(path.read_text()).items() if not name.startswith("amp_")}
+    written = tmp_path / "frequencies.json"
+    written.write_text(json.dumps(readings))
+    return written
+
+
+def test_cli_band_only(tmp_path):
+    run = run_cli("--band-only", str(frequency_readings(CASES / "nominal.json", tmp_path)))
+
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines() == ["decision = band", "band = 3", "margin_mhz = 378.1"]
+    assert run.stderr == ""
+
+
+def test_cli_band_only_agrees_with_the_whole_trim():
+    assert run_cli("--band-only", str(CASES / "nominal.json")).stdout.splitlines()[1] == "band = 3"
+    assert run_cli(str(CASES / "nominal.json")).stdout.splitlines()[1] == "band = 3"
+
+
+def test_cli_band_only_miss(tmp_path):
+    run = run_cli("--band-only", str(frequency_readings(CASES / "narrow_varactor.json", tmp_path)))
+
+    assert run.returncode == 1
+    assert run.stdout.splitlines() == ["decision = miss", "miss = margin 170 MHz under 205 MHz"]
+
+
+@pytest.mark.parametrize("name", ["vtune_ends_swapped.json", "absent.json"])
+def test_cli_band_only_error(name):
+    run = run_cli("--band-only", str(CASES / name))
+
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert run.stderr.startswith("error = ") and len(run.stderr.splitlines()) == 1
+
+
+def test_cli_band_only_unknown_reading(tmp_path):
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(json.loads((CASES / "nominal.json").read_text()) | {"amp_code5_mvpp": 300.0}))
+    run = run_cli("--band-only", str(path))
+
+    assert run.returncode == 2
+    assert "amp_code5_mvpp: unknown reading" in run.stderr
+
+
 def test_cli_error():
     run = run_cli(str(CASES / "vtune_ends_swapped.json"))
 

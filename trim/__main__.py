@@ -2,7 +2,7 @@ import argparse
 import json
 import sys
 
-from trim.procedure import NOMINAL_BUFFER_GAIN, TARGET_SWING_MVPP, TrimInputError, trim
+from trim.procedure import NOMINAL_BUFFER_GAIN, TARGET_SWING_MVPP, TrimInputError, choose_band, reading_names, trim
 
 
 def unique(pairs):
@@ -43,7 +43,12 @@ def main(argv=None):
     parser.add_argument("--amp-codes", type=int, nargs=2, default=(4, 12))
     parser.add_argument("--buffer-gain", type=float, default=NOMINAL_BUFFER_GAIN)
     parser.add_argument("--target-swing-mvpp", type=float, default=TARGET_SWING_MVPP)
+    parser.add_argument("--band-only", action="store_true",
+                        help="decide the band from the frequency readings alone, before the amplitude readings")
     args = parser.parse_args(argv)
+
+    if args.band_only:
+        return band_only(args)
 
     try:
         result = trim(
@@ -80,6 +85,41 @@ def main(argv=None):
     print(f"code = {result.code}")
     print(f"margin_mhz = {result.margin_mhz:.1f}")
     print(f"swing_mvpp = {result.swing_mvpp:.1f}")
+    return 0
+
+
+def band_only(args):
+    """The tester's first pass: the band in which to read the amplitudes."""
+    try:
+        readings = read_readings(args.readings)
+        known = reading_names(tuple(args.amp_codes))
+        if isinstance(readings, dict):
+            for name in readings:
+                if name not in known:
+                    raise TrimInputError(name, f"unknown reading, expected {', '.join(known)}")
+        band = choose_band(
+            readings,
+            target_ghz=args.target_ghz,
+            vtune_low=args.vtune_low,
+            vtune_high=args.vtune_high,
+            acceptance_mhz=args.acceptance_mhz,
+        )
+    except ValueError as error:
+        print(f"error = {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        message = " ".join(str(error).split())
+        print(f"error = internal: {type(error).__name__}: {message}", file=sys.stderr)
+        return 2
+
+    if band.band is None or band.misses:
+        print("decision = miss")
+        for miss in band.misses:
+            print(f"miss = {miss}")
+        return 1
+    print("decision = band")
+    print(f"band = {band.band}")
+    print(f"margin_mhz = {band.margin_mhz:.1f}")
     return 0
 
 
