@@ -787,7 +787,7 @@ def test_cli_miss_gives_no_codes(tmp_path, part, misses):
     assert run.stderr == ""
 
 
-def frequency_readings(path, tmp_path):
+def without_amplitudes(path, tmp_path):
     readings = {name: value for name, value in json.loads(path.read_text()).items() if not name.startswith("amp_")}
     written = tmp_path / "frequencies.json"
     written.write_text(json.dumps(readings))
@@ -795,7 +795,7 @@ def frequency_readings(path, tmp_path):
 
 
 def test_cli_band_only(tmp_path):
-    run = run_cli("--band-only", str(frequency_readings(CASES / "nominal.json", tmp_path)))
+    run = run_cli("--band-only", str(without_amplitudes(CASES / "nominal.json", tmp_path)))
 
     assert run.returncode == 0, run.stderr
     assert run.stdout.splitlines() == ["decision = band", "band = 3", "margin_mhz = 378.1"]
@@ -808,7 +808,7 @@ def test_cli_band_only_agrees_with_the_whole_trim():
 
 
 def test_cli_band_only_miss(tmp_path):
-    run = run_cli("--band-only", str(frequency_readings(CASES / "narrow_varactor.json", tmp_path)))
+    run = run_cli("--band-only", str(without_amplitudes(CASES / "narrow_varactor.json", tmp_path)))
 
     assert run.returncode == 1
     assert run.stdout.splitlines() == ["decision = miss", "miss = margin 170 MHz under 205 MHz"]
