@@ -104,14 +104,14 @@ while const.run lt 2
   alterparam extra_current = $&extra
   reset
   save xdut.tankp xdut.tankn
-  tran 2p 9n 0 2p
+  tran 2p 7.5n 0 2p
   let tank = v(xdut.tankp) - v(xdut.tankn)
   let first = -1
   let last = -1
   let tank_pp = -1
-  meas tran first when tank=0 rise=1 from=5n
-  meas tran last when tank=0 rise=36 from=5n
-  meas tran tank_pp pp tank from=7n to=9n
+  meas tran first when tank=0 rise=1 from=3n
+  meas tran last when tank=0 rise=36 from=3n
+  meas tran tank_pp pp tank from=5.5n to=7.5n
   if first gt 0 and last gt first
     let const.frequencies[const.run] = 35 / (last - first)
     let const.runs = const.runs + 1

@@ -21,13 +21,14 @@ alterparam noise_sigma = $&sigma
 alterparam enable_delay = 1n
 reset
 
+* 2 ps steps read t90 0.2 ns later and the swing 1.4 % lower than 1 ps steps, at a quarter of the CPU
 save xdut.tankp xdut.tankn
-tran 1p 40n 0 1p
+tran 2p 30n 0 2p
 let tank = v(xdut.tankp) - v(xdut.tankn)
 
 let final_pp = -1
 let reached = -1
-meas tran final_pp pp tank from=36n to=40n
+meas tran final_pp pp tank from=26n to=30n
 if final_pp gt 0.4
   let level = 0.45 * final_pp
   meas tran reached when tank=$&level rise=1
