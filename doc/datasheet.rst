@@ -96,7 +96,120 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-@TABLE@
+Minimum and maximum are over the ss, tt and ff corners (ss at 1.08 V and -40 C, ff at 1.32 V and 85 C)
+and, where the figure says so, over supply, temperature and mismatch samples; typical is tt at 1.20 V and
+27 C. Every figure comes from the whole ``signoff run signoff/portlotrim.toml`` that ``.ci/run`` made on a
+clean clone of this revision, from the bench named in the last column. Transistor figures simulate the
+core extracted from its layout (capacitance only) with the tail, buffer and gate bias as schematics;
+model figures come from the model, whose parameters come from block runs of that extracted core at each
+corner, and the phase noise and its figure of merit are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 8 31
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Frequency, band 3, code 8, vtune vdd/2, untrimmed
+     - 9.932
+     - 10.010
+     - 10.070
+     - GHz
+     - osc bench, transistors
+   * - Frequency range, band 0 at vtune 0.2 V to band 7 at vdd - 0.2 V, code 8
+     - 9.114
+     -
+     - 10.897
+     - GHz
+     - model bench's transients, transistors
+   * - Tuning gain at 10.0 GHz, part as trimmed
+     - -1.01
+     - -1.01
+     - -0.99
+     - GHz/V
+     - model bench, model
+   * - Band step over the mean step, tt, 30 mismatch samples
+     - 0.988
+     -
+     - 1.013
+     -
+     - bandcap bench, transistors
+   * - Buffer output swing, differential, band 3, code 8
+     - 367
+     - 432
+     - 439
+     - mVpp
+     - osc bench, transistors
+   * - Least margin of 10.0 GHz from the window's ends after trim, 1.08 to 1.32 V, -40 to 85 C, 2 samples
+     - 222
+     - 225
+     -
+     - MHz
+     - trim bench, transistors
+   * - Tank swing after trim, 1.08 to 1.32 V, -40 to 85 C, 2 samples
+     - 645
+     -
+     - 810
+     - mVpp
+     - trim bench, transistors
+   * - Start-up to 90 % of the final swing, code 0, bands 0 and 7, ss at -40 and 85 C
+     -
+     -
+     - 9.9
+     - ns
+     - startup bench, transistors
+   * - Supply current, code 15, buffer on
+     -
+     - 4.75
+     -
+     - mA
+     - current bench, transistors
+   * - Supply current with en low
+     -
+     - 0.04
+     - 2.13
+     - uA
+     - idle bench, transistors
+   * - Tail settling to 1 % after enable, code 15
+     -
+     - 5.3
+     - 6.3
+     - ns
+     - tail bench, schematic
+   * - Phase noise at 1 MHz from 10.0 GHz, part as trimmed, estimate
+     -
+     - -104.2
+     - -103.4
+     - dBc/Hz
+     - model bench, model
+   * - Core power, the two tails at the trimmed code
+     - 1.56
+     - 2.13
+     - 2.62
+     - mW
+     - model bench, model
+   * - Figure of merit from core power, estimate
+     - 179.2
+     - 180.9
+     - 183.1
+     - dBc/Hz
+     - model bench, model
+   * - Model frequency against the transistors, largest error
+     -
+     - 0.13
+     - 0.24
+     - %
+     - model bench
+   * - Frequency change with supply, fixed codes and vtune
+     -
+     - 173
+     -
+     - MHz/V
+     - pushing bench, transistors
 
 Trim procedure
 --------------
@@ -149,4 +262,30 @@ The 205 MHz acceptance holds 80 MHz of margin at -40, 27 and 85 C without retrim
 Plots
 -----
 
-@PLOTS@
+The plots are made by ``make plots`` (``doc/plots.py``) from the run folders of the same run, and the
+layout picture by ``make layout-png`` from the core's GDS.
+
+.. figure:: frequency_vtune.png
+
+   Frequency against vtune for the eight bands at tt, ss and ff, code 8: lines from the model, points from
+   the model bench's whole-macro transients (transistors).
+
+.. figure:: swing_code.png
+
+   Tank swing against amplitude code before trim (lines, the model's swing law in the band that the trim
+   picks) and after trim (points, the trim bench's checks of each sample over 1.08 to 1.32 V and -40 to
+   85 C, transistors); the band is 560 to 840 mVpp.
+
+.. figure:: phase_noise.png
+
+   Phase-noise estimate at 1 MHz from 10.0 GHz at each corner, term by term, for the part as trimmed
+   (model bench, model).
+
+.. figure:: startup_ss.png
+
+   Start-up at ss, 1.08 V, 85 C, band 7 and code 0, the slowest case of the startup bench (transistors).
+
+.. figure:: vco_core.png
+
+   The drawn core, 65 um by 176 um: the pair and its divider caps at the top, the varactor cell below them,
+   then the band bank.

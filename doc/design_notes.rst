@@ -45,25 +45,29 @@ benches at tt).
      - ss
      - ff
    * - Code 0, code 15 during the window (mA)
-     - 1.00, 1.28
-     - 0.85, 1.09
-     - 1.10, 1.42
+     - 0.99, 1.27
+     - 0.82, 1.06
+     - 1.12, 1.43
    * - Settling to 1 % at code 15 (ns)
-     - 8.3
-     - 12.3
-     - 11.0
+     - 5.3
+     - 6.3
+     - 4.9
+   * - Buffer tail settling to 1 % (ns)
+     - 5.6
+     - 6.8
+     - 3.6
    * - Change from 0.50 to 0.95 V on the source node, code 8 (%)
      - 9.1
-     - 8.6
+     - 8.7
      - 9.5
    * - End of the start window (us)
-     - 337
-     - 274
-     - 423
+     - 340
+     - 283
+     - 420
    * - Current the boost adds in the window, code 15 (%)
-     - 23
-     - 5
-     - 28
+     - 22
+     - 2.5
+     - 29
 
 Band bank off level
 -------------------
@@ -145,17 +149,17 @@ down 3 dB; with four of them the loaded Q at tt fell from 12.8 to 11.3 (noise be
 Phase-noise budget
 ------------------
 
-The noise bench (``benches/noise.sp``) gives the tank's loss from a copy of the core with its pair off, of
-the buffer and of the inductor, the tank's equivalent noise current from .noise of the running macro at
-10 GHz, and at 1 MHz the noise of one gate of each varactor group, of both gate levels and of the two tails'
-summed current. 9 ns transients give the frequency at nine vtune points over the window and its slope
-against tail current. ``benches/noise_budget.py`` turns them into Leeson's white term,
-S_i Rp^2 / A^2 (f0 / 2 Q fm)^2, and FM terms K^2 S / (2 fm^2), all with the steepest of the eight tuning
-steps. The gate term takes each side at half that slope with the noisier gate, which bounds the sum over
-the two groups; the level term takes the noisier level at the whole slope, and the vtune term the bench's
-1 kOhm drive. Every figure below is an estimate from the extracted core at amplitude code 8 and band 3, from
-``signoff sim signoff/portlotrim.toml noise --corner C`` (and ``--corner ss --at temp=85``). ngspice has no
-periodic noise analysis, so the noise current comes from the operating point.
+Before the model existed, the varactor's gate resistors, the tail filter and the tuning slope were sized
+from a budget of the noise deck (``benches/noise.sp``) at band 3 and amplitude code 8. The deck gives the
+tank's loss from a copy of the core with its pair off, of the buffer and of the inductor, the tank's
+equivalent noise current from .noise of the running macro at 10 GHz, and at 1 MHz the noise of one gate of
+each varactor group, of both gate levels and of the two tails' summed current; two short transients give
+the frequency's slope against tail current. The budget then also read the tuning slope from nine
+transients over the window and took the steepest step, and a budget script, since replaced by the model,
+summed Leeson's white term and the FM terms. The table is from
+``signoff sim signoff/portlotrim.toml noise --corner C`` (and ``--corner ss --at temp=85``) at revision
+73dca20, extracted core; ngspice has no periodic noise analysis, so the noise current comes from the
+operating point.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +255,142 @@ so the gates are near their best. Attempts, each from this bench: the first draw
 with 3 kOhm gates on one level; two levels near 0.07 and 0.41 V with 1.5 kOhm gates gave -103.0 at ff and
 -102.7 at ss and 85 C; the levels lowered by 45 mV for the trim's window at ss give the table above.
 
+Model
+-----
+
+The model (``model/``) holds the tank and the swing law at one process corner, supply and temperature.
+The model bench (``benches/model_bench.py``) fills it at each corner from block runs of the extracted core
+at the corner's supply and temperature and at the tester's 27 C and 1.20 V, runs the trim procedure on the
+model's own readings, and then estimates the phase noise of the part as trimmed and compares the model's
+frequency with whole-macro transients. Every figure in this section is from the model bench in the whole
+sign-off run that ``.ci/run`` made on a clean clone of this revision, extracted core.
+
+Frequency is the zero of the tank's susceptance with the coil as a series L and R,
+f = (1 / 2 pi) sqrt(1 / (L C) - (R / L)^2), with L and R from an AC run of the inductor alone at 10 GHz.
+C is the admittance across the running macro's tank at its DC point less the inductor's, at 10 GHz: band 3
+over the whole vtune pin range (0 to vdd in 13 points, since a swinging varactor reaches past the window's
+ends) and every band at the window's middle. The band steps do not move with vtune (a full grid of 8 bands
+and 9 vtune points at tt, on the previous revision, gave the same 14.85 fF step at every vtune to
+0.01 fF), so C(band, vtune) is band 3's curve plus the band's step. The large-signal tank takes the
+varactor's curve averaged over the gates' swing, weighted by sin^2 as a capacitance passes its
+fundamental; each gate swings a quarter of the differential swing times the ratio of gate to tank swing
+from the same AC run (0.81 to 0.89). One capacitance, fitted to a band 3, code 8 transient at the window's
+middle, adds the pair's large-signal reactance: 2.43 fF at tt, 0.05 fF at ss and 3.38 fF at ff.
+
+Swing is the affine law A = k (I(code) - I0) that the trim assumes. I(code) is the two tails' current at
+each code from a copy of the tail with its sources at the macro's DC source level, and k and I0 come from
+transients at codes 4 and 12 in the band that the trim picks, at the middle of the tester's window, which
+also give the buffer's gain.
+
+.. list-table:: Model bench, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band and code that the trim picks from the model's readings
+     - 3, 9
+     - 2, 7
+     - 5, 11
+   * - Trim bench, same corner (sample 1)
+     - 3, 8
+     - 2, 7
+     - 5, 11
+   * - vtune at 10.0 GHz (V), tuning there (GHz/V)
+     - 0.618, -1.01
+     - 0.624, -0.99
+     - 0.522, -0.99
+   * - Swing at the trimmed code (mVpp)
+     - 750
+     - 656
+     - 764
+   * - Rp (Ohm), loaded Q, noise factor
+     - 311, 11.3, 3.16
+     - 343, 12.5, 3.06
+     - 284, 10.3, 3.08
+   * - Leeson white term (dBc/Hz)
+     - -106.5
+     - -107.0
+     - -105.6
+   * - Varactor gate resistors
+     - -112.1
+     - -113.0
+     - -111.8
+   * - Gate levels
+     - -122.0
+     - -124.8
+     - -119.2
+   * - vtune through 1 kOhm
+     - -110.7
+     - -112.0
+     - -110.2
+   * - Tail current
+     - -127.9
+     - -129.4
+     - -127.1
+   * - Phase noise at 1 MHz, estimate (dBc/Hz)
+     - -104.2
+     - -105.0
+     - -103.4
+   * - Core power (mW), figure of merit (dBc/Hz)
+     - 2.13, 180.9
+     - 1.56, 183.1
+     - 2.62, 179.2
+   * - Largest frequency error against the transistors (%)
+     - 0.13
+     - 0.05
+     - 0.24
+
+The noise deck runs at the part's band and code with vtune where the model puts 10.0 GHz at the corner's
+supply and temperature. The white term takes Rp and the loaded Q from the tank copy, the noise factor as
+the tank's noise current over that of Rp alone, and the carrier power at the swing that the law gives for
+the trimmed code. The gate term takes each side at half the model's tuning slope there with the noisier
+gate, which bounds the sum over the two groups, the level term the noisier level at the whole slope, the
+vtune term the bench's 1 kOhm drive, and the tail term half the two tails' summed 1 MHz noise against the
+slope of frequency on one tail's current. The worst corner, ff, has 3.4 dB of margin to -100 dBc/Hz, and tt
+meets the -104 stretch goal by 0.2 dB. The model's largest error, 0.24 % at ff in band 0 at vtune 0.2 V,
+is where the varactor's curve bends most within a gate's swing.
+
+Planted faults
+--------------
+
+Three faults are planted in copies of the project. The band bank's MSB built from two units is caught by
+band_step_min, and the asymmetric Cds in the core's layout script by corecap. The third draws the four
+varactor gate rppd 60 um long in place of 6 um, in the schematic and the layout script, which makes each
+about 15 kOhm; it moves the model's phase noise, but not past the limit, so it is not caught. The table is
+from the faults check of the same run (model bench on the patched copy).
+
+.. list-table:: Varactor gate rppd ten times too long, model bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, code
+     - 3, 3
+     - 2, 2
+     - 5, 5
+   * - Gate resistor term (dBc/Hz)
+     - -102.7
+     - -103.1
+     - -102.9
+   * - Leeson white term (dBc/Hz)
+     - -107.2
+     - -107.7
+     - -105.9
+   * - Phase noise at 1 MHz (dBc/Hz)
+     - -100.9
+     - -101.3
+     - -100.5
+
+The gate term rises 9 to 10 dB, but the longer resistors also pass less of the tank's swing into their own
+loss, so the loaded Q rises from 10.3 to 11.8 at ff and the trim picks a code five or six lower; the white
+term improves by about 0.5 dB. With 1.5 kOhm the gate term sits 6 to 7 dB under the white term, so ten
+times its noise raises the sum by about 3 dB, less than the 3.4 dB of margin at ff. The sum stays 0.5 dB
+under the limit, and the fault stays in the configuration, listed as a miss in signoff/pending.
+
 Device stress
 -------------
 
@@ -322,7 +462,8 @@ Trim over mismatch
 ------------------
 
 ``make trim-mismatch`` ran the trim bench at 10 fixed-seed samples at each of tt, ss and ff (extracted core),
-on the revision that the clean-clone CI run in the README judged; it took about 115 minutes on 8 cores that
+on revision 73dca20, before the varactor's gate resistors were moved in the layout (0.5 fF more on each tank
+node), the tail's settling amplifier and the shorter first readings; it took about 115 minutes on 8 cores that
 it shared with a whole sign-off run and the CI run. Each sample was trimmed once at 27 C and 1.20 V and
 checked at every pair of 1.08, 1.20, 1.32 V and -40, 27, 85 C. No sample was missed by the trim, and every
 margin and swing held its row.
@@ -575,7 +716,28 @@ Seeded noise at 1 ps steps was too slow
 
 ngspice control traps
    In a control section ``>`` redirects output, so comparisons use ``gt``. A vector made by ``let`` belongs
-   to the plot that was current, so results kept across analyses live in the const plot.
+   to the plot that was current, so results kept across analyses live in the const plot. A loop variable
+   computed while an AC plot was current is complex, and ``$&`` then fails with 'no such variable', so the
+   model's blocks deck returns to the const plot before each step's arithmetic.
+
+Model's frequency from one fitted capacitance
+   The small-signal tank read 0.16 to 0.50 % above the transients at tt, and a single capacitance fitted to
+   the band 3 transient still left 0.26 % at band 7 and vtune 1.0 V: the capacitance needed came out 4.2,
+   5.2 and 2.3 fF at band 0 for vtune 0.2, 0.6 and 1.0 V, which is the varactor averaging its curve over
+   the swing. Averaging the curve over the gates' swing brought the largest error at tt to 0.13 % (blocks
+   deck and nine transients at tt, previous revision's extracted core, outside sign-off).
+
+Model's swing law from band 3 alone
+   The first model took the swing law in band 3 at every corner, while the tester reads amplitude in the
+   band that it picks. The swing falls about 3 % a band (817, 726 and 630 mVpp at bands 0, 3 and 7, code 8,
+   vtune 0.6 V, tt), so at ff the model's part went into band 5 at code 9, where it swings about 6 % less
+   than the band 3 law said. The law now comes from transients in the chosen band, and the model's trim
+   picks code 11 there, as the trim bench does.
+
+Varactor gate fault not caught
+   The planted gate rppd ten times too long raises the model's phase noise by 2.9 to 3.7 dB, to
+   -100.5 dBc/Hz at worst, which still meets -100 (see planted faults). The design keeps its 1.5 kOhm
+   resistors, and the fault stays listed as a miss.
 
 Tail current followed the supply
    The first cut's undegenerated 1 um / 0.2 um units moved 3.8 % per 100 mV of drain voltage. Longer units

@@ -62,8 +62,8 @@ design does about it and the run or test that covers it. Cases 12 to 15 come fro
    * - 8
      - One nbias line charged from 50 uA settles 21 to 25 ns after enable at ss.
      - medium
-     - Separate bias leg for the buffer, short-channel tail units and a self-stopping precharge of both gate
-       lines.
+     - Separate bias leg for the buffer, short-channel tail units, a self-stopping precharge of both gate
+       lines, and a settling amplifier on the diode's drain during the start window.
      - tail_settling and buffer_bias_settling rows; startup_time row
    * - 9
      - The trim always picks the nearest band and code and never reports a miss.
@@ -171,6 +171,7 @@ that cut.
      - high
      - A 2 MOhm, 4 pF filter on the tail gate line, bypassed during the start window, cuts the tails'
        noise from about 90 to 20 pA/rtHz per tail. The varactor has two groups a side on two gate levels,
-       which about halves its steepest slope, with 1.5 kOhm gate resistors. The budget meets -104 at tt
-       and misses the 3 dB margin at ff and 85 C by 0.2 dB, where the white term sets it.
-     - noise bench and its budget in the design notes; phase_noise row, pending until the model exists
+       which about halves its steepest slope, with 1.5 kOhm gate resistors. The model's estimate for the
+       part as trimmed is -104.2 dBc/Hz at tt and -103.4 at ff, the worst corner, where the white term
+       sets it.
+     - phase_noise row from the model bench at every corner; the model's table in the design notes

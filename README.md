@@ -38,33 +38,39 @@ land on the core's TopMetal2 pins.
 
 Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a
 clean clone of this revision, from the bench named beside it, with the core extracted from its layout
-(capacitance only) and the tail and buffer as schematics. The two tail settling rows come instead from
-`signoff sim signoff/portlotrim.toml tail --corner C` after that run, once the tail bench carried the
-varactor gate bias as its load (see the design notes). The worst value over the corners, supplies,
-temperatures and samples that the row names is given. The model does not exist yet, so the phase noise and
-model agreement rows have no figure; the design notes give a phase-noise budget from the noise bench.
+(capacitance only) and the tail, buffer and gate bias as schematics. The phase noise and model rows come
+from the model, whose parameters come from block runs of the extracted core at each corner; the phase
+noise is an estimate. The worst value over the corners, supplies, temperatures and samples that the row
+names is given. The datasheet gives the minimum, typical and maximum of each figure.
 
 | Row | Bench | Corners | Limit | Worst |
 |---|---|---|---|---|
 | osc_frequency | osc | tt | 9.7 to 10.3 GHz | 10.01 GHz |
-| osc_output | osc | tt, ss, ff | at least 300 mVpp | 368 mVpp (ss) |
-| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 217 MHz (ss) |
-| trimmed_swing | trim | as trim_margin | 560 to 840 mVpp | 639 to 803 mVpp |
-| startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 11.2 ns (85 C, band 7) |
-| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.987 |
-| band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.011 |
+| osc_output | osc | tt, ss, ff | at least 300 mVpp | 367 mVpp (ss) |
+| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 222 MHz (ss) |
+| trimmed_swing | trim | as trim_margin | 560 to 840 mVpp | 645 to 810 mVpp |
+| startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 9.9 ns (85 C, band 7) |
+| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.988 |
+| band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.013 |
 | supply_current | current | tt | at most 12 mA | 4.75 mA |
+| phase_noise | model | tt, ss, ff | at most -100 dBc/Hz | -103.4 dBc/Hz (ff), estimate |
+| model_frequency | model | tt, ss, ff | at most 0.5 % | 0.24 % (ff) |
+| phase_noise_typical (stretch) | model | tt | at most -104 dBc/Hz | -104.2 dBc/Hz, estimate |
 | supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 173 MHz/V, missed |
-| idle_current (own) | idle | tt, ss, ff | at most 10 uA | 2.11 uA (ff) |
+| idle_current (own) | idle | tt, ss, ff | at most 10 uA | 2.13 uA (ff) |
 | buffer_headroom (own) | buffer | tt, ss, ff | at least 50 mV | 97 mV (ss) |
-| tail_source_range (own) | tail | tt, ss, ff | at most 12 % | 9.6 % (ff) |
-| tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 19.5 ns (ss), missed |
-| buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 18.3 ns (ss), missed |
+| tail_source_range (own) | tail | tt, ss, ff | at most 12 % | 9.5 % (ff) |
+| tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 6.3 ns (ss) |
+| buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 6.8 ns (ss) |
 | device_stress (own) | stress | ff at -40 C | at most 1.32 V | 1.24 V (varactor) |
 
 `signoff run signoff/vco_core.toml` judges the drawn core alone: DRC clean, LVS matched, and its tank
 capacitance imbalance at bands 0 and 7 at most 0.099 % against 1 % (ss), with the planted asymmetric Cds
 caught. The core measures 65 um by 176 um; `doc/vco_core.png` shows it.
+
+Two of the three planted faults are caught: the band bank's MSB built from two units (band_step_min) and
+the asymmetric Cds (corecap). The varactor gate rppd drawn ten times too long moves the model's phase noise
+by about 3 dB but leaves it under the limit, so it is not caught and is listed as a miss.
 The verdict of the whole macro is SIGNOFF OPEN. Only a SIGNOFF PASS verdict is signed off. What is still
 open, with its reason, stands in `signoff/pending`, which CI prints.
 
@@ -79,19 +85,22 @@ signoff run signoff/portlotrim.toml       # every bench at every corner, judged 
 ```
 
 `bash .ci/run` runs all that CI runs. `make sim` runs the osc bench at the typical corner alone,
-`make layout-png` redraws `doc/vco_core.png` from the GDS, `make crossings` runs each block's shortest bench
-at the crossings of the ranges, and `make trim-mismatch` runs the trim bench at 10 samples a corner; the
-last two run outside CI and their results are in the design notes. The tools are the IHP SG13G2 kit under
-`PDK_ROOT`, xschem, Magic, KLayout with its Python module (`PYTHON_EXE`, by default /opt/eda/bin/python),
-ngspice, Python 3 with pytest, and `signoff`, the project's sign-off command. Only a SIGNOFF PASS verdict is
-signed off.
+`make layout-png` redraws `doc/vco_core.png` from the GDS, `make plots` redraws the datasheet's plots from
+the run folders of a whole `signoff run signoff/portlotrim.toml`, `make crossings` runs each block's
+shortest bench at the crossings of the ranges, and `make trim-mismatch` runs the trim bench at 10 samples a
+corner; the last two run outside CI and their results are in the design notes. The tools are the IHP SG13G2
+kit under `PDK_ROOT`, xschem, Magic, KLayout with its Python module (`PYTHON_EXE`, by default
+/opt/eda/bin/python), ngspice, Python 3 with pytest, numpy and scipy (and matplotlib for the plots), and
+`signoff`, the project's sign-off command. Only a SIGNOFF PASS verdict is signed off.
 
 Leaf cells are xschem schematics in `xschem/`. `vco_bank.sch` and `vco_tail.sch` are written by the
 scripts beside them, because their units are many repeated instances; the other leaves' schematics are
 their own sources. The levels above are SPICE in `cells/`, the inductor model is in `models/`, and the
 benches are ngspice decks in `benches/`. The core's layout is drawn by `layout/vco_core.tcl` with the kit's
-device generators. The trim bench is a Python command
-(`benches/trim_bench.py`) that simulates the tester's readings and runs the trim procedure in `trim/`.
+device generators. The trim bench is a Python command (`benches/trim_bench.py`) that simulates the
+tester's readings and runs the trim procedure in `trim/`. The model bench (`benches/model_bench.py`) runs
+the block decks, the noise deck and the transients that fill the model in `model/`, trims the model's part
+and prints the phase-noise estimate and the model's frequency error.
 
 ### CPU budget
 
@@ -134,10 +143,10 @@ that window steps the tail current down by 5 to 30 % (tail bench), and the varac
 with a 32 us time constant. A loop should lock after the window.
 
 The tester trims at 27 C and 1.20 V with `python3 -m trim READINGS.json`. The readings are the buffer
-frequency at bands 0 and 7 with vtune at 0.2 V and 0.88 V, then the buffer amplitude at codes 4 and 12 in
-the chosen band. The trim aims the tank at 735 mVpp, where the swing's drift over supply and temperature is
-centred. A trimmed part prints `decision = trimmed` with its band, code, predicted margin and swing and
-exits with 0. A part whose margin or codes fall outside their range prints `decision = miss` and one
-`miss = REASON` line for each reason, with no band or code, and exits with 1. Readings that are missing,
-garbled, in the wrong unit, taken at the wrong vtune or code, or swapped give one `error =` line on stderr,
-no decision and exit status 2.
+frequency at bands 0 and 7 with vtune at 0.2 V and 0.88 V, then the buffer amplitude at codes 4 and 12 in the
+chosen band, which `python3 -m trim --band-only READINGS.json` gives from the frequencies alone. The trim aims
+the tank at 735 mVpp, where the swing's drift over supply and temperature is centred. A trimmed part prints
+`decision = trimmed` with its band, code, predicted margin and swing and exits with 0. A part whose margin or
+codes fall outside their range prints `decision = miss` and one `miss = REASON` line for each reason, with no
+band or code, and exits with 1. Readings that are missing, garbled, in the wrong unit, taken at the wrong
+vtune or code, or swapped give one `error =` line on stderr, no decision and exit status 2.
