@@ -34,8 +34,9 @@ FREQUENCY_CODE = 8
 AMP_CODES = (4, 12)
 COMPARED_BANDS = (0, 3, 7)
 TARGET_GHZ = 10.0
+EXTRA_FRACTION = 0.02
 
-WORKERS = os.environ.get("MODEL_WORKERS", "3")
+WORKERS = os.environ.get("MODEL_WORKERS", "4")
 
 
 class Runner:
@@ -142,29 +143,35 @@ def blocks(vdd, temp, name):
     return tank, tuple(codes[code] for code in range(16))
 
 
-def noise_deck(vdd, temp, band, code, vtune):
-    """The noise deck that sized the core, at the part's band, code and vtune."""
+def noise_deck(vdd, temp, band, code, vtune, fraction):
+    """The noise deck that sized the core, at the part's band, code and vtune, with extra tail current."""
     deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()[1:]
     include = ".include macro.spice"
     if include not in deck:
         raise BenchError(f"benches/noise.sp has no line '{include}'")
     deck[deck.index(include)] = f".include {ROOT / 'benches' / 'macro.spice'}"
-    control = deck.index(".control")
-    deck.insert(control, f".param band={band} amp={code} vtune_level={vtune:.4f}")
-    text, log = run_deck("noise", "\n".join(line for line in deck if line.strip().lower() != ".end"), vdd, temp)
-    figures = NoiseFigures(
-        rp_ohm=figure(text, "rp_ohm", log),
-        q_loaded=figure(text, "q_loaded", log),
-        tank_noise_pa=figure(text, "tank_noise_pa", log),
-        gate_noise_nv=tuple(figure(text, "gate_noise_nv", log, 2)),
-        level_noise_nv=tuple(figure(text, "level_noise_nv", log, 2)),
-        tail_noise_pa=figure(text, "tail_noise_pa", log),
-        current_slope_ghz_per_ma=figure(text, "current_slope_ghz_per_ma", log),
-    )
-    for name in ("rp_ohm", "q_loaded", "tank_noise_pa"):
-        if getattr(figures, name) <= 0:
-            raise BenchError(f"noise deck: {name} = {getattr(figures, name):g} is not positive; see {log}")
-    return figures, figure(text, "tank_mvpp", log)
+    deck.insert(deck.index(".control"), f".param band={band} amp={code} vtune_level={vtune:.4f} extra_fraction={fraction:g}")
+    run_name = f"noise_extra{round(100 * fraction)}"
+    text, log = run_deck(run_name, "\n".join(line for line in deck if line.strip().lower() != ".end"), vdd, temp)
+    if abs(figure(text, "extra_fraction", log) - fraction) > 1e-9:
+        raise BenchError(f"{run_name} ran with another extra tail current; see {log}")
+    figures = {name: figure(text, name, log) for name in (
+        "rp_ohm", "q_loaded", "tank_noise_pa", "tail_noise_pa", "tail_ma", "frequency_ghz", "tank_mvpp")}
+    figures |= {name: tuple(figure(text, name, log, 2)) for name in ("gate_noise_nv", "level_noise_nv")}
+    for name in ("rp_ohm", "q_loaded", "tank_noise_pa", "tail_ma"):
+        if figures[name] <= 0:
+            raise BenchError(f"{name} = {figures[name]:g} is not positive; see {log}")
+    return figures
+
+
+def noise_figures(base, extra):
+    """The noise deck's figures at the part, with the frequency's slope against one tail's current."""
+    slope = (extra["frequency_ghz"] - base["frequency_ghz"]) / (EXTRA_FRACTION * base["tail_ma"])
+    return NoiseFigures(
+        rp_ohm=base["rp_ohm"], q_loaded=base["q_loaded"], tank_noise_pa=base["tank_noise_pa"],
+        gate_noise_nv=base["gate_noise_nv"], level_noise_nv=base["level_noise_nv"],
+        tail_noise_pa=base["tail_noise_pa"], current_slope_ghz_per_ma=slope,
+    ), base["tank_mvpp"]
 
 
 def fit_run(label, vdd, temp):
@@ -266,9 +273,10 @@ def main(workers):
         swing = swing_mvpp(corner.swing, code)
         vtune = vtune_for(corner.tank, result.band, TARGET_GHZ, swing)
         tuning = tuning_ghz_per_v(corner.tank, result.band, vtune, swing)
-        noise_run = runner.submit(runner.URGENT, noise_deck, vdd, temp, result.band, code, vtune)
+        noise_runs = [runner.submit(runner.URGENT, noise_deck, vdd, temp, result.band, code, vtune, fraction)
+                      for fraction in (0, EXTRA_FRACTION)]
         values |= collect(compared_runs)
-        figures, deck_swing = noise_run.result()
+        figures, deck_swing = noise_figures(*(run.result() for run in noise_runs))
     finally:
         runner.stop()
 

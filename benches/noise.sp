@@ -38,21 +38,17 @@ xcopytailload copytailnbias copytailnbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
 iprobe xdut.tankp xdut.tankn dc 0 ac 1
 
-* Extra tail current for the slope against it: sinks beside the tails, since a step of the host reference
-* would also move the varactor's gate levels, which their filter holds still at 1 MHz.
-.param extra_current=0
+* Extra tail current for the slope against it, as a fraction of the tails' own: sinks beside the tails, since
+* a step of the host reference would also move the varactor's gate levels, which their filter holds still at
+* 1 MHz. The model bench runs the deck at 0 and 2 % side by side and takes the slope from the two frequencies.
+.param extra_current=0 extra_fraction=0
+.csparam extra_fraction={extra_fraction}
 iextrap xdut.srcp 0 {extra_current}
 iextran xdut.srcn 0 {extra_current}
 .ic v(xdut.tankp)={vdd+0.01} v(xdut.tankn)={vdd-0.01}
 
 .control
 set num_threads=1
-let frequencies = vector(2)
-let swing = -1
-let runs = 0
-let run = 0
-let tail_current = -1
-let extras = vector(2) * 0
 
 * tank conductance and susceptance at 10 GHz
 ac lin 1 10g 10g
@@ -94,42 +90,27 @@ let tail_noise_pa = onoise_spectrum * 1e12
 echo "tail_noise_pa = $&tail_noise_pa"
 op
 let tail_ma = -i(vsense) * 1000 / 2
-let const.tail_current = tail_ma
-let const.extras[1] = 0.02 * tail_ma / 1000
 echo "tail_ma = $&tail_ma"
+let extra = extra_fraction * tail_ma / 1000
+echo "extra_fraction = $&extra_fraction"
 
-* frequency from two transients, the second with 2 % more tail current
-while const.run lt 2
-  let extra = const.extras[const.run]
-  alterparam extra_current = $&extra
-  reset
-  save xdut.tankp xdut.tankn
-  tran 2p 7.5n 0 2p
-  let tank = v(xdut.tankp) - v(xdut.tankn)
-  let first = -1
-  let last = -1
-  let tank_pp = -1
-  meas tran first when tank=0 rise=1 from=3n
-  meas tran last when tank=0 rise=36 from=3n
-  meas tran tank_pp pp tank from=5.5n to=7.5n
-  if first gt 0 and last gt first
-    let const.frequencies[const.run] = 35 / (last - first)
-    let const.runs = const.runs + 1
-  end
-  if const.run eq 0
-    let const.swing = tank_pp
-  end
-  let const.run = const.run + 1
-end
-
-setplot const
-if runs eq 2 and swing gt 0
-  let frequency_ghz = frequencies[0] / 1e9
-  let tank_mvpp = swing * 1000
-  let current_slope_ghz_per_ma = (frequencies[1] - frequencies[0]) / (0.02 * tail_current) / 1e9
+* frequency and swing from a transient with the extra current
+alterparam extra_current = $&extra
+reset
+save xdut.tankp xdut.tankn
+tran 2p 7.5n 0 2p
+let tank = v(xdut.tankp) - v(xdut.tankn)
+let first = -1
+let last = -1
+let tank_pp = -1
+meas tran first when tank=0 rise=1 from=3n
+meas tran last when tank=0 rise=36 from=3n
+meas tran tank_pp pp tank from=5.5n to=7.5n
+if first gt 0 and last gt first and tank_pp gt 0
+  let frequency_ghz = 35 / (last - first) / 1e9
+  let tank_mvpp = tank_pp * 1000
   echo "frequency_ghz = $&frequency_ghz"
   echo "tank_mvpp = $&tank_mvpp"
-  echo "current_slope_ghz_per_ma = $&current_slope_ghz_per_ma"
 end
 .endc
 .end

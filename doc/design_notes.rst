@@ -121,7 +121,7 @@ maximum at the window's top (see device stress).
 
 ``vco_gatebias`` makes both levels from the tail's diode node, which the host's reference holds and vdd
 does not move. A 1 um / 1 um PMOS diode hangs under that node and feeds about 1.9 MOhm of rhigh, so
-gate_high sits one PMOS |Vgs| under one NMOS Vgs and rhigh's divider gives gate_low. The level moves
+gate_high sits one PMOS gate-source drop under one NMOS Vgs and rhigh's divider gives gate_low. The level moves
 little with process and rises about 0.55 mV/K, where the varactor's own threshold falls. Each level then
 passes 4 MOhm of rhigh into 8 pF of MIM (5 kHz), because a level moves its group as vtune does. The
 levels measured (schematic operating points, a study deck not kept in the project) 0.070 and 0.361 V at
@@ -375,7 +375,7 @@ from the faults check of the same run (model bench on the patched copy).
    * - Gate resistor term (dBc/Hz)
      - -102.7
      - -103.1
-     - -102.9
+     - -102.8
    * - Leeson white term (dBc/Hz)
      - -107.2
      - -107.7
