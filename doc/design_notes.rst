@@ -277,7 +277,7 @@ fundamental; each gate swings a quarter of the differential swing times the rati
 from the same AC run (0.81 to 0.89). One capacitance, fitted to a band 3, code 8 transient at the window's
 middle, adds the pair's large-signal reactance: 2.43 fF at tt, 0.05 fF at ss and 3.38 fF at ff.
 
-Swing is the affine law A = k (I(code) - I0) that the trim assumes. I(code) is the two tails' current at
+Swing is the affine law A = k (I(code) - I0) that the trim assumes. I(code) is each tail's current at
 each code from a copy of the tail with its sources at the macro's DC source level, and k and I0 come from
 transients at codes 4 and 12 in the band that the trim picks, at the middle of the tester's window, which
 also give the buffer's gain.

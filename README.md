@@ -104,25 +104,28 @@ and prints the phase-noise estimate and the model's frequency error.
 
 ### CPU budget
 
-The whole CI run took 27 minutes on 8 cores, 26 of them in `signoff run signoff/portlotrim.toml`. For its
-first 20 minutes the machine also ran the last samples of `make trim-mismatch`, so every time here is
-longer than the run alone would take. The table sums the wall time of each ngspice run in it; up to twelve
-runs shared the 8 cores. Every ngspice run uses one thread.
+The clean-clone CI run of revision b5715bf, whose design and benches this revision keeps, took 28 minutes
+on 8 cores with an empty HOME: 21.5 minutes in the benches of `signoff run signoff/portlotrim.toml`,
+6 minutes in its planted faults, and under a minute for the installs, the build, the tests and the drawn
+core's own run. The processes used 200 CPU-minutes. The table sums the wall time of each ngspice run in the macro's benches, with up to about
+twenty runs sharing the 8 cores; every ngspice run uses one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 198 readings | 277 | 143 |
-| startup | 4 | 42 | 735 |
-| osc | 3 | 7.6 | 159 |
-| current | 1 | 2.1 | 125 |
-| bandcap | 30 | 2.0 | 7 |
-| pushing | 1 | 1.9 | 115 |
-| tail | 3 | 1.8 | 36 |
-| stress | 1 | 0.9 | 54 |
-| buffer, idle | 6 | 0.1 | 2 |
+| trim | 6 samples, 219 readings | 193 | 136 |
+| model | 3 corners, 62 runs | 79 | 281 |
+| startup | 4 | 14 | 239 |
+| bandcap | 30 | 5.5 | 27 |
+| osc | 3 | 5.2 | 108 |
+| pushing | 1 | 4.5 | 267 |
+| tail | 3 | 4.1 | 91 |
+| current | 1 | 2.2 | 134 |
+| stress | 1 | 1.2 | 73 |
+| buffer, idle | 6 | 0.3 | 5 |
 
-The trim samples bound the run: each takes about 33 readings of 4 to 6 ns at 0.7 ps steps on two workers,
-and `signoff run` starts all six together. The noise bench is not run by CI, because no row reads it yet.
+The trim samples bound the run: each takes about 33 readings of 3 to 4 ns at 0.7 ps steps on two workers,
+and those at ss read their swing again for 7 ns at -40 and 27 C. The model bench starts when the trim
+samples and start-up runs free their places, and its planted fault runs it again at all three corners.
 
 ## Pins and use
 
