@@ -33,6 +33,10 @@ let point = 0
 let level = 0
 let step = 0
 let middle = 0
+let bit3 = 0
+let bit2 = 0
+let bit1 = 0
+let bit0 = 0
 echo "supply_v = $&supply"
 
 * inductor at 10 GHz
@@ -49,19 +53,25 @@ echo "coil_nh = $&coil_nh"
 let gate_ratio = (abs(v(xdut.xcore.xvaractor_gatep_low)) + abs(v(xdut.xcore.xvaractor_gatep_high))) / abs(v(xdut.tankp) - v(xdut.tankn))
 echo "gate_ratio = $&gate_ratio"
 
-* tails at each code, sources at the macro's DC level at code 8
+* Tails at each code, sources at the macro's DC level at code 8. The loops alter the sources in place,
+* since a reset parses the whole extracted core again.
 setplot const
 alter vsense dc = $&source
 while code lt 16
   setplot const
-  alterparam tail_code = $&code
-  reset
+  let bit3 = supply * floor(code / 8)
+  let bit2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let bit0 = supply * (code - 2 * floor(code / 2))
+  alter vcopyamp3 dc = $&bit3
+  alter vcopyamp2 dc = $&bit2
+  alter vcopyamp1 dc = $&bit1
+  alter vcopyamp0 dc = $&bit0
   op
   let tail_ma = -i(vsense) * 1000 / 2
   echo "tail code $&code: tail_ma = $&tail_ma"
   let const.code = const.code + 1
 end
-alterparam tail_code = 8
 
 * Tank capacitance at the DC point, where the pair still adds its small-signal reactance: band 3 over the
 * whole vtune pin range, since a swinging varactor averages its curve beyond the window's ends, then each band
@@ -71,9 +81,7 @@ let point = -2
 while point le 10
   setplot const
   let level = 0.2 + point * step
-  alterparam band = 3
-  alterparam vtune_level = $&level
-  reset
+  alter vtune dc = $&level
   ac lin 1 10g 10g
   let rest = 1 / (v(xdut.tankp) - v(xdut.tankn)) + i(vcoilp)
   let tank_ff = imag(rest) / (2 * pi * 10e9) * 1e15
@@ -81,11 +89,15 @@ while point le 10
   let const.point = const.point + 1
 end
 let middle = supply / 2
-alterparam vtune_level = $&middle
+alter vtune dc = $&middle
 while band lt 8
   setplot const
-  alterparam band = $&band
-  reset
+  let bit2 = supply * floor(band / 4)
+  let bit1 = supply * (floor(band / 2) - 2 * floor(band / 4))
+  let bit0 = supply * (band - 2 * floor(band / 2))
+  alter vband2 dc = $&bit2
+  alter vband1 dc = $&bit1
+  alter vband0 dc = $&bit0
   ac lin 1 10g 10g
   let rest = 1 / (v(xdut.tankp) - v(xdut.tankn)) + i(vcoilp)
   let tank_ff = imag(rest) / (2 * pi * 10e9) * 1e15

@@ -187,15 +187,15 @@ corner, and the phase noise and its figure of merit are estimates.
      - dBc/Hz
      - model bench, model
    * - Core power, the two tails at the trimmed code
-     - 1.56
-     - 2.13
-     - 2.62
+     - 1.48
+     - 2.10
+     - 2.69
      - mW
      - model bench, model
    * - Figure of merit from core power, estimate
-     - 179.2
-     - 180.9
-     - 183.1
+     - 179.1
+     - 181.0
+     - 183.3
      - dBc/Hz
      - model bench, model
    * - Model frequency against the transistors, largest error

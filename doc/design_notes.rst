@@ -327,16 +327,16 @@ also give the buffer's gain.
      - -110.2
    * - Tail current
      - -127.9
-     - -129.4
+     - -129.5
      - -127.1
    * - Phase noise at 1 MHz, estimate (dBc/Hz)
      - -104.2
      - -105.0
      - -103.4
    * - Core power (mW), figure of merit (dBc/Hz)
-     - 2.13, 180.9
-     - 1.56, 183.1
-     - 2.62, 179.2
+     - 2.10, 181.0
+     - 1.48, 183.3
+     - 2.69, 179.1
    * - Largest frequency error against the transistors (%)
      - 0.13
      - 0.05
@@ -719,6 +719,14 @@ ngspice control traps
    to the plot that was current, so results kept across analyses live in the const plot. A loop variable
    computed while an AC plot was current is complex, and ``$&`` then fails with 'no such variable', so the
    model's blocks deck returns to the const plot before each step's arithmetic.
+
+Model's tail copy at the wrong source level
+   The blocks deck set its tail copy's sources to the macro's DC source level with ``alter`` and then ran
+   each code after ``alterparam`` and ``reset``, which parses the circuit again and so put the sources back
+   at the deck's 0.7 V. The tails read 1.1 % high at tt (0.6455 V is the macro's level there), which moved
+   the core power but not the swing law's predictions, since k and I0 absorb a common scale. The loops now
+   alter the sources in place, with no reset, which also cut the deck from 46 to 19 s (study run at tt on
+   the previous revision's extracted core).
 
 Model's frequency from one fitted capacitance
    The small-signal tank read 0.16 to 0.50 % above the transients at tt, and a single capacitance fitted to
