@@ -104,24 +104,26 @@ and prints the phase-noise estimate and the model's frequency error.
 
 ### CPU budget
 
-The clean-clone CI run of revision b5715bf, whose design and benches this revision keeps, took 28 minutes
-on 8 cores with an empty HOME: 21.5 minutes in the benches of `signoff run signoff/portlotrim.toml`,
-6 minutes in its planted faults, and under a minute for the installs, the build, the tests and the drawn
-core's own run. The processes used 200 CPU-minutes. The table sums the wall time of each ngspice run in the macro's benches, with up to about
-twenty runs sharing the 8 cores; every ngspice run uses one thread.
+The clean-clone CI run of revision 5a59190, whose design and benches this revision keeps, took 25 minutes on 8
+cores with an empty HOME: 19 minutes in the benches of `signoff run signoff/portlotrim.toml`, 6 minutes in its
+planted faults, and under a minute for the installs, the build, the tests and the drawn core's own run. The
+processes used 179 CPU-minutes. Two earlier clean-clone runs, before the last change to the model's blocks
+deck, took 28 and 31 minutes on the same machine, so the time moves by minutes from run to run and sits close
+to the 30 minutes that CI aims at. The table sums the wall time of each ngspice run in the macro's benches,
+with up to about twenty runs sharing the 8 cores; every ngspice run uses one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 219 readings | 193 | 136 |
-| model | 3 corners, 62 runs | 79 | 281 |
-| startup | 4 | 14 | 239 |
-| bandcap | 30 | 5.5 | 27 |
-| osc | 3 | 5.2 | 108 |
-| pushing | 1 | 4.5 | 267 |
-| tail | 3 | 4.1 | 91 |
-| current | 1 | 2.2 | 134 |
-| stress | 1 | 1.2 | 73 |
-| buffer, idle | 6 | 0.3 | 5 |
+| trim | 6 samples, 219 readings | 174 | 123 |
+| model | 3 corners, 62 runs | 59 | 213 |
+| startup | 4 | 13 | 227 |
+| bandcap | 30 | 5.5 | 21 |
+| osc | 3 | 5.1 | 109 |
+| tail | 3 | 3.4 | 70 |
+| pushing | 1 | 2.9 | 175 |
+| current | 1 | 2.0 | 118 |
+| stress | 1 | 1.2 | 70 |
+| buffer, idle | 6 | 0.3 | 4 |
 
 The trim samples bound the run: each takes about 33 readings of 3 to 4 ns at 0.7 ps steps on two workers,
 and those at ss read their swing again for 7 ns at -40 and 27 C. The model bench starts when the trim
