@@ -2,13 +2,12 @@
 """Model bench: block runs at the corner and at the tester's 27 C and 1.20 V, the model, the trim from the model's
 own readings, then the phase-noise estimate at 10.0 GHz and the model's frequency against whole-macro transients."""
 
+import itertools
 import math
 import os
-import re
-import subprocess
-import sys
-import itertools
 import queue
+import re
+import sys
 import threading
 from concurrent.futures import Future
 from dataclasses import replace
@@ -17,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.transient import BenchError, Reading, simulate  # noqa: E402
+from benches.transient import BenchError, Reading, ngspice, simulate  # noqa: E402
 from model import ModelError, Parameters, Swing, Tank, load, save  # noqa: E402
 from model.amplitude import buffer_mvpp, swing_law, swing_mvpp  # noqa: E402
 from model.frequency import (  # noqa: E402
@@ -95,17 +94,8 @@ def run_deck(name, body, vdd, temp):
         ".end",
         "",
     ]))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=place, capture_output=True, text=True)
-    log = path.with_suffix(".log")
-    log.write_text(done.stdout + done.stderr)
-    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small|aborted", line, re.I)]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed on {name}: {errors[0] if errors else f'exit {done.returncode}'}; see {log}")
-    temperatures = sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)})
-    if len(temperatures) != 1 or abs(temperatures[0] - temp) > 0.01:
-        raise BenchError(f"{name} ran at {temperatures or 'no'} C, not {temp:g} C; see {log}")
-    return done.stdout, log
+    text, log, _ = ngspice(path, name, temp)
+    return text, log
 
 
 def figure(text, name, log, count=1):

@@ -93,32 +93,36 @@ def deck(reading, stop_ns):
     return "\n".join(lines)
 
 
+def ngspice(path, name, temp):
+    """One batch run of a deck in its own folder: its log, and a failure for any error or another temperature."""
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    log = path.with_suffix(".log")
+    log.write_text(done.stdout + done.stderr)
+    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small|aborted", line, re.I)]
+    if done.returncode or errors:
+        raise BenchError(f"ngspice failed on {name}: {errors[0] if errors else f'exit {done.returncode}'}; see {log}")
+    temperatures = sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)})
+    if len(temperatures) != 1 or abs(temperatures[0] - temp) > 0.01:
+        raise BenchError(f"{name} ran at {temperatures or 'no'} C, not {temp:g} C; see {log}")
+    return done.stdout, log, temperatures[0]
+
+
 def simulate_once(reading, stop_ns):
     folder = Path(os.environ["SIGNOFF_DIR"]) / reading.name
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"run_{stop_ns}ns.sp"
     path.write_text(deck(reading, stop_ns))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = path.with_suffix(".log")
-    log.write_text(done.stdout + done.stderr)
+    text, log, temp_c = ngspice(path, f"reading {reading.name}", reading.temp)
 
-    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small|aborted", line, re.I)]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed on reading {reading.name}: {errors[0] if errors else f'exit {done.returncode}'}; "
-                         f"see {log}")
-    values = {match[1]: float(match[2]) for match in re.finditer(r"^value (\w+) = (\S+)$", done.stdout, re.M)}
+    values = {match[1]: float(match[2]) for match in re.finditer(r"^value (\w+) = (\S+)$", text, re.M)}
     wanted = ["supply_v", "frequency_ghz", "early_ghz", "late_ghz", "out_pp_mv", "tank_pp_mv"]
     wanted += [f"{signal}_slice{index}_mv" for signal in ("out", "tank") for index in range(SLICES)]
     if missing := [name for name in wanted if name not in values]:
         raise BenchError(f"reading {reading.name} measured no {', '.join(missing)} (no oscillation in the window?); see {log}")
-
-    temperatures = sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)})
-    if len(temperatures) != 1 or abs(temperatures[0] - reading.temp) > 0.01:
-        raise BenchError(f"reading {reading.name} ran at {temperatures or 'no'} C, not {reading.temp:g} C; see {log}")
     if abs(values["supply_v"] - reading.vdd) > 1e-3:
         raise BenchError(f"reading {reading.name} ran at {values['supply_v']:g} V, not {reading.vdd:g} V; see {log}")
-    values["temp_c"] = temperatures[0]
+    values["temp_c"] = temp_c
     return values
 
 

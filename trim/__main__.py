@@ -48,19 +48,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.band_only:
-        return band_only(args)
+        return decided(lambda: choose_band(read_known(args), target_ghz=args.target_ghz, vtune_low=args.vtune_low,
+                                           vtune_high=args.vtune_high, acceptance_mhz=args.acceptance_mhz),
+                       show_band)
+    return decided(lambda: trim(
+        read_readings(args.readings),
+        target_ghz=args.target_ghz,
+        vtune_low=args.vtune_low,
+        vtune_high=args.vtune_high,
+        acceptance_mhz=args.acceptance_mhz,
+        amp_codes=tuple(args.amp_codes),
+        buffer_gain=args.buffer_gain,
+        target_swing_mvpp=args.target_swing_mvpp,
+    ), show_trim)
 
+
+def decided(decide, show):
+    """Exit 2 with one error line for garbled input, 1 for a miss with its reasons, 0 with the decision."""
     try:
-        result = trim(
-            read_readings(args.readings),
-            target_ghz=args.target_ghz,
-            vtune_low=args.vtune_low,
-            vtune_high=args.vtune_high,
-            acceptance_mhz=args.acceptance_mhz,
-            amp_codes=tuple(args.amp_codes),
-            buffer_gain=args.buffer_gain,
-            target_swing_mvpp=args.target_swing_mvpp,
-        )
+        result = decide()
 
     # garbled readings and bad options
     except ValueError as error:
@@ -74,53 +80,38 @@ def main(argv=None):
         print(f"error = internal: {type(error).__name__}: {message}", file=sys.stderr)
         return 2
 
-    if not result.trimmed:
+    if result.misses or getattr(result, "band", None) is None:
         print("decision = miss")
         for miss in result.misses:
             print(f"miss = {miss}")
         return 1
+    show(result)
+    return 0
 
+
+def show_trim(result):
     print("decision = trimmed")
     print(f"band = {result.band}")
     print(f"code = {result.code}")
     print(f"margin_mhz = {result.margin_mhz:.1f}")
     print(f"swing_mvpp = {result.swing_mvpp:.1f}")
-    return 0
 
 
-def band_only(args):
-    """The tester's first pass: the band in which to read the amplitudes."""
-    try:
-        readings = read_readings(args.readings)
-        known = reading_names(tuple(args.amp_codes))
-        if isinstance(readings, dict):
-            for name in readings:
-                if name not in known:
-                    raise TrimInputError(name, f"unknown reading, expected {', '.join(known)}")
-        band = choose_band(
-            readings,
-            target_ghz=args.target_ghz,
-            vtune_low=args.vtune_low,
-            vtune_high=args.vtune_high,
-            acceptance_mhz=args.acceptance_mhz,
-        )
-    except ValueError as error:
-        print(f"error = {error}", file=sys.stderr)
-        return 2
-    except Exception as error:
-        message = " ".join(str(error).split())
-        print(f"error = internal: {type(error).__name__}: {message}", file=sys.stderr)
-        return 2
-
-    if band.band is None or band.misses:
-        print("decision = miss")
-        for miss in band.misses:
-            print(f"miss = {miss}")
-        return 1
+def show_band(band):
     print("decision = band")
     print(f"band = {band.band}")
     print(f"margin_mhz = {band.margin_mhz:.1f}")
-    return 0
+
+
+def read_known(args):
+    """The readings, each of a name that the whole trim knows, for the band pass."""
+    readings = read_readings(args.readings)
+    known = reading_names(tuple(args.amp_codes))
+    if isinstance(readings, dict):
+        for name in readings:
+            if name not in known:
+                raise TrimInputError(name, f"unknown reading, expected {', '.join(known)}")
+    return readings
 
 
 if __name__ == "__main__":
