@@ -33,8 +33,7 @@ for i, p in enumerate("iref en amp3 amp2 amp1 amp0 srcp srcn nbias bias vdd vss"
 
 UNIT_W = 0.8
 UNIT_L = 0.2
-BASE = 38
-BOOST = 16
+BASE = 43
 DIODE = "w=2u l=0.2u ng=2"
 DEGENERATION = "w=0.5u l=214u"
 UNIT_RESISTOR_W = 0.5
@@ -45,16 +44,26 @@ PD = "w=0.5u l=0.13u ng=1"
 PMIR = "w=8u l=0.3u ng=4"
 PC = "w=4u l=0.13u ng=2"
 PU = "w=0.3u l=4u ng=1"
-TGN = ["w=1u l=0.13u ng=1", "w=2u l=0.13u ng=2", "w=4u l=0.13u ng=4", "w=8u l=0.13u ng=8"]
-TGP = ["w=2u l=0.13u ng=2", "w=4u l=0.13u ng=4", "w=8u l=0.13u ng=8", "w=16u l=0.13u ng=16"]
+TIMER_SOURCE = "w=0.15u l=20u ng=1"
+TRIGGER = "w=0.3u l=1u ng=1"
+TIMER_CAP_SIDE = 73
+CUT_W = 4
+
+
+def size(value):
+    return f"{round(value, 3):g}"
 
 
 def tail(units):
-    return f"w={units * UNIT_W}u l={UNIT_L}u ng={units}"
+    return f"w={size(units * UNIT_W)}u l={UNIT_L}u ng={units}"
+
+
+def cut(units):
+    return f"w={units * CUT_W}u l=0.13u ng={2 * units}"
 
 
 def rppd(name, x, y, top, bottom, units, length=UNIT_RESISTOR_L):
-    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={units * UNIT_RESISTOR_W}e-6 l={length}e-6 "
+    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={size(units * UNIT_RESISTOR_W)}e-6 l={size(length)}e-6 "
                  f"model=rppd body=vss spiceprefix=X b=0 m=1}}")
     pin(x, y - 30, top); pin(x, y + 30, bottom)
 
@@ -64,10 +73,6 @@ nmos("MIEN", 0, 0, "enb", "en", "vss", INV_N); pmos("MIEP", 0, -100, "enb", "en"
 nmos("MBEN", -150, 0, "enbuf", "enb", "vss", "w=1u l=0.13u ng=1")
 pmos("MBEP", -150, -100, "enbuf", "enb", "vdd", "w=4u l=0.13u ng=2")
 note(-300, -180, "enbuf PMOS 4u: sources the precharge followers, about 0.3 mA for 1 ns")
-for k in range(4):
-    x = 150 * (k + 1)
-    nmos(f"MIN{k}", x, 0, f"ampb{k}", f"amp{k}", "vss", INV_N); pmos(f"MIP{k}", x, -100, f"ampb{k}", f"amp{k}", "vdd", INV_P)
-note(150, -180, "minimum inverters: they only drive switch gates")
 
 # reference path
 nmos("MSWN", 0, 200, "iref", "en", "drain", "w=8u l=0.13u ng=4")
@@ -94,19 +99,20 @@ rppd("RDR", 1500, 200, "drain", "bias", 1, 38.2)
 note(1480, 120, "20 kOhm: in the window the drain sits up to 23 mV over bias (ss, the amplifier's offset), which takes 1.2 uA off the diode; 40 kOhm settled slower against the drain's own capacitance (8.9 ns at ff)")
 nmos("MAI", 1650, 200, "amplifier_drain", "drain", "amplifier_source", "w=1u l=0.5u ng=1")
 nmos("MAB", 1800, 200, "bias", "bias", "amplifier_source", "w=4u l=0.5u ng=4")
-pmos("MAP", 1650, 100, "amplifier_drain", "amplifier_drain", "vdd", "w=2u l=0.5u ng=1")
-pmos("MAO", 1800, 100, "bias", "amplifier_drain", "vdd", "w=8u l=0.5u ng=4")
+pmos("MAP", 1650, 100, "amplifier_drain", "amplifier_drain", "vdd", "w=8u l=0.5u ng=4")
+pmos("MAO", 1800, 100, "bias", "amplifier_drain", "vdd", "w=32u l=0.5u ng=16")
 note(1630, 20, "input pair 1 : 4 under a 1 : 4 mirror: balanced at equal inputs, sources up to four times its tail into bias and sinks up to one")
+note(1630, -5, "mirror 8u/32u: with 2u/8u its diode left the input device 0.17 V of drain at ss and 85 C, and the offset held the tails 5.6 % low in the window")
 rppd("RAT", 1950, 300, "amplifier_source", "amplifier_tail", 1, 4.8)
 note(1930, 380, "rppd tail: 58 to 69 uA over corners, since the pair's source sits near 0.21 V at each")
 nmos("MAW", 2100, 300, "amplifier_tail", "window", "amplifier_switch", "w=2u l=0.13u ng=1")
 nmos("MAE", 2250, 300, "amplifier_switch", "en", "vss", "w=2u l=0.13u ng=1")
 pmos("MAU1", 2100, 100, "amplifier_drain", "window", "vdd", PD)
 pmos("MAU2", 2250, 100, "amplifier_drain", "en", "vdd", PD)
-nmos("MWKN", 2400, 300, "window", "late", "vss", INV_N)
-pmos("MWKP", 2400, 200, "window", "late", "vdd", INV_P)
+nmos("MWKN", 2400, 300, "window", "late_later", "vss", INV_N)
+pmos("MWKP", 2400, 200, "window", "late_later", "vdd", INV_P)
 note(2080, 20, "on only in the start window: after it the offset would move the tails, and the line sits on its filter anyway")
-note(2380, 120, "window from late, not lateb: lateb sags over the window's last hundred us and would unbalance the amplifier")
+note(2380, 145, "window from a buffered late, not lateb: lateb sags over the window's last hundred us and would unbalance the amplifier")
 
 # gate-line filter
 rhigh("RF", 1050, 200, "bias", "filtered", "w=0.5e-6 l=735e-6")
@@ -114,42 +120,63 @@ lines.append("C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CF model=cap_cmim w=
 pin(1200, 170, "filtered"); pin(1200, 230, "vss")
 
 # start window: the tails take the diode's node directly for a few hundred us after enable, while the filter cap charges through RF
-nmos("MWR", 0, 300, "slow", "enb", "vss", "w=1u l=0.13u ng=1")
-pmos("MWS", 150, 300, "slow", "pbias", "vdd", "w=0.15u l=120u ng=1")
-nmos("MWC", 300, 300, "vss", "slow", "vss", "w=20u l=20u ng=2")
+nmos("MWR1", 0, 300, "slow", "enb", "reset", "w=0.3u l=1u ng=1")
+nmos("MWR2", -300, 300, "reset", "enb", "vss", "w=0.3u l=1u ng=1")
+pmos("MWS", 150, 300, "slow", "pbias", "vdd", TIMER_SOURCE)
+lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} -450 300 0 0 {{name=CW model=cap_cmim w={TIMER_CAP_SIDE}e-6 l={TIMER_CAP_SIDE}e-6 m=1 spiceprefix=X}}")
+pin(-450, 270, "slow"); pin(-450, 330, "vss")
 nmos("MWIN", 450, 300, "lateb", "slow", "vss", "w=0.3u l=2u ng=1")
 pmos("MWIP", 450, 250, "lateb", "slow", "vdd", "w=0.3u l=2u ng=1")
-nmos("MWLN", 600, 300, "late", "lateb", "vss", INV_N)
-pmos("MWLP", 600, 250, "late", "lateb", "vdd", INV_P)
+nmos("MWLN1", 3300, 300, "trigger", "lateb", "trigger_n", TRIGGER)
+nmos("MWLN2", 3450, 300, "trigger_n", "lateb", "vss", TRIGGER)
+nmos("MWLN3", 3600, 300, "vdd", "trigger", "trigger_n", TRIGGER)
+pmos("MWLP1", 3300, 200, "trigger", "lateb", "trigger_p", TRIGGER)
+pmos("MWLP2", 3450, 200, "trigger_p", "lateb", "vdd", TRIGGER)
+pmos("MWLP3", 3600, 200, "vss", "trigger", "trigger_p", TRIGGER)
+nmos("MWQN1", 3750, 300, "triggerb", "trigger", "vss", INV_N)
+pmos("MWQP1", 3750, 200, "triggerb", "trigger", "vdd", INV_P)
+nmos("MWQN2", 3900, 300, "late", "triggerb", "vss", "w=1u l=0.13u ng=1")
+pmos("MWQP2", 3900, 200, "late", "triggerb", "vdd", "w=2u l=0.13u ng=1")
+note(3280, 380, "Schmitt trigger on lateb, long L: lateb crosses mid-rail over microseconds while slow snaps, and a plain inverter there left late half-way, so the swap switches and the amplifier turned over in no set order")
 pmos("MWF", 750, 250, "slow", "lateb", "vdd", "w=0.15u l=1u ng=1")
-note(0, 380, "MWS copies the 50 uA of pbias at 1/1000: a few nA into 10 pF, so the window lasts a few hundred us, 20 filter time constants; the long-L inverter keeps its crowbar small while slow crosses")
+note(0, 480, "MWS copies pbias's 50 uA at about 1/2000 into 8 pF of MIM, so the window lasts 130 to 210 us, over seven filter time constants at every corner")
+note(0, 505, "MIM, not a MOS cap, and a stacked reset: at ff and 85 C a single reset leaked 3.8 nA off slow; the stack leaks about 1.4 nA of the 28 nA")
+note(0, 530, "the long-L inverter keeps its crowbar small while slow crosses")
 note(750, 200, "MWF pulls slow up once lateb starts to fall, so the window ends in one sharp edge")
-nmos("MS1N", 750, 300, "bias", "lateb", "line", "w=4u l=0.13u ng=2")
-pmos("MS1P", 900, 300, "line", "late", "bias", "w=16u l=0.13u ng=8")
+nmos("MS1N", 750, 300, "bias", "lateb_delayed", "line", "w=4u l=0.13u ng=2")
+pmos("MS1P", 900, 300, "line", "late_delayed", "bias", "w=16u l=0.13u ng=8")
 nmos("MS2N", 1050, 300, "filtered", "late", "line", "w=8u l=0.13u ng=4")
-pmos("MS2P", 1200, 300, "line", "lateb", "filtered", "w=32u l=0.13u ng=16")
+pmos("MS2P", 1200, 300, "line", "lateb_fast", "filtered", "w=32u l=0.13u ng=16")
+
+# swap drivers: the filter cap joins the line before the diode leaves it
+nmos("MWBN", 2550, 300, "lateb_fast", "late", "vss", "w=1u l=0.13u ng=1")
+pmos("MWBP", 2550, 200, "lateb_fast", "late", "vdd", "w=2u l=0.13u ng=1")
+nmos("MWDN1", 2700, 300, "lateb_delayed", "late", "vss", "w=0.3u l=1u ng=1")
+pmos("MWDP1", 2700, 200, "lateb_delayed", "late", "vdd", "w=0.3u l=1u ng=1")
+nmos("MWDN2", 2850, 300, "late_delayed", "lateb_delayed", "vss", INV_N)
+pmos("MWDP2", 2850, 200, "late_delayed", "lateb_delayed", "vdd", INV_P)
+nmos("MWEN1", 3000, 300, "lateb_later", "late_delayed", "vss", "w=0.3u l=1u ng=1")
+pmos("MWEP1", 3000, 200, "lateb_later", "late_delayed", "vdd", "w=0.3u l=1u ng=1")
+nmos("MWEN2", 3150, 300, "late_later", "lateb_later", "vss", INV_N)
+pmos("MWEP2", 3150, 200, "late_later", "lateb_later", "vdd", INV_P)
+note(2530, 95, "The amplifier stops a few ns after MS1 has cut the line from the diode, since its turn-off moves the diode's node by tens of mV")
+note(2530, 120, "MS2 closes on late's fast edge and MS1 opens a long-L stage later: with MS1 open first, the switches' charge landed on the line alone and the tails jumped 20 % at the swap (ff, -40 C)")
 note(750, 380, "the line swaps from the diode to the filter cap when late rises; with en low it stays on the diode and so is pulled down")
 
-# bit switches
-for k in range(4):
-    x = 150 * k
-    nmos(f"MTN{k}", x, 400, "line", f"amp{k}", f"bias{k}", TGN[k])
-    pmos(f"MTP{k}", x, 500, f"bias{k}", f"ampb{k}", "line", TGP[k])
-    nmos(f"MBD{k}", x, 600, f"bias{k}", f"ampb{k}", "vss", PD)
-note(600, 650, "start boost: sixteen more units in each tail, their gates on the line and their sources cut after the window, so no gate charge reaches the line when it ends")
-note(650, 400, "switches scale with the bit's load; PMOS twice NMOS since at ss -40 C the line sits where the NMOS is nearly off")
 
 # tails: base and bits, each one instance over its units with its own source rppd, so each draws its own mismatch
+note(150, 695, "Every unit's gate stays on the line and a code cuts its source: off gate switches leaked the filtered line 26 mV low at ff and 85 C, and a code step drew charge from the filter cap")
+note(150, 670, "cut switches 4u a unit, about 3 % of the rppd, and the base has one on en so that every unit sees the same")
 note(150, 720, "unit 0.8u/0.2u with 7.5 kOhm rppd in its source: about 19 uA, and the drop raises its output resistance against the source node's move with supply")
-note(150, 745, "base = 38 units for I0 near 0.71 mA at tt, bits 1, 2, 4, 8 units")
+note(150, 745, "base = 42 units, 0.79 mA at tt, so code 0 holds 400 mVpp in band 7 at ss, 1.08 V and 85 C; bits 1, 2, 4, 8 units")
 y = 800
 for side in "pn":
-    for k, (name, gate, units) in enumerate([("B", "line", BASE), ("K", "line", BOOST)] + [(str(b), f"bias{b}", 2 ** b) for b in range(4)]):
+    for k, (name, control, units) in enumerate([("B", "en", BASE)] + [(str(b), f"amp{b}", 2 ** b) for b in range(4)]):
         x = 300 * k
-        nmos(f"M{name}{side.upper()}", x, y, f"src{side}", gate, f"s{name.lower()}{side}", tail(units))
-        bottom = f"boost{side}" if name == "K" else "vss"
-        rppd(f"R{name}{side.upper()}", x + 100, y + 100, f"s{name.lower()}{side}", bottom, units)
-    nmos(f"MSK{side.upper()}", 300 * 6, y, f"boost{side}", "lateb", "vss", "w=16u l=0.13u ng=8")
+        unit = f"{name.lower()}{side}"
+        nmos(f"M{name}{side.upper()}", x, y, f"src{side}", "line", f"s{unit}", tail(units))
+        rppd(f"R{name}{side.upper()}", x + 100, y + 100, f"s{unit}", f"c{unit}", units)
+        nmos(f"MC{name}{side.upper()}", x + 200, y + 150, f"c{unit}", control, "vss", cut(units))
     y += 250
 
 # nbias leg
@@ -157,14 +184,44 @@ y += 300
 nmos("MNS", 0, y, "pbias", "bias", "copy_degenerated", DIODE)
 rsil("RNS", 0, y + 100, "copy_degenerated", "vss", DEGENERATION)
 pmos("MPD", 150, y, "pbias", "pbias", "vdd", PMIR)
-pmos("MPM1", 300, y, "nbias", "pbias", "vdd", PMIR)
-pmos("MPM2", 450, y, "nbias", "pbias", "vdd", PMIR)
-nmos("MNB", 600, y, "nbias", "nbias", "vss", "w=4u l=0.5u ng=2")
+pmos("MPM1", 300, y, "buffer_feed", "pbias", "vdd", PMIR)
+pmos("MPM2", 450, y, "buffer_feed", "pbias", "vdd", PMIR)
+nmos("MNB", 600, y, "nbias", "nbias", "buffer_source", "w=4u l=0.5u ng=2")
 pmos("MPOFF", 750, y, "pbias", "en", "vdd", PD)
 nmos("MNOFF", 900, y, "nbias", "enb", "vss", PD)
 note(-20, y - 80, "sink = copy of the diode with its own rsil, 50 uA whatever the temperature")
 note(130, y - 105, "PMOS 8u/0.3u: 50 uA each at 0.65 V (ss), short L keeps pbias fast; two in parallel give 100 uA")
-note(580, y - 80, "buffer bias diode, 100 uA")
+note(580, y - 80, "buffer bias diode, 100 uA, on nbias in the start window only")
+
+# nbias filter: 2 MOhm and 4 pF as on the tail line, fed by a half copy of the diode
+note(1030, y - 155, "the PMOS diode's flicker noise put 29 to 41 nV/rtHz on nbias at 1 MHz, which moves the frequency through the buffer's input capacitance")
+note(1030, y - 130, "in the start window nbias takes the diode and its current directly, so the buffer settles as before; after it, the filter cap")
+note(1030, y - 105, "a diode on nbias behind a series switch settled in 11 ns at ss, since the switch's resistance sits between the current and the buffer's gates")
+note(1030, y - 80, "after the window the current goes to a dump diode, so that no switch on nbias sees more than a few mV")
+nmos("MNWN", 1050, y + 200, "nbias_early", "late", "vss", "w=1u l=0.13u ng=1")
+pmos("MNWP", 1050, y + 150, "nbias_early", "late", "vdd", "w=2u l=0.13u ng=1")
+nmos("MNLN", 1200, y + 200, "nbias_late", "nbias_early", "vss", "w=1u l=0.13u ng=1")
+pmos("MNLP", 1200, y + 150, "nbias_late", "nbias_early", "vdd", "w=2u l=0.13u ng=1")
+note(1030, y + 260, "local inverters: the switches' gate charge on lateb, behind its weak inverter, slowed nbias by 5 ns at ss")
+nmos("MNFN", 1350, y, "buffer_feed", "nbias_early", "nbias", "w=8u l=0.13u ng=4")
+pmos("MNFP", 1500, y, "nbias", "nbias_late", "buffer_feed", "w=16u l=0.13u ng=8")
+nmos("MNBS", 1650, y, "buffer_source", "nbias_early", "vss", "w=16u l=0.13u ng=8")
+nmos("MNBT", 1650, y + 200, "buffer_source", "nbias_late", "dump", "w=1u l=0.13u ng=1")
+note(1630, y + 260, "MNBT lifts the diode's source to the dump level after the window: MNBS's leakage through the diode pulled nbias 25 mV down at ff and 85 C")
+nmos("MNDN", 1350, y + 350, "buffer_feed", "nbias_late", "dump", "w=8u l=0.13u ng=4")
+pmos("MNDP", 1500, y + 350, "dump", "nbias_early", "buffer_feed", "w=16u l=0.13u ng=8")
+nmos("MND", 1650, y + 350, "dump", "dump", "dump_source", "w=4u l=0.5u ng=2")
+nmos("MNDS", 1800, y + 350, "dump_source", "vdd", "vss", "w=16u l=0.13u ng=8")
+pmos("MPM3", 1800, y, "filter_diode", "pbias", "vdd", PMIR)
+nmos("MNF", 1950, y, "filter_diode", "filter_diode", "filter_source", "w=2u l=0.5u ng=1")
+nmos("MNFS", 2100, y, "filter_source", "vdd", "vss", "w=8u l=0.13u ng=4")
+note(1930, y + 60, "each diode has a source switch like MNBS, so that the three sit at one level")
+rhigh("RNF", 2250, y, "filter_diode", "nbias_filtered", "w=0.5e-6 l=735e-6")
+lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} 2400 {y} 0 0 {{name=CNF model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}}")
+pin(2400, y - 30, "nbias_filtered"); pin(2400, y + 30, "vss")
+nmos("MNS2N", 2550, y, "nbias_filtered", "nbias_late", "nbias", "w=16u l=0.13u ng=8")
+pmos("MNS2P", 2700, y, "nbias", "nbias_early", "nbias_filtered", "w=64u l=0.13u ng=32")
+note(2530, y - 80, "16u/64u: this switch's channel noise sits in series with the filter cap, 4.7 nV/rtHz at ss and -40 C")
 y += 200
 pmos("MPU2", 0, y, "pcn", "vss", "vdd", PU)
 nmos("MSE2", 150, y, "pcn", "nbias", "vss", "w=0.5u l=1u ng=1")
@@ -172,8 +229,8 @@ nmos("MPC2", 300, y, "enbuf", "pcn", "nbias", PC)
 note(130, y + 60, "sense 0.5u/1u: a few uA at final nbias, so the precharge ends below it")
 
 y += 200
-for i, (net, c) in enumerate([("srcp", "20f"), ("srcn", "20f"), ("bias", "20f"), ("line", "20f"), ("bias0", "5f"), ("bias1", "5f"),
-                              ("bias2", "10f"), ("bias3", "10f"), ("pbias", "5f"), ("nbias", "20f")]):
+for i, (net, c) in enumerate([("srcp", "20f"), ("srcn", "20f"), ("bias", "20f"), ("line", "40f"), ("pbias", "5f"), ("nbias", "20f"),
+                              ("filter_diode", "10f")]):
     cpara(f"C{i + 1}", 150 * i, y, net, c)
 note(0, y + 60, "wire loads")
 
