@@ -1,8 +1,9 @@
-stress: largest voltage across each kind of device at the highest code, band 0 and both window ends
+stress: largest voltage across each kind of device at the highest code, band 0, both window ends, in and after the start window
 .include macro.spice
-.param band=0 amp=15 vtune_level=0.2
+.param band=0 amp=15 vtune_level=0.2 window_open=0
 
-.ic v(xdut.tankp)={vdd+0.01} v(xdut.tankn)={vdd-0.01}
+* The DC point ends the start window; the timer node held at 0 V keeps it open instead.
+.ic v(xdut.tankp)={vdd+0.01} v(xdut.tankn)={vdd-0.01} v(xdut.xtail.slow)={window_open > 0 ? 0 : vdd}
 
 .control
 set num_threads=1
@@ -11,15 +12,22 @@ let worst = vector(5) * 0
 let runs = 0
 
 * band 0 leaves every bank switch off, the state in which its drain follows the tank furthest
-let tunes = vector(2)
+let tunes = vector(4)
 let tunes[0] = 0.2
 let tunes[1] = supply - 0.2
+let tunes[2] = 0.2
+let tunes[3] = supply - 0.2
+let states = vector(4) * 0
+let states[2] = 1
+let states[3] = 1
 let point = 0
-while const.point lt 2
+while const.point lt 4
   let level = const.tunes[const.point]
+  let open = const.states[const.point]
   alterparam vtune_level = $&level
+  alterparam window_open = $&open
   reset
-  save xdut.tankp xdut.tankn xdut.srcp xdut.srcn vtune xdut.vbank band0 xdut.xcore.xvaractor_gatep_low xdut.xcore.xvaractor_gaten_low xdut.xcore.xvaractor_gatep_high xdut.xcore.xvaractor_gaten_high xdut.xcore.xbank_a0 xdut.xcore.xbank_b0 xdut.xtail.line xdut.xtail.sbp vdd
+  save xdut.xtail.late xdut.tankp xdut.tankn xdut.srcp xdut.srcn vtune xdut.vbank band0 xdut.xcore.xvaractor_gatep_low xdut.xcore.xvaractor_gaten_low xdut.xcore.xvaractor_gatep_high xdut.xcore.xvaractor_gaten_high xdut.xcore.xbank_a0 xdut.xcore.xbank_b0 xdut.xtail.line xdut.xtail.sbp vdd
   tran 2p 10n 0 2p
   let tankp = v(xdut.tankp)
   let tankn = v(xdut.tankn)
@@ -68,8 +76,11 @@ while const.point lt 2
   let tail = tail * (tail ge x) + x * (x gt tail)
 
   let tank_pp = -1
+  let late = -1
   meas tran tank_pp pp tankp from=8n to=10n
-  if tank_pp gt 0.1
+  meas tran late avg v(xdut.xtail.late) from=0 to=10n
+  let late_wanted = (1 - const.states[const.point]) * supply
+  if tank_pp gt 0.1 and abs(late - late_wanted) lt 0.1
     let pair_max = -1
     let bank_max = -1
     let varactor_max = -1
@@ -82,7 +93,8 @@ while const.point lt 2
     meas tran junction_max max junction from=6n to=10n
     let tank_mvpp = 2000 * tank_pp
     let shown = const.tunes[const.point]
-    echo "vtune $&shown V: tank $&tank_mvpp mVpp, pair $&pair_max V, bank $&bank_max V, varactor $&varactor_max V, tail $&tail_max V"
+    let shown_state = const.states[const.point]
+    echo "window $&shown_state, vtune $&shown V: tank $&tank_mvpp mVpp, pair $&pair_max V, bank $&bank_max V, varactor $&varactor_max V, tail $&tail_max V"
     if pair_max gt const.worst[0]
       let const.worst[0] = pair_max
     end
@@ -104,7 +116,7 @@ while const.point lt 2
 end
 
 setplot const
-if runs eq 2
+if runs eq 4
   let pair_v = worst[0]
   let bank_v = worst[1]
   let varactor_v = worst[2]

@@ -87,27 +87,27 @@ else
   set ok = 0
 end
 
-* filter swap, code 15: the line leaves the diode for the filter cap a few hundred us after enable
-tran 100n 1.5m
+* start window, code 15: the line leaves the diode for the filter cap when late rises
+tran 100n 1m
 let ip = -i(vsrcp)
 let swap = -1
-let before = -1
+let inside = -1
 let after = -1
 let settled = -1
 meas tran swap when v(xdut.late)=0.5 rise=1
 if swap gt 0
-  let swap_before = swap - 20n
+  let swap_middle = swap / 2
   let swap_after = swap + 200n
-  meas tran before find ip at=swap_before
+  meas tran inside find ip at=swap_middle
   meas tran after find ip at=swap_after
-  meas tran settled avg ip from=1.45m to=1.5m
+  meas tran settled avg ip from=0.95m to=1m
 end
-if swap gt 0 and before gt 0 and after gt 0 and settled gt 0
+if swap gt 0 and inside gt 0 and after gt 0 and settled gt 0
   let swap_us = swap * 1e6
-  let boost_pct = (before - settled) / settled * 100
+  let window_pct = (inside - settled) / settled * 100
   let swap_error_pct = (after - settled) / settled * 100
   set swap_us = "$&swap_us"
-  set boost_pct = "$&boost_pct"
+  set window_pct = "$&window_pct"
   set swap_error_pct = "$&swap_error_pct"
 else
   set ok = 0
@@ -156,7 +156,7 @@ if $ok
   echo "settle15_ns = $settle15_ns"
   echo "settle_nbias_ns = $settle_nbias_ns"
   echo "swap_us = $swap_us"
-  echo "boost_pct = $boost_pct"
+  echo "window_pct = $window_pct"
   echo "swap_error_pct = $swap_error_pct"
   echo "source_range_pct = $source_range_pct"
 end
