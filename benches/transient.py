@@ -21,7 +21,42 @@ SETTLED_MHZ = 1.0
 SETTLED_SWING = 0.003
 
 
+@dataclass(frozen=True)
+class Timing:
+    step_ps: float
+    stop_ns: dict
+    frequency_window_ns: float
+    swing_window_ns: float
+    periods: int
+    method: str | None = None
+    kick_mv: float = 20
+    retry: "Timing | None" = None
+
+
+MODEL_TIMING = Timing(MAX_STEP_PS, STOP_NS, WINDOW_NS, WINDOW_NS, PERIODS)
+
+# Trapezoidal integration at 0.65 ps reads the tank 1.2 MHz low, where gear at 0.7 ps reads it 6 MHz low. A 20 mV
+# kick overshoots the swing, which then sits 0.4 % high from 2 to 3 ns at -40 C while its window looks settled;
+# after a 10 mV kick the swing is within 0.2 % by 2.6 ns.
+TRIM_TIMING = Timing(
+    0.65,
+    {"frequency": (2.4, 3.5, 6), "out": (2.6, 3.5, 6), "frequency+tank": (2.8, 3.5, 6)},
+    0.8,
+    0.5,
+    6,
+    "trap",
+    10,
+    # Under the 10 mV kick the operating point failed at 1.32 V, -40 C and vtune 0.2 V in two of four samples at
+    # tt and ff, where the 20 mV kick's converged; such a reading runs again with 20 mV, past the swing's bump.
+    Timing(0.65, dict.fromkeys(("frequency", "tank", "out", "frequency+tank"), (3.5, 6)), 0.8, 0.5, 6, "trap", 20),
+)
+
+
 class BenchError(Exception):
+    pass
+
+
+class OperatingPointError(BenchError):
     pass
 
 
@@ -36,10 +71,11 @@ class Reading:
     vtune: float
 
 
-def deck(reading, stop_ns):
-    """One transient from the DC point with a 20 mV differential kick on the tank."""
+def deck(reading, stop_ns, timing=MODEL_TIMING):
+    """One transient from the DC point with a differential kick on the tank."""
     stop = stop_ns * 1e-9
-    start = stop - WINDOW_NS * 1e-9
+    start = stop - timing.frequency_window_ns * 1e-9
+    swing_start = stop - timing.swing_window_ns * 1e-9
     lines = [
         f"trim reading {reading.name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -47,23 +83,26 @@ def deck(reading, stop_ns):
         f".include {ROOT / 'benches' / 'macro.spice'}",
         f".param vdd={reading.vdd:g}",
         f".temp {reading.temp:g}",
+        *([f".options method={timing.method}"] if timing.method else []),
         f".param band={reading.band} amp={reading.amp} vtune_level={reading.vtune:g}",
-        ".ic v(xdut.tankp)={vdd+0.01} v(xdut.tankn)={vdd-0.01}",
+        f".ic v(xdut.tankp)={{vdd+{timing.kick_mv / 2000:g}}} v(xdut.tankn)={{vdd-{timing.kick_mv / 2000:g}}}",
         ".control",
         "set num_threads=1",
         "save vdd outp outn xdut.tankp xdut.tankn",
-        f"tran 1p {stop:g} 0 {MAX_STEP_PS:g}p",
+        f"tran 1p {stop:g} 0 {timing.step_ps:g}p",
         "let out = v(outp) - v(outn)",
         "let tank = v(xdut.tankp) - v(xdut.tankn)",
     ]
 
-    half = PERIODS // 2
-    crossings = {"first": 1, "centre": half + 1, "last": PERIODS + 1}
-    swings = {f"{signal}_pp": (signal, start, stop) for signal in ("out", "tank")}
-    slice_length = (stop - start) / SLICES
+    periods = timing.periods
+    half = periods // 2
+    crossings = {"first": 1, "centre": half + 1, "last": periods + 1}
+    swings = {f"{signal}_pp": (signal, swing_start, stop) for signal in ("out", "tank")}
+    slice_length = (stop - swing_start) / SLICES
     for signal in ("out", "tank"):
         for index in range(SLICES):
-            swings[f"{signal}_slice{index}"] = (signal, start + index * slice_length, start + (index + 1) * slice_length)
+            low = swing_start + index * slice_length
+            swings[f"{signal}_slice{index}"] = (signal, low, low + slice_length)
 
     # a failed meas keeps the -1
     lines += [f"let {name} = -1" for name in ("supply", *crossings, *swings)]
@@ -74,9 +113,9 @@ def deck(reading, stop_ns):
     lines += [
         "echo \"value supply_v = $&supply\"",
         "if first gt 0 and centre gt first and last gt centre",
-        f"  let frequency_ghz = {PERIODS} / (last - first) / 1e9",
+        f"  let frequency_ghz = {periods} / (last - first) / 1e9",
         f"  let early_ghz = {half} / (centre - first) / 1e9",
-        f"  let late_ghz = {PERIODS - half} / (last - centre) / 1e9",
+        f"  let late_ghz = {periods - half} / (last - centre) / 1e9",
         "  echo \"value frequency_ghz = $&frequency_ghz\"",
         "  echo \"value early_ghz = $&early_ghz\"",
         "  echo \"value late_ghz = $&late_ghz\"",
@@ -100,6 +139,8 @@ def ngspice(path, name, temp):
     log.write_text(done.stdout + done.stderr)
     errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
               if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small|aborted", line, re.I)]
+    if any(re.search(r"transient op failed|operating point could not", line, re.I) for line in errors):
+        raise OperatingPointError(f"ngspice found no operating point for {name}; see {log}")
     if done.returncode or errors:
         raise BenchError(f"ngspice failed on {name}: {errors[0] if errors else f'exit {done.returncode}'}; see {log}")
     temperatures = sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)})
@@ -108,11 +149,11 @@ def ngspice(path, name, temp):
     return done.stdout, log, temperatures[0]
 
 
-def simulate_once(reading, stop_ns):
+def simulate_once(reading, stop_ns, timing=MODEL_TIMING):
     folder = Path(os.environ["SIGNOFF_DIR"]) / reading.name
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"run_{stop_ns}ns.sp"
-    path.write_text(deck(reading, stop_ns))
+    path = folder / f"run_{stop_ns}ns{'' if timing.kick_mv == 20 else f'_{timing.kick_mv:g}mV'}.sp"
+    path.write_text(deck(reading, stop_ns, timing))
     text, log, temp_c = ngspice(path, f"reading {reading.name}", reading.temp)
 
     values = {match[1]: float(match[2]) for match in re.finditer(r"^value (\w+) = (\S+)$", text, re.M)}
@@ -123,31 +164,47 @@ def simulate_once(reading, stop_ns):
     if abs(values["supply_v"] - reading.vdd) > 1e-3:
         raise BenchError(f"reading {reading.name} ran at {values['supply_v']:g} V, not {reading.vdd:g} V; see {log}")
     values["temp_c"] = temp_c
+    values["kick_mv"] = timing.kick_mv
     return values
 
 
 def unsettled(reading, values):
-    if reading.quantity == "frequency":
-        drift = 1e3 * abs(values["late_ghz"] - values["early_ghz"])
-        return f"its frequency moves {drift:.2f} MHz" if drift > SETTLED_MHZ else None
-    slices = [values[f"{reading.quantity}_slice{index}_mv"] for index in range(SLICES)]
-    spread = (max(slices) - min(slices)) / min(slices)
-    return f"its {reading.quantity} swing moves {100 * spread:.2f} %" if spread > SETTLED_SWING else None
+    """What still moves across the reading's window, for each quantity that the reading names ("frequency+tank")."""
+    for quantity in reading.quantity.split("+"):
+        if quantity == "frequency":
+            drift = 1e3 * abs(values["late_ghz"] - values["early_ghz"])
+            if drift > SETTLED_MHZ:
+                return f"its frequency moves {drift:.2f} MHz"
+            continue
+        slices = [values[f"{quantity}_slice{index}_mv"] for index in range(SLICES)]
+        spread = (max(slices) - min(slices)) / min(slices)
+        if spread > SETTLED_SWING:
+            return f"its {quantity} swing moves {100 * spread:.2f} %"
+    return None
 
 
-def simulate(reading):
-    for stop_ns in STOP_NS[reading.quantity]:
-        values = simulate_once(reading, stop_ns)
+def simulate(reading, timing=MODEL_TIMING):
+    try:
+        return settle(reading, timing)
+    except OperatingPointError:
+        if timing.retry is None:
+            raise
+        return settle(reading, timing.retry)
+
+
+def settle(reading, timing):
+    for stop_ns in timing.stop_ns[reading.quantity]:
+        values = simulate_once(reading, stop_ns, timing)
         if not (movement := unsettled(reading, values)):
             return reading, stop_ns, values
-    raise BenchError(f"reading {reading.name} is not settled after {stop_ns} ns: {movement} across the last "
-                     f"{WINDOW_NS} ns; see {Path(os.environ['SIGNOFF_DIR']) / reading.name}")
+    raise BenchError(f"reading {reading.name} is not settled after {stop_ns} ns: {movement} across its window; "
+                     f"see {Path(os.environ['SIGNOFF_DIR']) / reading.name}")
 
 
-def simulate_all(readings, workers):
+def simulate_all(readings, workers, timing=MODEL_TIMING):
     """Each reading is its own ngspice run; the sample's seed draws the same mismatch in every run."""
     with ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(simulate, reading) for reading in readings]
+        futures = [pool.submit(simulate, reading, timing) for reading in readings]
         try:
             results = [future.result() for future in futures]
         except BenchError:
@@ -155,5 +212,6 @@ def simulate_all(readings, workers):
                 future.cancel()
             raise
     for reading, stop_ns, values in results:
-        print(f"run {reading.name}: {values['temp_c']:g} C, {values['supply_v']:g} V, {stop_ns} ns")
+        print(f"run {reading.name}: {values['temp_c']:g} C, {values['supply_v']:g} V, {stop_ns} ns, "
+              f"{values['kick_mv']:g} mV kick")
     return {reading.name: values for reading, _, values in results}

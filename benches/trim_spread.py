@@ -9,7 +9,7 @@ from pathlib import Path
 
 from trim_bench import CHECK_SUPPLIES, CHECK_TEMPS
 
-POINT = re.compile(r"^point (\S+) V, (\S+) C: .*margin (\S+) MHz, swing (\S+) mVpp$", re.M)
+POINT = re.compile(r"^point (\S+) V, (\S+) C: .*margin (\S+) MHz, .*swing (\S+) mVpp$", re.M)
 
 
 def read_sample(log):
