@@ -71,7 +71,11 @@ trim-mismatch: netlist
 	python3 benches/trim_spread.py build/trim_mismatch || status=1; \
 	exit $$status
 
-# Each block's shortest bench at the crossings of the supply, temperature and passive corners.
+# Each block's shortest bench at the crossings of the supply, temperature and passive corners, and the model
+# bench at ss, 1.08 V and 85 C, where the phase noise is worst.
 .PHONY: crossings
 crossings: netlist layout
-	signoff sim benches/crossings.toml tail buffer bandcap osc --samples 0 -j 4 --out build/crossings
+	@status=0; \
+	signoff sim benches/crossings.toml tail buffer bandcap osc --samples 0 -j 4 --out build/crossings || status=1; \
+	signoff sim benches/crossings.toml model --corner ss_hot --samples 0 --out build/crossings_model || status=1; \
+	exit $$status

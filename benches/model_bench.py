@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.transient import BenchError, Reading, ngspice, simulate  # noqa: E402
+from benches.transient import TRIM_TIMING, BenchError, Reading, ngspice, simulate  # noqa: E402
 from model import ModelError, Parameters, Swing, Tank, load, save  # noqa: E402
 from model.amplitude import buffer_mvpp, swing_law, swing_mvpp  # noqa: E402
 from model.frequency import (  # noqa: E402
@@ -34,6 +34,12 @@ AMP_CODES = (4, 12)
 COMPARED_BANDS = (0, 3, 7)
 TARGET_GHZ = 10.0
 EXTRA_FRACTION = 0.02
+NBIAS_STEP_V = 0.02
+NOISE_RUNS = ("noise", "base", "tail", "nbias")
+
+# The readings take the trim bench's timing, whose accuracy benches/transient.py gives; the swing readings stop
+# as the trim's output swing readings do.
+READINGS = replace(TRIM_TIMING, stop_ns={"frequency": TRIM_TIMING.stop_ns["frequency"], "tank": TRIM_TIMING.stop_ns["out"]})
 
 WORKERS = os.environ.get("MODEL_WORKERS", "4")
 
@@ -105,23 +111,50 @@ def figure(text, name, log, count=1):
     return found if count > 1 else found[0]
 
 
-def blocks(vdd, temp, name):
-    """The tank (inductor, capacitance over band and vtune, gate ratio) and the tails' current at each code."""
+def blocks_part(vdd, temp, name, part, source_v=0.0):
+    """One part of the blocks deck: the tank after the macro, or the tail copy alone with its sources at source_v."""
+    deck = (ROOT / "benches" / "model_blocks.spice").read_text().splitlines()
+    sections = {}
+    for kind, first, last in (("tank", "* Tank part.", "* end of tank part"),
+                              ("tail", "* Tail part:", "* end of tail part")):
+        found = [index for index, line in enumerate(deck) if line.startswith((first, last))]
+        if len(found) != 2:
+            raise BenchError(f"benches/model_blocks.spice has no single {kind} part")
+        sections[kind] = found
+    other = sections["tail" if part == "tank" else "tank"]
+    del deck[other[0]:other[1] + 1]
+    surroundings = "macro.spice" if part == "tank" else "surroundings.spice"
     body = "\n".join([
-        f".include {ROOT / 'benches' / 'macro.spice'}",
-        f".include {ROOT / 'benches' / 'model_blocks.spice'}",
+        f".include {ROOT / 'benches' / surroundings}",
+        *deck,
+        f".param tank_part={int(part == 'tank')} tail_part={int(part == 'tail')} tail_source={source_v:.6f}",
     ])
-    text, log = run_deck(name, body, vdd, temp)
-    if abs(figure(text, "supply_v", log) - vdd) > 1e-3:
-        raise BenchError(f"{name} ran at another supply than {vdd:g} V; see {log}")
+    text, log = run_deck(f"{name}_{part}", body, vdd, temp)
+    if abs(figure(text, "supply_v", log) - vdd) > 1e-3 or figure(text, f"{part}_part", log) != 1:
+        raise BenchError(f"{name}_{part} ran at another supply than {vdd:g} V or another part; see {log}")
+    if part == "tail" and abs(figure(text, "tail_source", log) - source_v) > 1e-5:
+        raise BenchError(f"{name}_tail held the tail's sources at another level than {source_v:.4f} V; see {log}")
+    return text, log
+
+
+def blocks(vdd, temp, name, tank_run, runner):
+    """The tank (inductor, capacitance over band and vtune, gate ratio) and the tails' current at each code, the
+    tail part once the tank part gives the macro's source level."""
+    text, log = tank_run.result()
+    source_v = figure(text, "source_v", log)
+    tail_text, tail_log = runner.submit(runner.URGENT, blocks_part, vdd, temp, name, "tail", source_v).result()
     curve = [(float(level), float(value)) for level, value in
              re.findall(r"^band 3 vtune (\S+): tank_ff = (\S+)\s*$", text, re.M)]
     bands = {int(band): float(value) for band, value in
              re.findall(r"^band (\d) vtune middle: tank_ff = (\S+)", text, re.M)}
-    codes = {int(code): float(value) for code, value in re.findall(r"^tail code (\d+): tail_ma = (\S+)\s*$", text, re.M)}
-    if len(curve) != 13 or sorted(bands) != list(range(8)) or sorted(codes) != list(range(16)):
-        raise BenchError(f"{log} lacks tank or tail figures: {len(curve)} vtune points, bands {sorted(bands)}, "
-                         f"codes {sorted(codes)}")
+    middle = [value for level, value in curve if abs(level - vdd / 2) < 1e-6]
+    codes = {int(code): float(value) for code, value in
+             re.findall(r"^tail code (\d+): tail_ma = (\S+)\s*$", tail_text, re.M)}
+    other_bands = [band for band in range(8) if band != REFERENCE_BAND]
+    if len(curve) != 13 or len(middle) != 1 or sorted(bands) != other_bands or sorted(codes) != list(range(16)):
+        raise BenchError(f"{log} or {tail_log} lacks tank or tail figures: {len(curve)} vtune points, bands "
+                         f"{sorted(bands)}, codes {sorted(codes)}")
+    bands[REFERENCE_BAND] = middle[0]
     tank = {
         "coil_nh": figure(text, "coil_nh", log),
         "coil_ohm": figure(text, "coil_ohm", log),
@@ -133,34 +166,54 @@ def blocks(vdd, temp, name):
     return tank, tuple(codes[code] for code in range(16))
 
 
-def noise_deck(vdd, temp, band, code, vtune, fraction):
-    """The noise deck that sized the core, at the part's band, code and vtune, with extra tail current."""
+def noise_deck(vdd, temp, band, code, vtune, kind, extra_ma=0.0):
+    """The noise deck that sized the core, at the part's band, code and vtune: its noise analyses ("noise"), or a
+    transient without the copies, plain ("base"), with extra_ma beside each tail ("tail") or with nbias a small
+    step higher ("nbias")."""
     deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()[1:]
     include = ".include macro.spice"
-    if include not in deck:
-        raise BenchError(f"benches/noise.sp has no line '{include}'")
+    markers = [index for index, line in enumerate(deck) if line.startswith(("* Copies for the AC", "* end of copies"))]
+    if include not in deck or len(markers) != 2:
+        raise BenchError(f"benches/noise.sp has no line '{include}' or no single copies section")
     deck[deck.index(include)] = f".include {ROOT / 'benches' / 'macro.spice'}"
-    deck.insert(deck.index(".control"), f".param band={band} amp={code} vtune_level={vtune:.4f} extra_fraction={fraction:g}")
-    run_name = f"noise_extra{round(100 * fraction)}"
+    if kind != "noise":
+        del deck[markers[0]:markers[1] + 1]
+    extra = extra_ma * 1e-3 if kind == "tail" else 0.0
+    step = NBIAS_STEP_V if kind == "nbias" else 0.0
+    settings = {"noise_runs": int(kind == "noise"), "extra_current": float(f"{extra:.5g}"), "nbias_step": step}
+    deck.insert(deck.index(".control"), f".param band={band} amp={code} vtune_level={vtune:.4f} "
+                + " ".join(f"{name}={value:g}" for name, value in settings.items()))
+    run_name = f"noise_{kind}"
     text, log = run_deck(run_name, "\n".join(line for line in deck if line.strip().lower() != ".end"), vdd, temp)
-    if abs(figure(text, "extra_fraction", log) - fraction) > 1e-9:
-        raise BenchError(f"{run_name} ran with another extra tail current; see {log}")
-    figures = {name: figure(text, name, log) for name in (
-        "rp_ohm", "q_loaded", "tank_noise_pa", "tail_noise_pa", "tail_ma", "frequency_ghz", "tank_mvpp")}
-    figures |= {name: tuple(figure(text, name, log, 2)) for name in ("gate_noise_nv", "level_noise_nv")}
-    for name in ("rp_ohm", "q_loaded", "tank_noise_pa", "tail_ma"):
-        if figures[name] <= 0:
-            raise BenchError(f"{name} = {figures[name]:g} is not positive; see {log}")
+    if any(abs(figure(text, name, log) - value) > 1e-5 * abs(value) for name, value in settings.items()):
+        raise BenchError(f"{run_name} ran with other settings than {settings}; see {log}")
+    if kind == "noise":
+        figures = {name: figure(text, name, log) for name in (
+            "rp_ohm", "q_loaded", "tank_noise_pa", "tail_noise_pa", "nbias_noise_nv")}
+        figures |= {name: tuple(figure(text, name, log, 2)) for name in ("gate_noise_nv", "level_noise_nv")}
+        for name in ("rp_ohm", "q_loaded", "tank_noise_pa", "nbias_noise_nv"):
+            if figures[name] <= 0:
+                raise BenchError(f"{name} = {figures[name]:g} is not positive; see {log}")
+        return figures
+    figures = {name: figure(text, name, log) for name in ("frequency_ghz", "tank_mvpp")}
+    figures["extra_ma"] = 1e3 * settings["extra_current"]
+    if kind == "nbias":
+        figures["nbias_moved_v"] = figure(text, "nbias_moved_v", log)
     return figures
 
 
-def noise_figures(base, extra):
-    """The noise deck's figures at the part, with the frequency's slope against one tail's current."""
-    slope = (extra["frequency_ghz"] - base["frequency_ghz"]) / (EXTRA_FRACTION * base["tail_ma"])
+def noise_figures(noise, base, extra, nbias):
+    """The noise deck's figures at the part, with the frequency's slopes against one tail's current and nbias."""
+    current_slope = (extra["frequency_ghz"] - base["frequency_ghz"]) / extra["extra_ma"]
+    if not 0.5 * NBIAS_STEP_V < nbias["nbias_moved_v"] < 2 * NBIAS_STEP_V:
+        raise BenchError(f"the current injected at nbias moved it {1e3 * nbias['nbias_moved_v']:g} mV, not about "
+                         f"{1e3 * NBIAS_STEP_V:g} mV")
+    nbias_slope = (nbias["frequency_ghz"] - base["frequency_ghz"]) / nbias["nbias_moved_v"]
     return NoiseFigures(
-        rp_ohm=base["rp_ohm"], q_loaded=base["q_loaded"], tank_noise_pa=base["tank_noise_pa"],
-        gate_noise_nv=base["gate_noise_nv"], level_noise_nv=base["level_noise_nv"],
-        tail_noise_pa=base["tail_noise_pa"], current_slope_ghz_per_ma=slope,
+        rp_ohm=noise["rp_ohm"], q_loaded=noise["q_loaded"], tank_noise_pa=noise["tank_noise_pa"],
+        gate_noise_nv=noise["gate_noise_nv"], level_noise_nv=noise["level_noise_nv"],
+        tail_noise_pa=noise["tail_noise_pa"], current_slope_ghz_per_ma=current_slope,
+        nbias_noise_nv=noise["nbias_noise_nv"], nbias_slope_ghz_per_v=nbias_slope,
     ), base["tank_mvpp"]
 
 
@@ -223,10 +276,13 @@ def main(workers):
     # the trim picks, and the noise deck, on a thread of its own, once the code is known, beside the comparisons.
     runner = Runner(workers)
     try:
-        block_runs = {label: runner.submit(runner.URGENT, blocks, *at, f"blocks_{label}") for label, at in conditions.items()}
-        fit_runs = [runner.submit(runner.URGENT, simulate, fit_run(label, *at)) for label, at in conditions.items()]
-        compared_runs = [runner.submit(runner.LATER, simulate, reading) for reading in comparisons(vdd, temp)]
-        block = {label: run.result() for label, run in block_runs.items()}
+        tank_runs = {label: runner.submit(runner.URGENT, blocks_part, *at, f"blocks_{label}", "tank")
+                     for label, at in conditions.items()}
+        fit_runs = [runner.submit(runner.URGENT, simulate, fit_run(label, *at), READINGS)
+                    for label, at in conditions.items()]
+        compared_runs = [runner.submit(runner.LATER, simulate, reading, READINGS) for reading in comparisons(vdd, temp)]
+        block = {label: blocks(*at, f"blocks_{label}", tank_runs[label], runner)
+                 for label, at in conditions.items()}
         values = collect(fit_runs)
         tanks = {label: tank_at(process, *at, block[label][0], values[f"{label}_fit"]) for label, at in conditions.items()}
         readings = frequency_readings(tanks.get("tester", tanks["corner"]))
@@ -234,7 +290,7 @@ def main(workers):
         if band.band is None:
             raise BenchError(f"the trim finds no band for the model's part: {'; '.join(band.misses)}")
 
-        swing_runs_at = [runner.submit(runner.URGENT, simulate, reading) for label, at in conditions.items()
+        swing_runs_at = [runner.submit(runner.URGENT, simulate, reading, READINGS) for label, at in conditions.items()
                          for reading in swing_runs(label, *at, band.band)]
         values |= collect(swing_runs_at)
         models = {label: Parameters(tanks[label], swing_at(band.band, block[label][1], values, label))
@@ -263,8 +319,9 @@ def main(workers):
         swing = swing_mvpp(corner.swing, code)
         vtune = vtune_for(corner.tank, result.band, TARGET_GHZ, swing)
         tuning = tuning_ghz_per_v(corner.tank, result.band, vtune, swing)
-        noise_runs = [runner.submit(runner.URGENT, noise_deck, vdd, temp, result.band, code, vtune, fraction)
-                      for fraction in (0, EXTRA_FRACTION)]
+        extra_ma = EXTRA_FRACTION * corner.swing.tail_ma[code]
+        noise_runs = [runner.submit(runner.URGENT, noise_deck, vdd, temp, result.band, code, vtune, kind, extra_ma)
+                      for kind in NOISE_RUNS]
         values |= collect(compared_runs)
         figures, deck_swing = noise_figures(*(run.result() for run in noise_runs))
     finally:
@@ -275,7 +332,9 @@ def main(workers):
           f"{swing:.1f} mVpp (noise deck's transient: {deck_swing:.1f} mVpp)")
     print(f"model: Rp {figures.rp_ohm:.1f} Ohm, loaded Q {figures.q_loaded:.2f}, noise factor {factor:.2f}, "
           f"tail slope {figures.current_slope_ghz_per_ma:.4f} GHz/mA")
-    print("Phase noise at 1 MHz from 10.0 GHz, an estimate from the model (Leeson's white term and four FM terms):")
+    print(f"model: nbias {figures.nbias_noise_nv:.2f} nV/rtHz at 1 MHz, "
+          f"slope {1e3 * figures.nbias_slope_ghz_per_v:.1f} MHz/V")
+    print("Phase noise at 1 MHz from 10.0 GHz, an estimate from the model (Leeson's white term and five FM terms):")
     for name, value in terms.items():
         if name != "total":
             print(f"pn_{name}_estimate_dbc = {value:.2f}")

@@ -20,7 +20,7 @@ from model.frequency import frequency_ghz, window_v  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:red"}
-TERMS = ("white", "gates", "levels", "vtune", "tail")
+TERMS = ("white", "gates", "levels", "vtune", "tail", "nbias")
 SIZE = (6.4, 4.0)
 
 
@@ -104,10 +104,14 @@ def phase_noise_budget(spec):
 
 
 def startup(spec):
-    path = spec / "startup" / "ss_band_7_temp_85" / "startup_tank.txt"
-    data = np.loadtxt(read(path).splitlines())
+    folder = spec / "startup" / "ss_band_7_temp_85"
+    data = np.loadtxt(read(folder / "startup_tank.txt").splitlines())
+    kept = float(re.search(r"^kept_mvpp = (\S+)", read(folder / "run.log"), re.M)[1])
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(data[:, 0] * 1e9, data[:, 1] * 1e3, linewidth=0.4)
+    for level in (0.45 * kept, -0.45 * kept):
+        axis.axhline(level, color="black", linewidth=0.6, linestyle="--")
+    axis.text(1, 0.47 * kept, "90 % of the swing kept after the start window", fontsize=7)
     axis.set_xlabel("time (ns), enable at 1 ns")
     axis.set_ylabel("tank, differential (mV)")
     axis.set_title("start-up at ss, 1.08 V, 85 C, band 7, code 0")

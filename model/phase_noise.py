@@ -8,7 +8,8 @@ VTUNE_SOURCE_OHM = 1e3
 
 @dataclass(frozen=True)
 class NoiseFigures:
-    """The noise deck's figures at the part's band, code and vtune: tank loss, noise densities, tail slope."""
+    """The noise deck's figures at the part's band, code and vtune: tank loss, noise densities, and the slopes of
+    frequency against one tail's current and against the buffer's bias line nbias."""
 
     rp_ohm: float
     q_loaded: float
@@ -17,6 +18,8 @@ class NoiseFigures:
     level_noise_nv: tuple[float, ...]
     tail_noise_pa: float
     current_slope_ghz_per_ma: float
+    nbias_noise_nv: float
+    nbias_slope_ghz_per_v: float
 
 
 def dbc(value):
@@ -61,6 +64,8 @@ def estimate(figures, swing_mvpp, tuning_ghz_per_v, temperature_c, frequency_ghz
         "vtune": fm(tuning, 4 * BOLTZMANN * kelvin * VTUNE_SOURCE_OHM, offset_hz),
         # both tails move together: half their summed noise current against the slope of one tail
         "tail": fm(figures.current_slope_ghz_per_ma * 1e12, (figures.tail_noise_pa * 1e-12 / 2) ** 2, offset_hz),
+        # nbias feeds both halves of the buffer, whose input capacitance loads the tank
+        "nbias": fm(figures.nbias_slope_ghz_per_v * 1e9, (figures.nbias_noise_nv * 1e-9) ** 2, offset_hz),
     }
     terms["total"] = sum(terms.values())
     return {name: dbc(value) for name, value in terms.items()}, factor

@@ -4,6 +4,8 @@ from dataclasses import replace
 
 import pytest
 
+from benches.model_bench import figure, noise_figures
+from benches.transient import BenchError
 from model import ModelError, Parameters, Swing, Tank, load, save
 from model.amplitude import buffer_mvpp, swing_law, swing_mvpp
 from model.frequency import (
@@ -146,7 +148,9 @@ def test_fm_by_hand():
 FIGURES = NoiseFigures(
     rp_ohm=250.0, q_loaded=10.0, tank_noise_pa=math.sqrt(4 * BOLTZMANN * 300.15 / 250.0 * 2) * 1e12,
     gate_noise_nv=(5.0, 3.0), level_noise_nv=(1.0, 2.0), tail_noise_pa=20.0, current_slope_ghz_per_ma=0.05,
+    nbias_noise_nv=35.0, nbias_slope_ghz_per_v=0.15,
 )
+TERMS = ("white", "gates", "levels", "vtune", "tail", "nbias")
 
 
 def test_estimate_by_hand():
@@ -157,13 +161,31 @@ def test_estimate_by_hand():
     assert terms["levels"] == pytest.approx(dbc(1e9 ** 2 * 4e-18 / 2e12), abs=1e-9)
     assert terms["vtune"] == pytest.approx(dbc(1e9 ** 2 * 4 * BOLTZMANN * 300.15 * 1e3 / 2e12), abs=1e-9)
     assert terms["tail"] == pytest.approx(dbc(5e10 ** 2 * 1e-22 / 2e12), abs=1e-9)
+    # 0.15 GHz/V and 35 nV/rtHz: 2.25e16 * 1.225e-15 / 2e12
+    assert terms["nbias"] == pytest.approx(-108.61, abs=0.01)
+
+
+@pytest.mark.parametrize("changed, shift_db", [
+    ({"nbias_slope_ghz_per_v": 0.3}, 6.02), ({"nbias_slope_ghz_per_v": -0.15}, 0.0), ({"nbias_noise_nv": 17.5}, -6.02),
+])
+def test_nbias_term_scales(changed, shift_db):
+    terms, _ = estimate(replace(FIGURES, **changed), 700.0, -1.0, 27.0)
+    assert terms["nbias"] == pytest.approx(-108.61 + shift_db, abs=0.01)
+
+
+def test_nbias_term_moves_only_itself():
+    quiet, _ = estimate(replace(FIGURES, nbias_noise_nv=0.35), 700.0, -1.0, 27.0)
+    loud, _ = estimate(FIGURES, 700.0, -1.0, 27.0)
+    assert all(quiet[name] == loud[name] for name in TERMS if name != "nbias")
+    assert loud["nbias"] - quiet["nbias"] == pytest.approx(40.0, abs=1e-9)
+    assert loud["total"] > quiet["total"]
 
 
 def test_every_term_adds_to_the_total():
     terms, _ = estimate(FIGURES, 700.0, 1.0, 27.0)
-    power = sum(10 ** (terms[name] / 10) for name in ("white", "gates", "levels", "vtune", "tail"))
+    power = sum(10 ** (terms[name] / 10) for name in TERMS)
     assert terms["total"] == pytest.approx(dbc(power), abs=1e-9)
-    assert all(terms["total"] > terms[name] for name in ("white", "gates", "levels", "vtune", "tail"))
+    assert all(terms["total"] > terms[name] for name in TERMS)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -262,3 +284,43 @@ def test_non_finite_parameter(tmp_path):
 def test_figure_of_merit_by_hand():
     # 104 + 20 log(1e4) - 10 log(2)
     assert figure_of_merit(-104.0, 10.0, 2.0) == pytest.approx(180.99, abs=0.01)
+
+
+NOISE = {"rp_ohm": 250.0, "q_loaded": 10.0, "tank_noise_pa": 20.0, "tail_noise_pa": 20.0, "nbias_noise_nv": 35.0,
+         "gate_noise_nv": (5.0, 3.0), "level_noise_nv": (1.0, 2.0)}
+
+
+def slopes(base_ghz, tail_ghz, nbias_ghz, moved_v=0.02, extra_ma=0.016):
+    runs = ({"frequency_ghz": base_ghz, "tank_mvpp": 700.0, "extra_ma": 0.0},
+            {"frequency_ghz": tail_ghz, "tank_mvpp": 701.0, "extra_ma": extra_ma},
+            {"frequency_ghz": nbias_ghz, "tank_mvpp": 702.0, "extra_ma": 0.0, "nbias_moved_v": moved_v})
+    figures, swing = noise_figures(NOISE, *runs)
+    assert swing == 700.0
+    return figures
+
+
+def test_bench_slopes_by_hand():
+    # 0.8 MHz over 16 uA of one tail, 3 MHz over 20 mV of nbias
+    figures = slopes(10.0, 10.0008, 10.003)
+    assert figures.current_slope_ghz_per_ma == pytest.approx(0.05)
+    assert figures.nbias_slope_ghz_per_v == pytest.approx(0.15)
+    assert figures.nbias_noise_nv == 35.0 and figures.tail_noise_pa == 20.0
+
+
+def test_bench_slopes_keep_their_sign():
+    figures = slopes(10.003, 10.0022, 10.0)
+    assert figures.current_slope_ghz_per_ma == pytest.approx(-0.05)
+    assert figures.nbias_slope_ghz_per_v == pytest.approx(-0.15)
+
+
+@pytest.mark.parametrize("moved_v", [0.0, 0.005, 0.05, -0.02])
+def test_bench_refuses_an_nbias_step_far_from_its_aim(moved_v):
+    with pytest.raises(BenchError, match="moved it"):
+        slopes(10.0, 10.0008, 10.003, moved_v=moved_v)
+
+
+def test_bench_figure_must_be_printed_once():
+    assert figure("nbias_noise_nv = 3.5\n", "nbias_noise_nv", "log") == 3.5
+    for text in ("", "nbias_noise_nv = 3.5\nnbias_noise_nv = 3.6\n", "nbias_noise_nv = nan\n", "nbias_noise_nv = x\n"):
+        with pytest.raises((BenchError, ValueError)):
+            figure(text, "nbias_noise_nv", "log")
