@@ -20,7 +20,7 @@ Block diagram
     +-------------+  nbias, en  +--------------+        +-------------+
     |  vco_tail   |-----------> |  vco_buffer  |--outp->| next stage  |
     | mirror,trim |             | CML, rsil    |--outn->| (input pair)|
-    | filter,boost|             +--------------+        +-------------+
+    | filter,start|             +--------------+        +-------------+
     +-------------+               ^ inp inn   | vbank
       srcp  srcn   bias           |           v
        |     |      |             |
@@ -65,6 +65,30 @@ Pins
      - CML outputs, each for one 8 um / 0.13 um input gate and 10 fF of wire
 
 Digital pins swing rail to rail and are static in use.
+
+Enable and code changes
+-----------------------
+
+After en rises, the oscillator starts from noise and reaches 90 % of its swing within tens of nanoseconds.
+For a start window after enable the tail gate line takes the mirror's diode directly, with a settling
+amplifier that brings the tails to within 1 % in under 10 ns, while the line's 20 kHz filter cap charges.
+The window ends on a timer, after which the tails run from the filter. In the window the tails sit within
+about 2 % of their final current. The varactor's gate levels settle behind their own 5 kHz filters, and a
+vtune step kicks them through the varactors. A reading, and a loop's lock, waits as the table gives. At
+each wait every tail current is within 0.2 % and each gate level within 1 mV of its final value at tt, ss
+and ff (waits bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - After
+     - Wait
+   * - en rising, before the first reading
+     - 600 us
+   * - a band or amplitude code change
+     - 50 us
+   * - a vtune change across the window
+     - 300 us
 
 Operating conditions
 --------------------
@@ -215,7 +239,8 @@ Trim procedure
 --------------
 
 The tester trims each part once, at 27 C and 1.20 V, with the macro enabled and 50 uA into iref, and
-writes the band and amplitude codes that the procedure gives into the part's configuration.
+writes the band and amplitude codes that the procedure gives into the part's configuration. Each reading
+follows the waits of the table above, after enable and after every band, code or vtune change.
 
 1. Read the buffer frequency at band 0 and at band 7, amplitude code 8, with vtune at 0.2 V and at 0.88 V,
    in GHz, and write them with the two vtune values into a JSON object:

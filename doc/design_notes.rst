@@ -16,58 +16,71 @@ rsil rises 3100 ppm/K and rppd 170 ppm/K, so the tails rise about 0.16 %/K, clos
 holds the swing of a fixed tank against the inductor's loss. That slope comes from a study deck, not kept
 in the project, that swept ideal bench tails in the whole macro on the schematic. They needed 0.696, 0.795
 and 0.895 mA for 700 mVpp at -40, 27 and 85 C (band 4, tt, the same at 1.08, 1.20 and 1.32 V). The base is
-38 units and the code adds 1, 2, 4 and 8 units.
+43 units and the code adds 1, 2, 4 and 8 units.
 
-The tail gate line is filtered by 2 MOhm of rhigh and a 4 pF MIM cap (20 kHz), which takes the host
-reference's and the diode's 1 MHz noise off the tails. A filter that slow cannot follow an enable edge, so
-for a start window of a few hundred microseconds the line takes the diode's node directly through a
-switch, while the cap charges through the resistor. A copy of the buffer's 50 uA PMOS leg at 1/1000
-charges a 10 pF node that ends the window, and a weak feedback device makes that end one sharp edge.
-During the window sixteen boost units join each tail, their gates on the line and their sources switched,
-so every code starts in band 7 at ss and 85 C. A follower precharges the diode's node and the line at
+Every unit's gate stays on the tail gate line at every code. The code switches the units' sources instead:
+the bottom of each unit's rppd goes to ground through an NMOS of 4 um a unit, gated by the bit's pin, and
+the base has the same switch on en so that every unit sees the same resistance (about 3 % of its rppd). The
+line therefore carries a fixed load, no off switch leaks it towards ground, and a code step moves no gate
+charge on or off it.
+
+The line is filtered by 2 MOhm of rhigh and a 4 pF MIM cap (20 kHz), which takes the host reference's and
+the diode's 1 MHz noise off the tails. A filter that slow cannot follow an enable edge, so for a start
+window after enable the line takes the diode's node directly through a switch while the cap charges through
+the resistor. A PMOS copy of pbias's 50 uA at about 1/2000 (21 to 28 nA over the corners) charges an 8 pF
+MIM timer node, and a weak PMOS feedback device and a Schmitt trigger turn its slow crossing into one fast
+edge. On that edge the filter cap joins the line first, the diode leaves it about 0.2 ns later, and the
+settling amplifier (below) stops 0.1 ns after that. A follower precharges the diode's node and the line at
 enable and stops on a sense device.
 
-The diode's node and the line carry about 460 fF against the diode's 5.3 kOhm, a time constant of 2.2 to
-2.6 ns, and at ss and -40 C the follower cannot lift the line to its final level, so the line settled in
-8 to 13 ns on its own. A settling amplifier closes the gap during the start window: iref enters the diode's
-drain, which sits 20 kOhm of rppd above the diode's gate, so that drain rises by the current that the diode
-still lacks. A 1 : 4 NMOS pair under a 1 : 4 PMOS mirror compares the two and feeds the gate until the
-diode takes all of iref. It runs only in the window, since its offset (the drain up to 23 mV over the gate
-at ss) would otherwise move the tails; after the window the tails are as they were, and the varactor's
-gate levels, the tail current at each code and the levels' noise moved by less than 0.1 % (tail and noise
-benches at tt).
+The diode's node and the line carry about 0.5 pF against the diode's 5.3 kOhm, and at ss and -40 C the
+follower cannot lift the line to its final level alone. A settling amplifier closes the gap during the
+start window: iref enters the diode's drain, which sits 20 kOhm of rppd above the diode's gate, so that
+drain rises by the current that the diode still lacks. A 1 : 4 NMOS pair under a 1 : 4 PMOS mirror
+(8 um / 32 um) compares the two and feeds the gate until the diode takes all of iref. Its offset holds the
+tails 0.3 to 2.2 % from their final current during the window, and the window's end steps them back
+through the filter's time constant.
 
-.. list-table:: Tail bench in the whole sign-off run of .ci/run, schematic
+.. list-table:: Tail bench, ``signoff sim signoff/portlotrim.toml tail --corner C`` on this revision, schematic
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Code 0, code 15 during the window (mA)
-     - 0.99, 1.27
-     - 0.82, 1.06
-     - 1.12, 1.43
+   * - Code 0, code 15 (mA)
+     - 0.799, 1.079
+     - 0.665, 0.898
+     - 0.901, 1.216
    * - Settling to 1 % at code 15 (ns)
-     - 5.3
-     - 6.3
-     - 4.9
+     - 6.5
+     - 8.5
+     - 6.0
    * - Buffer tail settling to 1 % (ns)
-     - 5.6
-     - 6.8
-     - 3.6
+     - 7.1
+     - 8.3
+     - 6.9
    * - Change from 0.50 to 0.95 V on the source node, code 8 (%)
-     - 9.1
+     - 9.0
      - 8.7
      - 9.5
    * - End of the start window (us)
-     - 340
-     - 283
-     - 420
-   * - Current the boost adds in the window, code 15 (%)
-     - 22
-     - 2.5
-     - 29
+     - 148
+     - 182
+     - 113
+   * - Tail current in the window against after it, code 15 (%)
+     - +0.3
+     - -1.6
+     - +2.2
+   * - Tail current 200 ns after the window's end against final, code 15 (%)
+     - -1.0
+     - -2.8
+     - +0.6
+
+The window's end is judged at both ends by the start_window_end row: at least 80 us, so that the filter cap
+has charged through ten or more of its time constants, and at most 300 us, well before the tester's first
+reading. With three mismatch samples at ff (``--samples 3``) it ended between 106 and 115 us, and at ss and
+85 C it ends at 226 us, the latest case run.
 
 Band bank off level
 -------------------
@@ -145,6 +158,75 @@ with a peak of 1.97 GHz/V, and 0.05 and 0.35 V gave 654 MHz with a peak of 1.11 
 0.55 V) flattened ff further but left ss at -40 C only 350 MHz of window at 1.08 V, so the high level stays
 near 0.36 V. The gate resistors went from 3 to 1.5 kOhm (1 um / 6 um of rppd), which took the gate term
 down 3 dB; with four of them the loaded Q at tt fell from 12.8 to 11.3 (noise bench).
+
+Buffer bias line
+----------------
+
+The buffer's tail gates (nbias) used to sit on the tail cell's NMOS diode, fed by a PMOS mirror (8 um / 0.3 um)
+from a copy of the main diode. That leg put 29 to 41 nV/rtHz on nbias at 1 MHz, about three quarters of it
+flicker noise, mostly from the PMOS diode, and nbias moves the frequency through the buffer's input
+capacitance. The model had no term for it.
+
+nbias now takes the same filter as the tail line, 2 MOhm of rhigh and a 4 pF MIM cap, fed by its own half copy
+of the diode (a third PMOS mirror into a 2 um / 0.5 um diode), and joins it through a 16 um / 64 um switch after
+the start window. In the window nbias takes the diode and its mirror current directly, so the buffer's tail
+settles as before. After the window the mirror current goes to a dump diode and the window diode's source is
+lifted to the dump level, so that no switch or device on nbias sees more than a few millivolts. Two local
+inverters from late drive the switches. The copy adds 50 uA of supply current.
+
+.. list-table:: nbias noise at 1 MHz, macro at its DC point, band 3, code 8, vtune at half supply (study deck, not kept in the project)
+   :header-rows: 1
+
+   * - nV/rtHz
+     - tt
+     - ss
+     - ff
+     - ss, 1.08 V, 85 C
+   * - Before
+     - 34.9
+     - 29.1
+     - 40.7
+     - 39.1
+   * - After
+     - 3.4
+     - 4.7
+     - 4.6
+     - 4.1
+
+What is left comes mostly from the second switch's channel, which sits in series with the filter cap and is
+weakest at ss and -40 C. In the start window the buffer's current sits 0.3 % (tt), 4.2 % (ss) and 2 % (ff)
+below its filtered level (buffer bench), since the window switch's drop reaches the short PMOS mirror; the
+buffer bench judges its headroom in both states.
+
+The model's nbias term takes the noise deck's nbias density at 1 MHz and the frequency's slope against nbias,
+from a transient beside the others with about 8.5 nA injected at nbias for a 20 mV step.
+
+.. list-table:: nbias term of the phase-noise estimate at 1 MHz, model bench (``signoff sim``), extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 1.08 V, 85 C
+   * - Slope (MHz/V)
+     - -131.5
+     - -138.0
+     - -109.2
+     - -155.3
+   * - nbias term with the noise before the filter, computed from that slope (dBc/Hz)
+     - -109.8
+     - -110.9
+     - -110.1
+     - -107.3
+   * - nbias term with the filter (dBc/Hz)
+     - -130.1
+     - -126.8
+     - -128.9
+     - -126.8
+
+With the noise from before the filter the estimates would read about 1 to 1.5 dB worse, -102.0 dBc/Hz at ss,
+1.08 V and 85 C.
 
 Phase-noise budget
 ------------------
@@ -352,6 +434,19 @@ slope of frequency on one tail's current. The worst corner, ff, has 3.4 dB of ma
 meets the -104 stretch goal by 0.2 dB. The model's largest error, 0.24 % at ff in band 0 at vtune 0.2 V,
 is where the varactor's curve bends most within a gate's swing.
 
+The model's estimate at ss, 1.08 V and 85 C, the hottest slow case, comes from ``make crossings``, which
+runs the model bench at the ss_hot crossing of ``benches/crossings.toml``; see crossings.
+
+The model bench's CPU fell from 410 to 228 s at tt (user and system time, ``MODEL_WORKERS=2``, on a machine
+shared with other runs). The noise deck's analyses run alone, and its three transients (plain, 2 % more tail
+current, nbias 20 mV higher) run without the copies, which only the AC and noise analyses use and which
+doubled a transient's time. The transients read 15 periods from 1.5 ns in 3.5 ns, not 35 periods from 3 ns
+in 7.5 ns: in 7.5 ns runs at tt the slopes from the shorter window came within 3 % (tail) and 0.3 % (nbias)
+of the longer one. The blocks deck runs in two parts, the tank after the macro and the tail copy alone with
+its sources at the macro's level and its sixteen codes in one DC sweep; with the tail copy beside the macro
+most of the tank's operating points had fallen back to source stepping. The readings take the trim bench's
+timing and settling rules.
+
 Planted faults
 --------------
 
@@ -410,53 +505,82 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench where the sign-off corners do not reach, from
 ``benches/crossings.toml``: tail, buffer, bandcap (the core extracted, with its bias) and osc (the whole
-macro, band 3, code 8). The table is its run on the revision that the clean-clone CI run in the README
-judged.
+macro, band 3, code 8), and the model bench at ss, 1.08 V and 85 C. The table is its run on this revision,
+which took 14.5 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Tail settling, buffer bias settling (ns)
+     - End of the start window (us)
      - Tail change over the source range (%)
      - Buffer gain, headroom (mV)
      - Band steps, least and largest
      - osc: GHz, output mVpp
    * - ss, 1.08 V, 85 C
-     - 13.6, 11.8
-     - 9.0
-     - 0.667, 71
+     - 8.6, 9.5
+     - 226
+     - 9.1
+     - 0.629, 99
      - 0.995, 1.006
-     - 9.911, 394
+     - 9.911, 444
    * - ff, 1.08 V, 85 C
-     - 1.4, 5.2
+     - 7.0, 6.0
+     - 103
      - 9.6
-     - 0.589, 214
+     - 0.587, 214
      - 0.995, 1.007
-     - 10.184, 396
+     - 10.178, 467
    * - ff, 1.32 V, -40 C
-     - 7.9, 7.5
-     - 9.3
-     - 0.527, 384
+     - 5.9, 5.7
+     - 85
+     - 9.2
+     - 0.546, 364
      - 0.995, 1.007
-     - 10.040, 423
+     - 10.041, 470
    * - ss, -40 C, res and cap bcs
-     - 11.0, 9.6
+     - 8.1, 7.9
+     - 148
      - 9.6
-     - 0.517, 141
+     - 0.493, 159
      - 0.995, 1.007
-     - 10.383, 334
-   * - ff, 85 C, res and cap wcs
-     - 11.4, 10.5
+     - 10.385, 371
+   * - ff, 1.32 V, 85 C, res and cap wcs
+     - 4.5, 6.4
+     - 140
      - 8.8
-     - 0.646, 285
+     - 0.666, 257
      - 0.995, 1.006
-     - 9.697, 453
+     - 9.692, 553
 
-Every block works at every crossing. The settling rows miss there as they do at the sign-off corners
-(see line too slow at ss and fast corners), and every other figure holds its row's limit. The buffer's gain
-spans 0.52 to 0.67 across the crossings against the trim's nominal 0.602, which is the largest error the
-trim carries into the swing.
+Every block works at every crossing, and each figure that a sign-off row judges holds that row's limit
+there, the start window's end among them. The buffer's gain spans 0.49 to 0.67 across the crossings
+against the trim's nominal 0.602, which is the largest error the trim carries into the swing.
+
+The model's estimate at ss, 1.08 V and 85 C is -103.51 dBc/Hz, with the model's part trimmed to band 2,
+code 3. Rp is 290 Ohm, the loaded Q 10.6 and the noise factor 2.83 at 649 mVpp, and the model's largest
+frequency error there is 0.125 %.
+
+.. list-table:: Model bench at ss, 1.08 V, 85 C (crossings run), extracted core
+   :header-rows: 1
+
+   * - Term
+     - dBc/Hz
+   * - Leeson white term
+     - -104.62
+   * - Varactor gate resistors
+     - -113.78
+   * - Gate levels
+     - -124.85
+   * - vtune through 1 kOhm
+     - -112.80
+   * - Tail current
+     - -129.90
+   * - nbias
+     - -126.84
+   * - Phase noise at 1 MHz, estimate
+     - -103.51
 
 Trim over mismatch
 ------------------
@@ -502,79 +626,178 @@ sample's least margin lies within 22 MHz of the margin that the trim itself pred
 Transient step and length of the trim bench
 -------------------------------------------
 
-Each trim reading is a transient from the DC point with a 20 mV differential kick on the tank. The
-frequency comes from rising zero crossings of the buffer output and the swing is the tank's peak-to-peak
-voltage, both read over the run's last 2 ns. The step and length were chosen from single readings of the
-schematic at tt, 1.20 V and 27 C (band 3, amplitude code 2, vtune 0.6 V, no mismatch), each one
-``ngspice -b run.sp`` of the bench's reading deck with the transient given below, written by a study
-script that is not kept in the project. The reference is ``tran 1p 8n 0 0.125p`` read over its last 3 ns:
-9.96431 GHz and 805.29 mVpp. CPU times were taken while other work shared the machine.
+Each trim reading is a transient from the DC point with a 10 mV differential kick on the tank, in
+trapezoidal integration at steps of at most 0.65 ps. The frequency comes from six periods of the buffer
+output's rising zero crossings in the last 0.8 ns of the run, the swing from the tank's peak-to-peak voltage
+over the last 0.5 ns. Tester frequency readings run for 2.4 ns, tester amplitude readings for 2.6 ns and the
+checks for 2.8 ns. A reading runs again for 3.5 and then 6 ns if the two halves of its periods differ by
+more than 1 MHz or the thirds of its swing window by more than 0.3 %, and a reading still moving after 6 ns
+stops the bench. The trim bench overrides the configuration's gear integration for its own decks only, and
+the model bench's readings take the same timing.
+
+The study runs below are ``ngspice -b`` runs of the bench's reading deck, written by a study script that is
+not kept in the project, on the extracted core with the tail before its boost units were removed (band 3,
+code 9 at tt; band 2, code 7 at ss), no mismatch. CPU times are per ns of simulated time, with about four
+other simulations sharing the machine.
+
+.. list-table:: Step and integration against gear at 0.125 ps, tt, 1.20 V, 27 C, vtune 0.6 V, same window
+   :header-rows: 1
+
+   * - Integration, largest step
+     - Frequency error (MHz)
+     - Swing error (%)
+     - CPU per ns (s)
+   * - gear, 0.7 ps (the former bench)
+     - -6.35
+     - -0.089
+     - 5.3
+   * - gear, 0.5 ps
+     - -3.13
+     - -0.037
+     - 7.6
+   * - gear, 0.35 ps
+     - -1.43
+     - -0.013
+     - 10.7
+   * - trapezoidal, 1 ps
+     - -3.12
+     - -0.007
+     - 3.9
+   * - trapezoidal, 0.7 ps
+     - -1.40
+     - -0.008
+     - 5.5
+   * - trapezoidal, 0.65 ps (the bench)
+     - -1.17
+     - -0.004
+     - 5.7
+   * - trapezoidal, 0.6 ps
+     - -0.96
+     - -0.003
+     - 6.2
+   * - trapezoidal, 0.6 ps, reltol 1e-3
+     - -1.15
+     - -0.006
+     - 5.9
+
+The reference ran 5 ns at 29 s per ns, and both quantities were read from 2 ns on (ten periods) and over
+3 to 4 ns. Apart from the operating points below, no run stopped on 'timestep too small', here or in the
+trim bench at tt, ss and ff with two samples each.
+
+.. list-table:: Run length against the same run read over 6 to 8 ns, trapezoidal at 0.6 ps
+   :header-rows: 1
+
+   * - Point, kick
+     - Run (ns)
+     - Frequency error (MHz)
+     - Swing error (%)
+   * - tt, 1.20 V, 27 C, vtune 0.6 V, 20 mV
+     - 2.3, 2.8
+     - +0.87, +0.75
+     - -0.02, +0.08
+   * - tt, 1.08 V, -40 C, vtune 0.54 V, 20 mV
+     - 2.8, 3.3
+     - +1.00, +0.75
+     - +0.44, +0.24
+   * - tt, 1.08 V, -40 C, vtune 0.54 V, 10 mV
+     - 2.6, 2.8
+     - +0.36, +0.35
+     - -0.18, -0.05
+   * - ss, 1.08 V, 85 C, vtune 0.54 V, 10 mV
+     - 2.6, 2.8
+     - +0.58, +0.49
+     - +0.16, +0.01
+
+After a 20 mV kick the swing overshoots by 10 to 19 % at 0.6 ns. At -40 C it then sits 0.44 % high from
+2 to 2.6 ns and settles only by 3.2 ns, while the thirds of a window in that stretch agree within 0.2 %, so
+the settling test could not see it. A 10 mV kick starts the swing from below its end value and removes the
+bump. The first cut of these lengths (0.6 ps, 2.2, 2.6 and 2.6 ns) ran four readings again at tt: a tester
+frequency reading at band 0 whose halves differed by 1.3 MHz at 2.2 ns, and the low window end at -40 C at
+each supply, whose swing still rose 0.37 % across its window at 2.6 ns.
+
+With the 10 mV kick the operating point failed in two of the four sample runs at tt and ff (tt sample 1 and
+ff sample 2), each time at 1.32 V, -40 C and vtune 0.2 V. At ff sample 2 gmin stepping, source stepping and
+the transient operating point all failed, in gear as in trapezoidal integration, while with the 20 mV kick
+source stepping converged. A reading whose operating point fails runs again with the 20 mV kick for 3.5 ns,
+then 6 ns, past the swing's bump, and its run line names the kick. At ss the swing grows more slowly, and 8
+or 9 of a sample's 24 readings ran again at 3.5 ns.
+
+A vtune step inside one transient was measured and is not used. Stepping vtune from 0.2 to 0.6 V at 3 ns
+(tt, 1.20 V, 27 C, gear at 0.7 ps) moved the varactor's gate levels by 3 to 5 mV through the varactor, and
+the frequency read 1 to 2 ns after the step was 9.7 MHz above that of a run started at 0.6 V. The levels
+recover with their 32 us time constant, far beyond any transient here.
+
+Swing at 10.0 GHz
+-----------------
+
+Each check point of the trim bench reads both window ends, vtune 0.2 V and vdd - 0.2 V, for frequency and
+tank swing. The vtune where the part runs at 10.0 GHz is interpolated straight between the two end
+frequencies, and the swing straight between the two end swings at that vtune. The bench prints both for
+each point, and trim.swing_mvpp is that swing. Where 10.0 GHz lies outside a point's window, which is a
+margin miss already, the point prints "10.0 GHz outside the window" with the swing read at the window end
+nearer to it.
+
+A reading at the interpolated vtune would cost a third run at every point, about a third more CPU, so the
+bench interpolates. Direct readings at the interpolated vtune (tt, no mismatch, band 3, code 4, extracted
+core, with the same netlists and timing as the CPU comparison below) show what the interpolation misses: the
+tuning curve bends, so that vtune runs the part at 9.93 to 10.05 GHz.
+
+.. list-table:: Interpolated swing against a reading at the interpolated vtune, tt
+   :header-rows: 1
+
+   * - Point
+     - vtune (V)
+     - Frequency there (GHz)
+     - Swing interpolated, read (mVpp)
+   * - 1.08 V, -40 C
+     - 0.558
+     - 10.052
+     - 683.3, 688.2
+   * - 1.08 V, 85 C
+     - 0.595
+     - 10.021
+     - 676.8, 679.0
+   * - 1.20 V, 27 C
+     - 0.636
+     - 9.988
+     - 730.7, 730.5
+   * - 1.32 V, -40 C
+     - 0.672
+     - 9.937
+     - 752.2, 749.7
+   * - 1.32 V, 85 C
+     - 0.709
+     - 9.931
+     - 751.5, 748.6
+
+The interpolated swing lies within 0.7 % of the reading, low at 1.08 V and high at 1.32 V, which narrows the
+swing's spread over the grid by about 1 %.
+
+CPU of the trim bench
+---------------------
+
+``/usr/bin/time -v signoff sim signoff/portlotrim.toml trim --corner tt --samples 0`` with ``TRIM_WORKERS=1``
+ran the former bench and this one side by side, on copies of the tree with the same netlists.
 
 .. list-table::
    :header-rows: 1
 
-   * - Transient
-     - Read at (ns)
-     - Frequency error (MHz)
-     - Swing error (%)
-     - CPU per ns of run (s)
-   * - ``tran 1p 20n 0 0.25p``
-     - 20
-     - -0.47
-     - -0.06
-     - 10.6
-   * - ``tran 1p 8n 0 0.5p``
-     - 4
-     - -1.55
-     - +0.01
-     - 5.9
-   * - ``tran 1p 8n 0 0.7p``
-     - 4
-     - -4.72
-     - -0.04
-     - 4.0
-   * - ``tran 1p 12n 0 1p``
-     - 4
-     - -11.49
-     - -0.20
-     - 2.5
-   * - ``tran 1p 12n 0 2p``
-     - 5
-     - -50.62
-     - -1.63
-     - 1.5
-   * - ``tran 1p 12n 0 3p``
-     - 5
-     - -104.64
-     - -4.79
-     - 1.1
-   * - ``tran 1p 6n 0 1p`` with trapezoidal integration
-     - 4
-     - -1.51
-     - +0.03
-     - 2.8
-   * - ``tran 1p 6n 0 0.5p`` with a 350 mV kick
-     - 6
-     - +23.65
-     - +1.06
-     - 7.6
+   * - Bench
+     - Runs
+     - Simulated time (ns)
+     - CPU, user and system (s)
+   * - Former: gear at 0.7 ps, a middle run for the swing
+     - 37
+     - 136
+     - 848
+   * - This one: trapezoidal at 0.65 ps, the swing from the window ends
+     - 25
+     - 68.7
+     - 480
 
-Gear integration lowers both the frequency and the swing as the step grows. The bench uses 0.7 ps: the
-frequency reads about 5 MHz low, and since the tester's readings and the checks share that error, a margin
-moves by much less. Trapezoidal integration would be as accurate for less CPU, but the configuration keeps
-gear integration, which held off the kit's 'timestep too small' stops. A large kick disturbs the bias nodes
-for longer than the oscillation takes to start.
-
-At the slowest point tried (ss, 1.08 V, 85 C, band 7, code 0, vtune 0.54 V, first cut) the frequency read at
-4 ns was 1.5 MHz and the swing 6.7 % off the same run's value at 12 ns, and 0.7 MHz and 0.2 % at 7 ns.
-The drawn core settles faster: with the previous revision's extracted core, at ss, 1.08 V, 85 C, band 7,
-code 5 and vtune 0.88 V a 3 ns frequency reading was 0.15 MHz off the 4 ns one with its halves 0.4 MHz
-apart, and a 4 ns swing reading was 0.14 % off the 6 ns one with its thirds 0.14 % apart (tt, band 3,
-code 8: 0.1 MHz and 0.08 %). Frequency readings therefore first run for 3 ns, then 5 and 9 ns if the two
-halves of the window differ by more than 1 MHz, and swing readings for 4 ns, then 7 and 12 ns if the
-window's thirds differ by more than 0.3 %; this cut the trim bench's simulated time by about 30 %. A
-reading still moving in its longest run stops the bench. ``signoff run`` starts the six trim samples
-together and counts each as one core, so each sample runs its readings on two workers (``TRIM_WORKERS``).
+The CPU fell by 43 %, with every tester reading, grid point, sample and corner kept. Every margin fell by
+4.1 to 4.5 MHz, since the former bench read every frequency about 5 MHz low and each point's margin lies at
+the high end of its window.
 
 Capacitance per tank node
 -------------------------
@@ -654,6 +877,81 @@ The kit's MOS subcircuits fill in as, ad, ps and pd from w, ng and their own dif
 they are left at zero, so the schematics leave them to the kit. A one-point AC run at tt showed 6.0 fF at
 the drain of a 10 um, four-finger NMOS with the areas left to the kit and 4.4 fF with them forced near
 zero, so the junctions are in every simulation.
+
+Tester's waits
+--------------
+
+The waits bench runs the tail, the gate bias, the buffer and the extracted core with the tank nodes held at
+vdd, so that nothing oscillates, the pins fed through 1 kOhm and the host's reference mirror. A first run
+steps en high at code 8, band 0 and vtune 0.2 V. A second starts from the enabled DC point and steps vtune to
+vdd - 0.2 V and back, the band from 0 to 7 and back, and the code from 8 to 4, 4 to 12 and 12 to 4. Each
+quantity is read at its wait and against its mean over the last 10 us before the next event. The buffer's
+tail current is read as the drop across its two load resistors. The waits are 600 us after enable, 50 us
+after a band or amplitude code change and 300 us after a vtune change.
+
+.. list-table:: Waits bench, ``signoff sim signoff/portlotrim.toml waits --corner C``, extracted core, worst distance from final at the waits
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - End of the start window after enable (us)
+     - 148
+     - 182
+     - 113
+   * - Tail currents, core and buffer (%)
+     - 0.003
+     - 0.015
+     - 0.0001
+   * - Gate levels and vbank (mV)
+     - 0.03
+     - 0.22
+     - 0.003
+
+A code step from 4 to 12 leaves the tails 0.35 % low at 0.5 us and within 0.02 % at 50 us (ss). A vtune
+step across the window kicks the gate levels by 7 to 15 mV, which decay with a time constant of about 78 us
+at ss, so the vtune wait is the longest after enable's. The gate_low level also moves with vtune, by 3.7 mV
+at tt and 14.7 mV at ff and 85 C between the window's ends; the likely cause is the varactors' gate current
+through the level's 4 MOhm. The band step moves the levels and vbank by less than 0.03 mV. Those three
+figures come from the same deck on the tail before the buffer bias filter was added.
+
+One transient over all events at 1 us steps stopped at the end of the start window (timestep too small), and
+with the timer's Schmitt trigger the enable run still stopped there at 50 ns steps at tt and ss, so it takes
+20 ns steps. The enabled DC point failed at ss and fell back to a transient one that left the window open;
+the bench holds the timer node high while the operating point is found, and checks the run's start against
+the end of the enable run.
+
+Settling amplifier loop
+-----------------------
+
+The loop_gain bench breaks the settling amplifier's loop at its output: a copy of the tail puts the drains
+of MAO and MAB on a node of their own, joined to bias by a 0 V source, and holds the timer node low so that
+the window stays open. Tian's voltage and current injections there give the loop gain with the break's
+loading, with the core, buffer and gate bias in place.
+
+.. list-table:: Loop gain bench, ``signoff sim signoff/portlotrim.toml loop_gain --corner C``, codes 0 and 15
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Phase margin (degrees)
+     - 53.6
+     - 51.4
+     - 58.7
+   * - Unity-gain frequency (MHz)
+     - 233
+     - 248
+     - 208
+   * - Loop gain at 10 Hz (dB)
+     - 17.3
+     - 18.1
+     - 15.8
+
+The code moves the margin by less than 0.1 degree, since every unit's gate stays on the line. With the
+amplifier's earlier 2 um / 8 um mirror the margin was 55.5 to 61.9 degrees.
 
 Failures and fixes
 ------------------
@@ -758,13 +1056,14 @@ Filter cap leaked across its resistor
 
 Start window ended in a slow ramp
    The window's node crossed its inverter at a few mV per microsecond, so for microseconds both line
-   switches and the boost's pull-down were half on, and the tail current dipped by half (tail bench, tt).
-   A weak PMOS from the inverter's output back to the node now snaps it over, and the boost cuts its
-   units' sources, so no gate charge is pulled off the line.
+   switches and the pull-down of the boost units that the window then had were half on, and the tail
+   current dipped by half (tail bench, tt). A weak PMOS from the inverter's output back to the node snaps
+   it over, and the boost cut its units' sources, so that no gate charge was pulled off the line. The
+   boost units have since been removed (see start window hid the part as kept).
 
 Filter cap's precharge starved the line
    A second follower for the filter cap shared the enable buffer's supply with the line's follower, and
-   the line settled in 43 ns at ss. The cap now charges through its resistor alone, during a window of 20
+   the line settled in 43 ns at ss. The cap now charges through its resistor alone, during a window of ten
    or more time constants, drawing under 0.4 uA from the diode.
 
 Line too slow at ss and fast corners
@@ -840,3 +1139,95 @@ Tail bench loaded bias with a resistor
    enable, and the tails settled to 1 % in 17.8 ns at tt, 19.5 ns at ss and 8.1 ns at ff (tail bench at each
    corner), against 8.3, 12.3 and 11.0 ns before. The bench now carries the real cell. A series resistor
    that limits that draw is the next attempt; the clean-clone CI run in the README ran before this change.
+
+Start window hid the part as kept
+   For the few hundred microseconds of the old start window, sixteen boost units joined each tail, so the
+   startup bench read its final swing in a state that the part leaves: at ss, 1.08 V, 85 C, band 7 and
+   code 0 the tank settled at 545 mVpp in the window and at 343 mVpp after it (osc bench with
+   ``--at temp=85 --at band=7 --at amp=0``), under the bench's 400 mVpp floor, and the tester's readings
+   moved by a quarter between the two states. The boost units are gone. Six more units gave 467 mVpp at
+   that point (20.8 mV a unit), so the base went from 38 to 42 units, and to 43 once the source switches
+   below took 3 % of the current. The startup bench now reads the swing that the part keeps in a run from
+   the enabled DC point, where the window has ended, and judges t90 and its floor against it: 426 mVpp
+   kept, 387 mVpp at the end of the 30 ns enable run and t90 of 17.8 ns at that point (startup bench,
+   ``--corner ss --at temp=85 --at band=7``).
+
+Settling amplifier's offset at ss and 85 C
+   With a 2 um / 8 um PMOS mirror the mirror's diode sat 0.67 V under vdd at ss, 1.08 V and 85 C, which
+   left the amplifier's input device 0.17 V of drain. The diode's drain then sat 39 mV over its gate, and
+   the tails ran 5.6 % low for the whole window, which held the window's swing at 83 % of the kept swing and
+   left t90 unmeasured. An 8 um / 32 um mirror brings that to -1.9 % (ss, 85 C), -1.6 % (ss, -40 C), +0.3 %
+   (tt) and +2.2 % (ff), from operating points of the tail alone with the timer node held at 0 V and at vdd
+   (a study deck, not kept). A 40 kOhm drain resistor, tried to halve the remaining error, slowed the
+   code-15 settling to 11.6 ns at tt (tail bench), and the resistor stays at 20 kOhm.
+
+Off gate switches leaked the filtered line
+   The code used to switch each bit's gates between the line and ground. At ff and 85 C the off switches
+   leaked the line through the filter's 2 MOhm, which held it 26.4, 16.8, 13.4 and 3.6 mV under the diode's
+   node at codes 0, 7, 8 and 15 (operating points of the tail alone, a study deck), so the tails ran up to
+   8 % short after the window and the code's steps were not even. The code now switches the units' sources,
+   and the line sits 0.13 to 0.20 mV under the diode at every code there.
+
+Timer leaked at ff and 85 C
+   The first reset, 1 um / 0.13 um, took 2.2 nA of the 4.9 nA that charged the timer node at ff, 85 C and
+   1.32 V, so the window's end rested on leakage. A 0.3 um / 1 um reset still took 3.8 nA there (an
+   operating point of the tail alone with the node held at 0.35 V, a study deck). The timer current was
+   raised to about 25 nA, which on a 20 um by 20 um, four-finger MOS cap took the window down to 43 to 58 us
+   (tail bench) and ended it before the filter cap had charged, with the tails 21 % off just after the swap
+   at ss. Twelve fingers at half that current gave 82 to 135 us. The timer now charges an 8 pF MIM cap at
+   about 25 nA, and its reset is two stacked 0.3 um / 1 um devices; the node loses 1.4 nA of 28 nA at 0.2 V
+   and 0.5 nA at 0.35 V at ff and 85 C, and under 0.05 nA at tt and ss (the same study deck). The window
+   ends at 113 to 182 us over the corners.
+
+Tails jumped at the filter swap
+   At the window's end the timer's inverter output crossed mid-rail over several nanoseconds, the diode's
+   switch opened before the filter cap's switch had closed, and the switches' charge landed on the line
+   alone: the code-15 tail current rose 20 % for about 15 ns at ff, 1.32 V and -40 C, and 13 % at ss
+   (the tail bench's start-window run with more nodes saved, a study deck). Driving the filter's switch
+   from a stronger inverter and the diode's switch through a long-L stage did not help while the edge was
+   slow, since the inverters' thresholds then set the order (21.7 %), nor did stopping the amplifier after
+   the diode's switch (21.4 %) or a long-L Schmitt trigger alone (17.2 %). With two buffer inverters after
+   the Schmitt trigger the edge takes 0.15 ns, the filter's switch closes, the diode's opens 0.2 ns later and
+   the amplifier stops 0.1 ns after that; the spike is under 0.3 ns long and 6.4 % at ff, and 200 ns after
+   the swap the tails sit within the table's figures above.
+
+Buffer bias diode behind the window switch
+   A single diode on nbias behind a series switch settled in 11 to 15 ns at ss, since the switch's resistance
+   sat between the mirror current and the buffer's gates.
+
+Buffer bias switches on lateb
+   Driven from lateb and late directly, the switches' gate charge on lateb, behind its weak inverter, slowed
+   nbias by about 5 ns at ss.
+
+Buffer bias filter switch too small
+   At 1 um / 2 um its channel noise, in series with the filter cap, left 27 nV/rtHz at ss and -40 C; 8 um /
+   32 um left 6.7 nV/rtHz, and 16 um / 64 um 4.7.
+
+Leakage through the buffer bias filter
+   The window diode's source switch leaked through the diode and pulled nbias 25 mV down at ff and 85 C, and
+   a floating mirror drain pulled it 35 mV up; the dump diode and the lifted source hold both off.
+
+Copies loaded nbias with a diode
+   The noise and blocks decks' tail copies carried an NMOS diode on nbias, which fought the filtered line, and
+   most operating points fell back to source stepping (blocks deck 33 to 143 s). The copies now load nbias
+   with a gate.
+
+Larger buffer bias window switch
+   16 um / 64 um cut the buffer's step at the window's end at ss from 4.2 to 2.5 %, but the tail bench's run
+   across the window's end stopped on "timestep too small" at ss.
+
+Trimmed codes near the bottom of the range at ss
+   With the base at 43 units the trim bench's two ss samples trimmed to codes 0 and 1, tt to 1 and 3 and ff
+   to 3 and 5 (trim bench, two samples a corner, on the tail before its last swap-edge change). At ss the
+   buffer reads 0.632 of the tank at 27 C against the trim's nominal 0.602, so the procedure aims those
+   parts lower than 735 mVpp, and the start-up floor holds code 0 near the ss trim point: code 0 must keep
+   400 mVpp in band 7 at 1.08 V and 85 C, while an ss part trims at 27 C in band 2. The last
+   ``make trim-mismatch`` run spread ss codes over four steps, so ten samples on this revision would likely
+   put some ss samples below code 0, which the procedure reports as a miss; that run was not made here.
+   Two ways out were tried. Raising both the diode's rsil and the units' rppd by a third, for a steeper
+   temperature slope, lifted the tails' slope only from 0.17 to 0.18 %/K on the hot side (tail bench at tt,
+   -40, 27 and 85 C, a study copy). Wider bank switches cut band 7's loss: 120 um switches raised code 0's
+   swing at ss, 85 C and band 7 from 488 to 538 mVpp on the schematic (osc bench with ``--schematic``) and
+   cost 272 MHz at band 2, which would let the base fall by two units, but the core's layout script does
+   not yet take a switch of 9 or 12 fingers a cell (DRC and LVS failed on both), so the switches stay at
+   60 um.

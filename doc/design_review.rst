@@ -106,8 +106,10 @@ design does about it and the run or test that covers it. Cases 12 to 15 come fro
      - The phase noise estimate leaves out the noise of the varactor bias resistors, which can equal the whole
        estimate.
      - medium
-     - Not yet covered. The model is not built. The rppd value must come from that noise and the tank Q.
-     - phase_noise row, listed as pending
+     - The model has an FM term for the four gate resistors, read at 1 MHz from .noise at the part's band,
+       code and vtune, and the 1.5 kOhm rppd was chosen from that term and the tank's Q (design notes,
+       phase-noise budget).
+     - phase_noise row from the model bench at every corner
 
 Review of the first cut
 -----------------------
@@ -175,3 +177,87 @@ that cut.
        part as trimmed is -104.2 dBc/Hz at tt and -103.4 at ff, the worst corner, where the white term
        sets it.
      - phase_noise row from the model bench at every corner; the model's table in the design notes
+
+Review of the finished specification
+------------------------------------
+
+The finished specification was read against its netlists, benches, trim procedure and model and against
+the logs of its clean-clone sign-off run, with short runs at one corner each on the extracted core; the
+phase noise was estimated once more by impulse sensitivity. Each case below is from that revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - For 283 to 420 us after enable sixteen boost units joined each tail and the gate line bypassed its
+       filter, while every bench but startup and tail read the state after that window and the trim gave no
+       wait. At tt, band 3 and vtune 0.54 V the buffer read 391 and 481 mVpp at codes 4 and 12 after the
+       window and 548 and 625 mVpp in it, so the trim missed where it should give code 9. In the first 30 us
+       the gate levels read the frequencies 6 to 37 MHz low.
+     - high
+     - The boost units are gone, and the window only bypasses the filter and runs the settling amplifier,
+       with the tails within 2.2 % of their final current. The tester waits 600 us after enable, 50 us after
+       a band or amplitude code change and 300 us after a vtune change (datasheet, README and
+       ``python3 -m trim --help``).
+     - wait_tail and wait_levels rows (waits bench), start_window_end row
+   * - G2
+     - The startup bench read its final swing inside the window, where code 0 carried 54 units: at ss,
+       1.08 V, 85 C and band 7 the tank kept only 343 mVpp after it, under the bench's 400 mVpp floor.
+     - high
+     - The base is 43 units and the code switches the units' sources. The startup bench reads the swing
+       that the part keeps from the enabled DC point and judges t90 and the floor against it; at that point
+       the part keeps 426 mVpp and reaches 90 % of it in 17.8 ns.
+     - startup_time row at ss, -40 and 85 C, bands 0 and 7
+   * - G3
+     - At ff, -40 C, 1.32 V, code 15 and band 0 the varactor saw 1.300 V in the window against 1.241 V after
+       it, and the stress bench read only after it.
+     - medium
+     - The stress and buffer benches run in both states, the window held open by the timer node at 0 V, and
+       judge the worse. The timer's edge swaps the line in a set order, so the tails do not jump at the
+       window's end.
+     - device_stress and buffer_headroom rows
+   * - G4
+     - The window's end rested on 4.9 nA, of which leakage took 2.2 nA at ff, 85 C and 1.32 V, and a window
+       that never ends keeps the unfiltered tails.
+     - medium
+     - The timer charges an 8 pF MIM cap from a 1/2000 copy of the reference, about 25 nA, through a stacked
+       reset that leaks 1.4 nA there. The window ends at 113 to 182 us at the corners, 106 to 115 us over
+       three mismatch samples at ff and 226 us at ss and 85 C.
+     - start_window_end row (80 to 300 us) at tt, ss and ff; crossings run, including ff at 1.32 V and 85 C
+       with wcs passives
+   * - G5
+     - After the window a code step from 4 to 12 left the tail 3.5 % low at 0.5 us and within 0.1 % only
+       after about 38 us, and nothing gave a wait.
+     - medium
+     - Every unit's gate stays on the line and the code cuts the units' sources, so a code step takes no
+       charge from the filter cap: 0.35 % at 0.5 us and within 0.02 % at 50 us (ss). The tester waits 50 us.
+     - wait_tail row after code steps 4 to 12 and 12 to 4
+   * - G6
+     - The settling amplifier is a feedback loop with no stability run.
+     - medium
+     - The loop_gain bench breaks the loop at the amplifier's output with the window held open: 51 to 59
+       degrees of phase margin.
+     - amplifier_phase_margin row at tt, ss and ff
+   * - G7
+     - trimmed_swing was checked at vtune = vdd/2, not at the vtune that holds the part at 10.0 GHz, and the
+       tail bench's boost figure was read after the boost had faded.
+     - low to medium
+     - The trim bench checks each grid point's swing at the vtune that puts the trimmed part at 10.0 GHz
+       there. The boost figure is gone; the tail bench reads the window's current halfway through it.
+     - trimmed_swing row; tail bench's window_pct figure
+   * - G8
+     - The phase-noise model had no term for nbias, which carried 29 to 41 nV/rtHz at 1 MHz from the PMOS
+       diode of its leg and moves the frequency 100 to 156 MHz/V (-107.3 dBc/Hz at ss and 85 C), and no
+       estimate at ss and 85 C, where impulse sensitivity found the worst case.
+     - medium
+     - nbias has a 2 MOhm, 4 pF filter after the window, which brings it to 3.4 to 4.7 nV/rtHz, and the
+       model an nbias term from .noise and a current injected at nbias. The crossings run gives the model's
+       estimate at ss and 85 C, and the datasheet takes its worst phase noise over tt, ss, ff and that
+       crossing. The gate-resistor term stays a bound.
+     - phase_noise row (model bench); crossings run; datasheet

@@ -5,10 +5,11 @@ devices only and runs from 1.08 to 1.32 V over -40 to 85 C. An NMOS cross-couple
 capacitive-divided feedback (a drain-to-source and a source-to-ground MIM cap in each half, each source with
 its own tail) drives a tank made of a lumped differential inductor, PMOS varactors and a 3-bit MIM band bank
 whose off switches rest on the buffer's common-mode level. The varactors are two groups a side whose gates
-sit on two filtered levels, so that the tuning spreads evenly over the vtune window. A degenerated NMOS mirror with a 4-bit amplitude
-code feeds the two tails from a 50 uA reference through a gate-line filter; for a start window after
-enable the line bypasses its filter and extra boost units join the tails. A degenerated CML buffer drives
-the next stage. Band, amplitude and enable are static pins. A production trim at 27 C picks the band and
+sit on two filtered levels, so that the tuning spreads evenly over the vtune window. A degenerated NMOS
+mirror with a 4-bit amplitude code, which switches the units' sources, feeds the two tails from a 50 uA
+reference through a gate-line filter. For a start window of 110 to 230 us after enable the line takes the
+mirror's diode directly, with a settling amplifier, while the filter cap charges. A degenerated CML buffer
+drives the next stage. Band, amplitude and enable are static pins. A production trim at 27 C picks the band and
 amplitude codes from buffer readings.
 
 The core (pair, divider, varactors and bank) is drawn in Magic, and every bench simulates it extracted.
@@ -21,7 +22,7 @@ land on the core's TopMetal2 pins.
  +-------------+  nbias, en  +--------------+        +-------------+
  |  vco_tail   |-----------> |  vco_buffer  |--outp->| next stage  |
  | mirror,trim |             | CML, rsil    |--outn->| (input pair)|
- | filter,boost|             +--------------+        +-------------+
+ | filter,start|             +--------------+        +-------------+
  +-------------+               ^ inp inn   | vbank
    srcp  srcn                  |           v
     |     |                    |      +--------------+
@@ -142,10 +143,16 @@ samples and start-up runs free their places, and its planted fault runs it again
 | outp, outn | output | CML outputs, each for one 8 um / 0.13 um input gate and 10 fF of wire |
 
 Digital pins swing rail to rail. After power-up, the host sets en high and writes the band and amplitude
-codes found by the trim. The oscillator reaches its swing within tens of nanoseconds, but for the first few
-hundred microseconds the tails run from the unfiltered mirror with their boost units on, and the end of
-that window steps the tail current down by 5 to 30 % (tail bench), and the varactor's gate levels settle
-with a 32 us time constant. A loop should lock after the window.
+codes found by the trim. The oscillator reaches 90 % of its swing within tens of nanoseconds. For a start
+window of 110 to 230 us after enable the tails run from the unfiltered mirror, within about 2 % of their
+final current, and the varactor's gate levels settle behind their 32 us filters, so readings and a loop's
+lock wait as the table gives (waits bench, wait_tail and wait_levels rows).
+
+| After | Wait before a reading |
+|---|---|
+| en rising | 600 us |
+| a band or amplitude code change | 50 us |
+| a vtune change across the window | 300 us |
 
 The tester trims at 27 C and 1.20 V with `python3 -m trim READINGS.json`. The readings are the buffer
 frequency at bands 0 and 7 with vtune at 0.2 V and 0.88 V, then the buffer amplitude at codes 4 and 12 in the
