@@ -29,7 +29,7 @@ vtankp tankp vdd dc 0 ac 0.5
 vtankn tankn vdd dc 0 ac -0.5
 xcore tankp tankn srcp srcn vtune band2 band1 band0 vbank gate_low gate_high vdd 0 vco_core
 xgatebias bias gate_low gate_high 0 vco_gatebias
-xtail iref en amp3 amp2 amp1 amp0 srcp srcn nbias bias vdd 0 vco_tail
+xtail iref en amp3 amp2 amp1 amp0 band2 band1 srcp srcn nbias bias vdd 0 vco_tail
 xbuffer tankp tankn outp outn nbias vdd 0 en vbank vco_buffer
 xnext outp outn vdd 0 next_stage
 

@@ -10,7 +10,7 @@ vddl vddl 0 {vdd}
 vtail vtail 0 {vdd}
 vhost host 0 {vdd}
 xreference iref host 0 reference
-xtail iref en vtail 0 0 0 srcp srcn nbias bias vtail 0 vco_tail
+xtail iref en vtail 0 0 0 0 0 srcp srcn nbias bias vtail 0 vco_tail
 xgatebias bias gate_low gate_high 0 vco_gatebias
 vsrcp srcp 0 0.7
 vsrcn srcn 0 0.7

@@ -161,7 +161,7 @@ def deck(code, tail):
         *bits,
         "xcore tankp tankn srcp srcn vtune band band band vbank gate_low gate_high vdd 0 vco_core",
         "xgatebias bias gate_low gate_high 0 vco_gatebias",
-        f"xtail iref en amp3 amp2 amp1 amp0 srcp srcn nbias bias vdd 0 {OUTPUT} vco_tail_broken",
+        f"xtail iref en amp3 amp2 amp1 amp0 0 0 srcp srcn nbias bias vdd 0 {OUTPUT} vco_tail_broken",
         "xbuffer tankp tankn outp outn nbias vdd 0 en vbank vco_buffer",
         "xnext outp outn host 0 next_stage",
         "* the break: the source from the amplifier's output to bias and a current into bias",

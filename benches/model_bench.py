@@ -33,6 +33,7 @@ FREQUENCY_CODE = 8
 AMP_CODES = (4, 12)
 COMPARED_BANDS = (0, 3, 7)
 TARGET_GHZ = 10.0
+BAND_UNITS_FROM = 6
 EXTRA_FRACTION = 0.02
 NBIAS_STEP_V = 0.02
 NOISE_RUNS = ("noise", "base", "tail", "nbias")
@@ -289,6 +290,9 @@ def main(workers):
         band = choose_band(readings, vtune_high=TESTER_VTUNE_HIGH)
         if band.band is None:
             raise BenchError(f"the trim finds no band for the model's part: {'; '.join(band.misses)}")
+        if band.band >= BAND_UNITS_FROM:
+            raise BenchError(f"the trim puts the model's part in band {band.band}, where the tail's band units join, "
+                             f"which the blocks deck's tail copy leaves cut")
 
         swing_runs_at = [runner.submit(runner.URGENT, simulate, reading, READINGS) for label, at in conditions.items()
                          for reading in swing_runs(label, *at, band.band)]

@@ -27,7 +27,8 @@ xcoil coilp coiln vdd tank_inductor
 vdd vdd 0 {vdd}
 vhost host 0 {vdd}
 xtailreference tailiref host 0 reference
-xcopytail tailiref vdd copyamp3 copyamp2 copyamp1 copyamp0 tailsum tailsum copytailnbias copytailbias vdd 0 vco_tail
+* bands 0 to 5: the band units stay cut, and the model bench stops on a part in band 6 or 7
+xcopytail tailiref vdd copyamp3 copyamp2 copyamp1 copyamp0 0 0 tailsum tailsum copytailnbias copytailbias vdd 0 vco_tail
 vtailcode tailcode 0 8
 bcopyamp3 copyamp3 0 v = {vdd} * floor((v(tailcode) + 0.5) / 8)
 bcopyamp2 copyamp2 0 v = {vdd} * (floor((v(tailcode) + 0.5) / 4) - 2 * floor((v(tailcode) + 0.5) / 8))

@@ -29,7 +29,7 @@ xcopycoil coilp coiln vdd tank_inductor
 * tail copy with its own host reference: both sources on one supply, whose current a noiseless sense reads,
 * so the noise is that of their sum
 xtailreference tailiref host 0 reference
-xcopytail tailiref vdd copyamp3 copyamp2 copyamp1 copyamp0 tailsum tailsum copytailnbias copytailbias vdd 0 vco_tail
+xcopytail tailiref vdd copyamp3 copyamp2 copyamp1 copyamp0 band2 band1 tailsum tailsum copytailnbias copytailbias vdd 0 vco_tail
 vcopyamp3 copyamp3 0 {vdd*amp3}
 vcopyamp2 copyamp2 0 {vdd*amp2}
 vcopyamp1 copyamp1 0 {vdd*amp1}

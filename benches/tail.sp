@@ -29,7 +29,8 @@ xbuf1 bufd nbias 0 0 sg13_lv_nmos w=60u l=0.5u ng=30
 xbuf2 bufd nbias 0 0 sg13_lv_nmos w=60u l=0.5u ng=30
 vbuf bufd 0 0.45
 
-xdut iref en amp3 amp2 amp1 amp0 srcp srcn nbias bias vdd 0 vco_tail
+* bands 0 to 5: the band units stay cut
+xdut iref en amp3 amp2 amp1 amp0 0 0 srcp srcn nbias bias vdd 0 vco_tail
 
 xgatebias bias gate_low gate_high 0 vco_gatebias
 

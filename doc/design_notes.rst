@@ -16,7 +16,8 @@ rsil rises 3100 ppm/K and rppd 170 ppm/K, so the tails rise about 0.16 %/K, clos
 holds the swing of a fixed tank against the inductor's loss. That slope comes from a study deck, not kept
 in the project, that swept ideal bench tails in the whole macro on the schematic. They needed 0.696, 0.795
 and 0.895 mA for 700 mVpp at -40, 27 and 85 C (band 4, tt, the same at 1.08, 1.20 and 1.32 V). The base is
-43 units and the code adds 1, 2, 4 and 8 units.
+40 units and the code adds 1, 2, 4 and 8 units. In bands 6 and 7, where the bank's switches add most loss,
+three band units join each tail (see trimmed codes near the bottom of the range).
 
 Every unit's gate stays on the tail gate line at every code. The code switches the units' sources instead:
 the bottom of each unit's rppd goes to ground through an NMOS of 4 um a unit, gated by the bit's pin, and
@@ -48,13 +49,13 @@ through the filter's time constant.
      - tt
      - ss
      - ff
-   * - Code 0, code 15 (mA)
-     - 0.799, 1.079
-     - 0.665, 0.898
-     - 0.901, 1.216
+   * - Code 0, code 15 in bands 0 to 5 (mA)
+     - 0.744, 1.023
+     - 0.618, 0.851
+     - 0.838, 1.153
    * - Settling to 1 % at code 15 (ns)
      - 6.5
-     - 8.5
+     - 8.4
      - 6.0
    * - Buffer tail settling to 1 % (ns)
      - 7.1
@@ -1146,11 +1147,11 @@ Start window hid the part as kept
    code 0 the tank settled at 545 mVpp in the window and at 343 mVpp after it (osc bench with
    ``--at temp=85 --at band=7 --at amp=0``), under the bench's 400 mVpp floor, and the tester's readings
    moved by a quarter between the two states. The boost units are gone. Six more units gave 467 mVpp at
-   that point (20.8 mV a unit), so the base went from 38 to 42 units, and to 43 once the source switches
-   below took 3 % of the current. The startup bench now reads the swing that the part keeps in a run from
-   the enabled DC point, where the window has ended, and judges t90 and its floor against it: 426 mVpp
-   kept, 387 mVpp at the end of the 30 ns enable run and t90 of 17.8 ns at that point (startup bench,
-   ``--corner ss --at temp=85 --at band=7``).
+   that point (20.8 mV a unit), so code 0 in band 7 now carries 43 units, five more than before (see
+   trimmed codes near the bottom of the range for how they are split). The startup bench now reads the swing
+   that the part keeps in a run from the enabled DC point, where the window has ended, and judges t90 and
+   its floor against it: 426 mVpp kept, 387 mVpp at the end of the 30 ns enable run and t90 of 17.7 ns at
+   that point (startup bench, ``--corner ss --at temp=85 --at band=7``).
 
 Settling amplifier's offset at ss and 85 C
    With a 2 um / 8 um PMOS mirror the mirror's diode sat 0.67 V under vdd at ss, 1.08 V and 85 C, which
@@ -1216,18 +1217,22 @@ Larger buffer bias window switch
    16 um / 64 um cut the buffer's step at the window's end at ss from 4.2 to 2.5 %, but the tail bench's run
    across the window's end stopped on "timestep too small" at ss.
 
-Trimmed codes near the bottom of the range at ss
-   With the base at 43 units the trim bench's two ss samples trimmed to codes 0 and 1, tt to 1 and 3 and ff
-   to 3 and 5 (trim bench, two samples a corner, on the tail before its last swap-edge change). At ss the
-   buffer reads 0.632 of the tank at 27 C against the trim's nominal 0.602, so the procedure aims those
-   parts lower than 735 mVpp, and the start-up floor holds code 0 near the ss trim point: code 0 must keep
-   400 mVpp in band 7 at 1.08 V and 85 C, while an ss part trims at 27 C in band 2. The last
-   ``make trim-mismatch`` run spread ss codes over four steps, so ten samples on this revision would likely
-   put some ss samples below code 0, which the procedure reports as a miss; that run was not made here.
-   Two ways out were tried. Raising both the diode's rsil and the units' rppd by a third, for a steeper
-   temperature slope, lifted the tails' slope only from 0.17 to 0.18 %/K on the hot side (tail bench at tt,
-   -40, 27 and 85 C, a study copy). Wider bank switches cut band 7's loss: 120 um switches raised code 0's
-   swing at ss, 85 C and band 7 from 488 to 538 mVpp on the schematic (osc bench with ``--schematic``) and
-   cost 272 MHz at band 2, which would let the base fall by two units, but the core's layout script does
-   not yet take a switch of 9 or 12 fingers a cell (DRC and LVS failed on both), so the switches stay at
-   60 um.
+Trimmed codes near the bottom of the range
+   With the base at 43 units for the start-up floor, the clean-clone sign-off run trimmed the trim bench's
+   ss samples to codes 0 and 1, tt to 1 and 3 and ff to 3 and 5, and the model's part to codes 3, 4 and 6.
+   Under the planted varactor-gate fault, whose longer gate resistors raise the loaded Q, the model's part
+   fell to code positions -3.0 (ss) and -1.8 (tt), outside the range, so the model bench stopped and the
+   fault's rows gave no value. At ss the buffer reads 0.632 of the tank at 27 C against the trim's nominal
+   0.602, so the procedure aims those parts low, and the start-up floor held code 0 near the ss trim point:
+   code 0 must keep 400 mVpp in band 7 at 1.08 V and 85 C, while an ss part trims at 27 C in band 2. Two
+   other ways out were tried first. Raising both the diode's rsil and the units' rppd by a third, for a
+   steeper temperature slope, lifted the tails' slope only from 0.17 to 0.18 %/K on the hot side (tail bench
+   at tt, -40, 27 and 85 C, a study copy). Wider bank switches cut band 7's loss: 120 um switches raised code
+   0's swing at ss, 85 C and band 7 from 488 to 538 mVpp on the schematic (osc bench with ``--schematic``)
+   and cost 272 MHz at band 2, but the core's layout script does not yet take a switch of 9 or 12 fingers a
+   cell (DRC and LVS failed on both), so the switches stay at 60 um. The base is now 40 units, and three
+   band units join each tail in bands 6 and 7 through two cut switches in series on band2 and band1, so code
+   0 still carries 43 units where the tank's loss is highest: 426 mVpp kept and t90 of 17.7 ns at ss, 85 C
+   and band 7 (startup bench), while the trim bench's ss part without mismatch trims to code 6 in band 2.
+   The model's blocks deck holds the tail copy in bands 0 to 5, and the model bench stops on a part that the
+   trim would put in band 6 or 7.

@@ -210,9 +210,9 @@ phase noise was estimated once more by impulse sensitivity. Each case below is f
      - The startup bench read its final swing inside the window, where code 0 carried 54 units: at ss,
        1.08 V, 85 C and band 7 the tank kept only 343 mVpp after it, under the bench's 400 mVpp floor.
      - high
-     - The base is 43 units and the code switches the units' sources. The startup bench reads the swing
-       that the part keeps from the enabled DC point and judges t90 and the floor against it; at that point
-       the part keeps 426 mVpp and reaches 90 % of it in 17.8 ns.
+     - The base is 40 units, three band units join in bands 6 and 7, and the code switches the units'
+       sources. The startup bench reads the swing that the part keeps from the enabled DC point and judges
+       t90 and the floor against it; at that point the part keeps 426 mVpp and reaches 90 % of it in 17.7 ns.
      - startup_time row at ss, -40 and 85 C, bands 0 and 7
    * - G3
      - At ff, -40 C, 1.32 V, code 15 and band 0 the varactor saw 1.300 V in the window against 1.241 V after

@@ -27,13 +27,14 @@ def cpara(name, x, y, net, c):
     lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}")
     pin(x, y - 30, net); pin(x, y + 30, "vss")
 
-for i, p in enumerate("iref en amp3 amp2 amp1 amp0 srcp srcn nbias bias vdd vss".split()):
+for i, p in enumerate("iref en amp3 amp2 amp1 amp0 band2 band1 srcp srcn nbias bias vdd vss".split()):
     lines.append(f"C {{iopin.sym}} -400 {-600 + 20 * i} 0 0 {{name=p{i + 1} lab={p}}}")
 
 
 UNIT_W = 0.8
 UNIT_L = 0.2
-BASE = 43
+BASE = 40
+BAND_UNITS = 3
 DIODE = "w=2u l=0.2u ng=2"
 DEGENERATION = "w=0.5u l=214u"
 UNIT_RESISTOR_W = 0.5
@@ -166,9 +167,9 @@ note(750, 380, "the line swaps from the diode to the filter cap when late rises;
 
 # tails: base and bits, each one instance over its units with its own source rppd, so each draws its own mismatch
 note(150, 695, "Every unit's gate stays on the line and a code cuts its source: off gate switches leaked the filtered line 26 mV low at ff and 85 C, and a code step drew charge from the filter cap")
-note(150, 670, "cut switches 4u a unit, about 3 % of the rppd, and the base has one on en so that every unit sees the same")
+note(150, 670, "cut switches 4u a unit, about 3 % of the rppd, and the base has one on en so that every unit sees the same; the band units' two in series are twice as wide")
 note(150, 720, "unit 0.8u/0.2u with 7.5 kOhm rppd in its source: about 19 uA, and the drop raises its output resistance against the source node's move with supply")
-note(150, 745, "base = 42 units, 0.79 mA at tt, so code 0 holds 400 mVpp in band 7 at ss, 1.08 V and 85 C; bits 1, 2, 4, 8 units")
+note(150, 745, "base = 40 units, 0.74 mA at tt, bits 1, 2, 4, 8 units; bands 6 and 7 add 3 units, so that code 0 holds 400 mVpp in band 7 at ss, 1.08 V and 85 C while ss parts still trim above code 0 in band 2")
 y = 800
 for side in "pn":
     for k, (name, control, units) in enumerate([("B", "en", BASE)] + [(str(b), f"amp{b}", 2 ** b) for b in range(4)]):
@@ -177,6 +178,11 @@ for side in "pn":
         nmos(f"M{name}{side.upper()}", x, y, f"src{side}", "line", f"s{unit}", tail(units))
         rppd(f"R{name}{side.upper()}", x + 100, y + 100, f"s{unit}", f"c{unit}", units)
         nmos(f"MC{name}{side.upper()}", x + 200, y + 150, f"c{unit}", control, "vss", cut(units))
+    x = 300 * 5
+    nmos(f"ME{side.upper()}", x, y, f"src{side}", "line", f"se{side}", tail(BAND_UNITS))
+    rppd(f"RE{side.upper()}", x + 100, y + 100, f"se{side}", f"ce{side}", BAND_UNITS)
+    nmos(f"MCE{side.upper()}1", x + 200, y + 150, f"ce{side}", "band2", f"de{side}", cut(2 * BAND_UNITS))
+    nmos(f"MCE{side.upper()}2", x + 200, y + 200, f"de{side}", "band1", "vss", cut(2 * BAND_UNITS))
     y += 250
 
 # nbias leg

@@ -11,12 +11,14 @@ C {iopin.sym} -400 -560 0 0 {name=p3 lab=amp3}
 C {iopin.sym} -400 -540 0 0 {name=p4 lab=amp2}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=amp1}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=amp0}
-C {iopin.sym} -400 -480 0 0 {name=p7 lab=srcp}
-C {iopin.sym} -400 -460 0 0 {name=p8 lab=srcn}
-C {iopin.sym} -400 -440 0 0 {name=p9 lab=nbias}
-C {iopin.sym} -400 -420 0 0 {name=p10 lab=bias}
-C {iopin.sym} -400 -400 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p12 lab=vss}
+C {iopin.sym} -400 -480 0 0 {name=p7 lab=band2}
+C {iopin.sym} -400 -460 0 0 {name=p8 lab=band1}
+C {iopin.sym} -400 -440 0 0 {name=p9 lab=srcp}
+C {iopin.sym} -400 -420 0 0 {name=p10 lab=srcn}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=nbias}
+C {iopin.sym} -400 -380 0 0 {name=p12 lab=bias}
+C {iopin.sym} -400 -360 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -400 -340 0 0 {name=p14 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIEN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
@@ -316,18 +318,18 @@ T {The amplifier stops a few ns after MS1 has cut the line from the diode, since
 T {MS2 closes on late's fast edge and MS1 opens a long-L stage later: with MS1 open first, the switches' charge landed on the line alone and the tails jumped 20 % at the swap (ff, -40 C)} 2530 120 0 0 0.2 0.2 {}
 T {the line swaps from the diode to the filter cap when late rises; with en low it stays on the diode and so is pulled down} 750 380 0 0 0.2 0.2 {}
 T {Every unit's gate stays on the line and a code cuts its source: off gate switches leaked the filtered line 26 mV low at ff and 85 C, and a code step drew charge from the filter cap} 150 695 0 0 0.2 0.2 {}
-T {cut switches 4u a unit, about 3 % of the rppd, and the base has one on en so that every unit sees the same} 150 670 0 0 0.2 0.2 {}
+T {cut switches 4u a unit, about 3 % of the rppd, and the base has one on en so that every unit sees the same; the band units' two in series are twice as wide} 150 670 0 0 0.2 0.2 {}
 T {unit 0.8u/0.2u with 7.5 kOhm rppd in its source: about 19 uA, and the drop raises its output resistance against the source node's move with supply} 150 720 0 0 0.2 0.2 {}
-T {base = 42 units, 0.79 mA at tt, so code 0 holds 400 mVpp in band 7 at ss, 1.08 V and 85 C; bits 1, 2, 4, 8 units} 150 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MBP w=34.4u l=0.2u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {base = 40 units, 0.74 mA at tt, bits 1, 2, 4, 8 units; bands 6 and 7 add 3 units, so that code 0 holds 400 mVpp in band 7 at ss, 1.08 V and 85 C while ss parts still trim above code 0 in band 2} 150 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MBP w=32u l=0.2u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l221 lab=srcp}
 C {lab_pin.sym} -20 800 0 0 {name=l222 lab=line}
 C {lab_pin.sym} 20 830 0 0 {name=l223 lab=sbp}
 C {lab_pin.sym} 20 800 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=RBP w=21.5e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=RBP w=20e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 870 0 0 {name=l225 lab=sbp}
 C {lab_pin.sym} 100 930 0 0 {name=l226 lab=cbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 950 0 0 {name=MCBP w=172u l=0.13u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 950 0 0 {name=MCBP w=160u l=0.13u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 920 0 0 {name=l227 lab=cbp}
 C {lab_pin.sym} 180 950 0 0 {name=l228 lab=en}
 C {lab_pin.sym} 220 980 0 0 {name=l229 lab=vss}
@@ -384,109 +386,145 @@ C {lab_pin.sym} 1420 920 0 0 {name=l267 lab=c3p}
 C {lab_pin.sym} 1380 950 0 0 {name=l268 lab=amp3}
 C {lab_pin.sym} 1420 980 0 0 {name=l269 lab=vss}
 C {lab_pin.sym} 1420 950 0 0 {name=l270 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1050 0 0 {name=MBN w=34.4u l=0.2u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1020 0 0 {name=l271 lab=srcn}
-C {lab_pin.sym} -20 1050 0 0 {name=l272 lab=line}
-C {lab_pin.sym} 20 1080 0 0 {name=l273 lab=sbn}
-C {lab_pin.sym} 20 1050 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 1150 0 0 {name=RBN w=21.5e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1120 0 0 {name=l275 lab=sbn}
-C {lab_pin.sym} 100 1180 0 0 {name=l276 lab=cbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MCBN w=172u l=0.13u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 0 {name=l277 lab=cbn}
-C {lab_pin.sym} 180 1200 0 0 {name=l278 lab=en}
-C {lab_pin.sym} 220 1230 0 0 {name=l279 lab=vss}
-C {lab_pin.sym} 220 1200 0 0 {name=l280 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MEP w=2.4u l=0.2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 0 {name=l271 lab=srcp}
+C {lab_pin.sym} 1480 800 0 0 {name=l272 lab=line}
+C {lab_pin.sym} 1520 830 0 0 {name=l273 lab=sep}
+C {lab_pin.sym} 1520 800 0 0 {name=l274 lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=REP w=1.5e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 870 0 0 {name=l275 lab=sep}
+C {lab_pin.sym} 1600 930 0 0 {name=l276 lab=cep}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 950 0 0 {name=MCEP1 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 920 0 0 {name=l277 lab=cep}
+C {lab_pin.sym} 1680 950 0 0 {name=l278 lab=band2}
+C {lab_pin.sym} 1720 980 0 0 {name=l279 lab=dep}
+C {lab_pin.sym} 1720 950 0 0 {name=l280 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1000 0 0 {name=MCEP2 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 970 0 0 {name=l281 lab=dep}
+C {lab_pin.sym} 1680 1000 0 0 {name=l282 lab=band1}
+C {lab_pin.sym} 1720 1030 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 1720 1000 0 0 {name=l284 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1050 0 0 {name=MBN w=32u l=0.2u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1020 0 0 {name=l285 lab=srcn}
+C {lab_pin.sym} -20 1050 0 0 {name=l286 lab=line}
+C {lab_pin.sym} 20 1080 0 0 {name=l287 lab=sbn}
+C {lab_pin.sym} 20 1050 0 0 {name=l288 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 1150 0 0 {name=RBN w=20e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1120 0 0 {name=l289 lab=sbn}
+C {lab_pin.sym} 100 1180 0 0 {name=l290 lab=cbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MCBN w=160u l=0.13u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 0 {name=l291 lab=cbn}
+C {lab_pin.sym} 180 1200 0 0 {name=l292 lab=en}
+C {lab_pin.sym} 220 1230 0 0 {name=l293 lab=vss}
+C {lab_pin.sym} 220 1200 0 0 {name=l294 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1050 0 0 {name=M0N w=0.8u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1020 0 0 {name=l281 lab=srcn}
-C {lab_pin.sym} 280 1050 0 0 {name=l282 lab=line}
-C {lab_pin.sym} 320 1080 0 0 {name=l283 lab=s0n}
-C {lab_pin.sym} 320 1050 0 0 {name=l284 lab=vss}
+C {lab_pin.sym} 320 1020 0 0 {name=l295 lab=srcn}
+C {lab_pin.sym} 280 1050 0 0 {name=l296 lab=line}
+C {lab_pin.sym} 320 1080 0 0 {name=l297 lab=s0n}
+C {lab_pin.sym} 320 1050 0 0 {name=l298 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 1150 0 0 {name=R0N w=0.5e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1120 0 0 {name=l285 lab=s0n}
-C {lab_pin.sym} 400 1180 0 0 {name=l286 lab=c0n}
+C {lab_pin.sym} 400 1120 0 0 {name=l299 lab=s0n}
+C {lab_pin.sym} 400 1180 0 0 {name=l300 lab=c0n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MC0N w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 0 {name=l287 lab=c0n}
-C {lab_pin.sym} 480 1200 0 0 {name=l288 lab=amp0}
-C {lab_pin.sym} 520 1230 0 0 {name=l289 lab=vss}
-C {lab_pin.sym} 520 1200 0 0 {name=l290 lab=vss}
+C {lab_pin.sym} 520 1170 0 0 {name=l301 lab=c0n}
+C {lab_pin.sym} 480 1200 0 0 {name=l302 lab=amp0}
+C {lab_pin.sym} 520 1230 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} 520 1200 0 0 {name=l304 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1050 0 0 {name=M1N w=1.6u l=0.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1020 0 0 {name=l291 lab=srcn}
-C {lab_pin.sym} 580 1050 0 0 {name=l292 lab=line}
-C {lab_pin.sym} 620 1080 0 0 {name=l293 lab=s1n}
-C {lab_pin.sym} 620 1050 0 0 {name=l294 lab=vss}
+C {lab_pin.sym} 620 1020 0 0 {name=l305 lab=srcn}
+C {lab_pin.sym} 580 1050 0 0 {name=l306 lab=line}
+C {lab_pin.sym} 620 1080 0 0 {name=l307 lab=s1n}
+C {lab_pin.sym} 620 1050 0 0 {name=l308 lab=vss}
 C {sg13g2_pr/rppd.sym} 700 1150 0 0 {name=R1N w=1e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 1120 0 0 {name=l295 lab=s1n}
-C {lab_pin.sym} 700 1180 0 0 {name=l296 lab=c1n}
+C {lab_pin.sym} 700 1120 0 0 {name=l309 lab=s1n}
+C {lab_pin.sym} 700 1180 0 0 {name=l310 lab=c1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MC1N w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l297 lab=c1n}
-C {lab_pin.sym} 780 1200 0 0 {name=l298 lab=amp1}
-C {lab_pin.sym} 820 1230 0 0 {name=l299 lab=vss}
-C {lab_pin.sym} 820 1200 0 0 {name=l300 lab=vss}
+C {lab_pin.sym} 820 1170 0 0 {name=l311 lab=c1n}
+C {lab_pin.sym} 780 1200 0 0 {name=l312 lab=amp1}
+C {lab_pin.sym} 820 1230 0 0 {name=l313 lab=vss}
+C {lab_pin.sym} 820 1200 0 0 {name=l314 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1050 0 0 {name=M2N w=3.2u l=0.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1020 0 0 {name=l301 lab=srcn}
-C {lab_pin.sym} 880 1050 0 0 {name=l302 lab=line}
-C {lab_pin.sym} 920 1080 0 0 {name=l303 lab=s2n}
-C {lab_pin.sym} 920 1050 0 0 {name=l304 lab=vss}
+C {lab_pin.sym} 920 1020 0 0 {name=l315 lab=srcn}
+C {lab_pin.sym} 880 1050 0 0 {name=l316 lab=line}
+C {lab_pin.sym} 920 1080 0 0 {name=l317 lab=s2n}
+C {lab_pin.sym} 920 1050 0 0 {name=l318 lab=vss}
 C {sg13g2_pr/rppd.sym} 1000 1150 0 0 {name=R2N w=2e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 1120 0 0 {name=l305 lab=s2n}
-C {lab_pin.sym} 1000 1180 0 0 {name=l306 lab=c2n}
+C {lab_pin.sym} 1000 1120 0 0 {name=l319 lab=s2n}
+C {lab_pin.sym} 1000 1180 0 0 {name=l320 lab=c2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=MC2N w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1170 0 0 {name=l307 lab=c2n}
-C {lab_pin.sym} 1080 1200 0 0 {name=l308 lab=amp2}
-C {lab_pin.sym} 1120 1230 0 0 {name=l309 lab=vss}
-C {lab_pin.sym} 1120 1200 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 1120 1170 0 0 {name=l321 lab=c2n}
+C {lab_pin.sym} 1080 1200 0 0 {name=l322 lab=amp2}
+C {lab_pin.sym} 1120 1230 0 0 {name=l323 lab=vss}
+C {lab_pin.sym} 1120 1200 0 0 {name=l324 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1050 0 0 {name=M3N w=6.4u l=0.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1020 0 0 {name=l311 lab=srcn}
-C {lab_pin.sym} 1180 1050 0 0 {name=l312 lab=line}
-C {lab_pin.sym} 1220 1080 0 0 {name=l313 lab=s3n}
-C {lab_pin.sym} 1220 1050 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 1220 1020 0 0 {name=l325 lab=srcn}
+C {lab_pin.sym} 1180 1050 0 0 {name=l326 lab=line}
+C {lab_pin.sym} 1220 1080 0 0 {name=l327 lab=s3n}
+C {lab_pin.sym} 1220 1050 0 0 {name=l328 lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 1150 0 0 {name=R3N w=4e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 1120 0 0 {name=l315 lab=s3n}
-C {lab_pin.sym} 1300 1180 0 0 {name=l316 lab=c3n}
+C {lab_pin.sym} 1300 1120 0 0 {name=l329 lab=s3n}
+C {lab_pin.sym} 1300 1180 0 0 {name=l330 lab=c3n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MC3N w=32u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 0 {name=l317 lab=c3n}
-C {lab_pin.sym} 1380 1200 0 0 {name=l318 lab=amp3}
-C {lab_pin.sym} 1420 1230 0 0 {name=l319 lab=vss}
-C {lab_pin.sym} 1420 1200 0 0 {name=l320 lab=vss}
+C {lab_pin.sym} 1420 1170 0 0 {name=l331 lab=c3n}
+C {lab_pin.sym} 1380 1200 0 0 {name=l332 lab=amp3}
+C {lab_pin.sym} 1420 1230 0 0 {name=l333 lab=vss}
+C {lab_pin.sym} 1420 1200 0 0 {name=l334 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1050 0 0 {name=MEN w=2.4u l=0.2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1020 0 0 {name=l335 lab=srcn}
+C {lab_pin.sym} 1480 1050 0 0 {name=l336 lab=line}
+C {lab_pin.sym} 1520 1080 0 0 {name=l337 lab=sen}
+C {lab_pin.sym} 1520 1050 0 0 {name=l338 lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 1150 0 0 {name=REN w=1.5e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1120 0 0 {name=l339 lab=sen}
+C {lab_pin.sym} 1600 1180 0 0 {name=l340 lab=cen}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1200 0 0 {name=MCEN1 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1170 0 0 {name=l341 lab=cen}
+C {lab_pin.sym} 1680 1200 0 0 {name=l342 lab=band2}
+C {lab_pin.sym} 1720 1230 0 0 {name=l343 lab=den}
+C {lab_pin.sym} 1720 1200 0 0 {name=l344 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1250 0 0 {name=MCEN2 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1220 0 0 {name=l345 lab=den}
+C {lab_pin.sym} 1680 1250 0 0 {name=l346 lab=band1}
+C {lab_pin.sym} 1720 1280 0 0 {name=l347 lab=vss}
+C {lab_pin.sym} 1720 1250 0 0 {name=l348 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNS w=2u l=0.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l321 lab=pbias}
-C {lab_pin.sym} -20 1600 0 0 {name=l322 lab=bias}
-C {lab_pin.sym} 20 1630 0 0 {name=l323 lab=copy_degenerated}
-C {lab_pin.sym} 20 1600 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 20 1570 0 0 {name=l349 lab=pbias}
+C {lab_pin.sym} -20 1600 0 0 {name=l350 lab=bias}
+C {lab_pin.sym} 20 1630 0 0 {name=l351 lab=copy_degenerated}
+C {lab_pin.sym} 20 1600 0 0 {name=l352 lab=vss}
 C {sg13g2_pr/rsil.sym} 0 1700 0 0 {name=RNS w=0.5u l=214u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1670 0 0 {name=l325 lab=copy_degenerated}
-C {lab_pin.sym} 0 1730 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 0 1670 0 0 {name=l353 lab=copy_degenerated}
+C {lab_pin.sym} 0 1730 0 0 {name=l354 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 1600 0 0 {name=MPD w=8u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 1570 0 0 {name=l327 lab=vdd}
-C {lab_pin.sym} 130 1600 0 0 {name=l328 lab=pbias}
-C {lab_pin.sym} 170 1630 0 0 {name=l329 lab=pbias}
-C {lab_pin.sym} 170 1600 0 0 {name=l330 lab=vdd}
+C {lab_pin.sym} 170 1570 0 0 {name=l355 lab=vdd}
+C {lab_pin.sym} 130 1600 0 0 {name=l356 lab=pbias}
+C {lab_pin.sym} 170 1630 0 0 {name=l357 lab=pbias}
+C {lab_pin.sym} 170 1600 0 0 {name=l358 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=MPM1 w=8u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 0 {name=l331 lab=vdd}
-C {lab_pin.sym} 280 1600 0 0 {name=l332 lab=pbias}
-C {lab_pin.sym} 320 1630 0 0 {name=l333 lab=buffer_feed}
-C {lab_pin.sym} 320 1600 0 0 {name=l334 lab=vdd}
+C {lab_pin.sym} 320 1570 0 0 {name=l359 lab=vdd}
+C {lab_pin.sym} 280 1600 0 0 {name=l360 lab=pbias}
+C {lab_pin.sym} 320 1630 0 0 {name=l361 lab=buffer_feed}
+C {lab_pin.sym} 320 1600 0 0 {name=l362 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 1600 0 0 {name=MPM2 w=8u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 1570 0 0 {name=l335 lab=vdd}
-C {lab_pin.sym} 430 1600 0 0 {name=l336 lab=pbias}
-C {lab_pin.sym} 470 1630 0 0 {name=l337 lab=buffer_feed}
-C {lab_pin.sym} 470 1600 0 0 {name=l338 lab=vdd}
+C {lab_pin.sym} 470 1570 0 0 {name=l363 lab=vdd}
+C {lab_pin.sym} 430 1600 0 0 {name=l364 lab=pbias}
+C {lab_pin.sym} 470 1630 0 0 {name=l365 lab=buffer_feed}
+C {lab_pin.sym} 470 1600 0 0 {name=l366 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MNB w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 0 {name=l339 lab=nbias}
-C {lab_pin.sym} 580 1600 0 0 {name=l340 lab=nbias}
-C {lab_pin.sym} 620 1630 0 0 {name=l341 lab=buffer_source}
-C {lab_pin.sym} 620 1600 0 0 {name=l342 lab=vss}
+C {lab_pin.sym} 620 1570 0 0 {name=l367 lab=nbias}
+C {lab_pin.sym} 580 1600 0 0 {name=l368 lab=nbias}
+C {lab_pin.sym} 620 1630 0 0 {name=l369 lab=buffer_source}
+C {lab_pin.sym} 620 1600 0 0 {name=l370 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 1600 0 0 {name=MPOFF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 1570 0 0 {name=l343 lab=vdd}
-C {lab_pin.sym} 730 1600 0 0 {name=l344 lab=en}
-C {lab_pin.sym} 770 1630 0 0 {name=l345 lab=pbias}
-C {lab_pin.sym} 770 1600 0 0 {name=l346 lab=vdd}
+C {lab_pin.sym} 770 1570 0 0 {name=l371 lab=vdd}
+C {lab_pin.sym} 730 1600 0 0 {name=l372 lab=en}
+C {lab_pin.sym} 770 1630 0 0 {name=l373 lab=pbias}
+C {lab_pin.sym} 770 1600 0 0 {name=l374 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MNOFF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1570 0 0 {name=l347 lab=nbias}
-C {lab_pin.sym} 880 1600 0 0 {name=l348 lab=enb}
-C {lab_pin.sym} 920 1630 0 0 {name=l349 lab=vss}
-C {lab_pin.sym} 920 1600 0 0 {name=l350 lab=vss}
+C {lab_pin.sym} 920 1570 0 0 {name=l375 lab=nbias}
+C {lab_pin.sym} 880 1600 0 0 {name=l376 lab=enb}
+C {lab_pin.sym} 920 1630 0 0 {name=l377 lab=vss}
+C {lab_pin.sym} 920 1600 0 0 {name=l378 lab=vss}
 T {sink = copy of the diode with its own rsil, 50 uA whatever the temperature} -20 1520 0 0 0.2 0.2 {}
 T {PMOS 8u/0.3u: 50 uA each at 0.65 V (ss), short L keeps pbias fast; two in parallel give 100 uA} 130 1495 0 0 0.2 0.2 {}
 T {buffer bias diode, 100 uA, on nbias in the start window only} 580 1520 0 0 0.2 0.2 {}
@@ -495,135 +533,135 @@ T {in the start window nbias takes the diode and its current directly, so the bu
 T {a diode on nbias behind a series switch settled in 11 ns at ss, since the switch's resistance sits between the current and the buffer's gates} 1030 1495 0 0 0.2 0.2 {}
 T {after the window the current goes to a dump diode, so that no switch on nbias sees more than a few mV} 1030 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 1800 0 0 {name=MNWN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 1770 0 0 {name=l351 lab=nbias_early}
-C {lab_pin.sym} 1030 1800 0 0 {name=l352 lab=late}
-C {lab_pin.sym} 1070 1830 0 0 {name=l353 lab=vss}
-C {lab_pin.sym} 1070 1800 0 0 {name=l354 lab=vss}
+C {lab_pin.sym} 1070 1770 0 0 {name=l379 lab=nbias_early}
+C {lab_pin.sym} 1030 1800 0 0 {name=l380 lab=late}
+C {lab_pin.sym} 1070 1830 0 0 {name=l381 lab=vss}
+C {lab_pin.sym} 1070 1800 0 0 {name=l382 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1050 1750 0 0 {name=MNWP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1070 1720 0 0 {name=l355 lab=vdd}
-C {lab_pin.sym} 1030 1750 0 0 {name=l356 lab=late}
-C {lab_pin.sym} 1070 1780 0 0 {name=l357 lab=nbias_early}
-C {lab_pin.sym} 1070 1750 0 0 {name=l358 lab=vdd}
+C {lab_pin.sym} 1070 1720 0 0 {name=l383 lab=vdd}
+C {lab_pin.sym} 1030 1750 0 0 {name=l384 lab=late}
+C {lab_pin.sym} 1070 1780 0 0 {name=l385 lab=nbias_early}
+C {lab_pin.sym} 1070 1750 0 0 {name=l386 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MNLN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 0 {name=l359 lab=nbias_late}
-C {lab_pin.sym} 1180 1800 0 0 {name=l360 lab=nbias_early}
-C {lab_pin.sym} 1220 1830 0 0 {name=l361 lab=vss}
-C {lab_pin.sym} 1220 1800 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 1220 1770 0 0 {name=l387 lab=nbias_late}
+C {lab_pin.sym} 1180 1800 0 0 {name=l388 lab=nbias_early}
+C {lab_pin.sym} 1220 1830 0 0 {name=l389 lab=vss}
+C {lab_pin.sym} 1220 1800 0 0 {name=l390 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1750 0 0 {name=MNLP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1720 0 0 {name=l363 lab=vdd}
-C {lab_pin.sym} 1180 1750 0 0 {name=l364 lab=nbias_early}
-C {lab_pin.sym} 1220 1780 0 0 {name=l365 lab=nbias_late}
-C {lab_pin.sym} 1220 1750 0 0 {name=l366 lab=vdd}
+C {lab_pin.sym} 1220 1720 0 0 {name=l391 lab=vdd}
+C {lab_pin.sym} 1180 1750 0 0 {name=l392 lab=nbias_early}
+C {lab_pin.sym} 1220 1780 0 0 {name=l393 lab=nbias_late}
+C {lab_pin.sym} 1220 1750 0 0 {name=l394 lab=vdd}
 T {local inverters: the switches' gate charge on lateb, behind its weak inverter, slowed nbias by 5 ns at ss} 1030 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1600 0 0 {name=MNFN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 1570 0 0 {name=l367 lab=buffer_feed}
-C {lab_pin.sym} 1330 1600 0 0 {name=l368 lab=nbias_early}
-C {lab_pin.sym} 1370 1630 0 0 {name=l369 lab=nbias}
-C {lab_pin.sym} 1370 1600 0 0 {name=l370 lab=vss}
+C {lab_pin.sym} 1370 1570 0 0 {name=l395 lab=buffer_feed}
+C {lab_pin.sym} 1330 1600 0 0 {name=l396 lab=nbias_early}
+C {lab_pin.sym} 1370 1630 0 0 {name=l397 lab=nbias}
+C {lab_pin.sym} 1370 1600 0 0 {name=l398 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=MNFP w=16u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1570 0 0 {name=l371 lab=buffer_feed}
-C {lab_pin.sym} 1480 1600 0 0 {name=l372 lab=nbias_late}
-C {lab_pin.sym} 1520 1630 0 0 {name=l373 lab=nbias}
-C {lab_pin.sym} 1520 1600 0 0 {name=l374 lab=vdd}
+C {lab_pin.sym} 1520 1570 0 0 {name=l399 lab=buffer_feed}
+C {lab_pin.sym} 1480 1600 0 0 {name=l400 lab=nbias_late}
+C {lab_pin.sym} 1520 1630 0 0 {name=l401 lab=nbias}
+C {lab_pin.sym} 1520 1600 0 0 {name=l402 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1600 0 0 {name=MNBS w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 1570 0 0 {name=l375 lab=buffer_source}
-C {lab_pin.sym} 1630 1600 0 0 {name=l376 lab=nbias_early}
-C {lab_pin.sym} 1670 1630 0 0 {name=l377 lab=vss}
-C {lab_pin.sym} 1670 1600 0 0 {name=l378 lab=vss}
+C {lab_pin.sym} 1670 1570 0 0 {name=l403 lab=buffer_source}
+C {lab_pin.sym} 1630 1600 0 0 {name=l404 lab=nbias_early}
+C {lab_pin.sym} 1670 1630 0 0 {name=l405 lab=vss}
+C {lab_pin.sym} 1670 1600 0 0 {name=l406 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1800 0 0 {name=MNBT w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 1770 0 0 {name=l379 lab=buffer_source}
-C {lab_pin.sym} 1630 1800 0 0 {name=l380 lab=nbias_late}
-C {lab_pin.sym} 1670 1830 0 0 {name=l381 lab=dump}
-C {lab_pin.sym} 1670 1800 0 0 {name=l382 lab=vss}
+C {lab_pin.sym} 1670 1770 0 0 {name=l407 lab=buffer_source}
+C {lab_pin.sym} 1630 1800 0 0 {name=l408 lab=nbias_late}
+C {lab_pin.sym} 1670 1830 0 0 {name=l409 lab=dump}
+C {lab_pin.sym} 1670 1800 0 0 {name=l410 lab=vss}
 T {MNBT lifts the diode's source to the dump level after the window: MNBS's leakage through the diode pulled nbias 25 mV down at ff and 85 C} 1630 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1950 0 0 {name=MNDN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 1920 0 0 {name=l383 lab=buffer_feed}
-C {lab_pin.sym} 1330 1950 0 0 {name=l384 lab=nbias_late}
-C {lab_pin.sym} 1370 1980 0 0 {name=l385 lab=dump}
-C {lab_pin.sym} 1370 1950 0 0 {name=l386 lab=vss}
+C {lab_pin.sym} 1370 1920 0 0 {name=l411 lab=buffer_feed}
+C {lab_pin.sym} 1330 1950 0 0 {name=l412 lab=nbias_late}
+C {lab_pin.sym} 1370 1980 0 0 {name=l413 lab=dump}
+C {lab_pin.sym} 1370 1950 0 0 {name=l414 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1950 0 0 {name=MNDP w=16u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1920 0 0 {name=l387 lab=buffer_feed}
-C {lab_pin.sym} 1480 1950 0 0 {name=l388 lab=nbias_early}
-C {lab_pin.sym} 1520 1980 0 0 {name=l389 lab=dump}
-C {lab_pin.sym} 1520 1950 0 0 {name=l390 lab=vdd}
+C {lab_pin.sym} 1520 1920 0 0 {name=l415 lab=buffer_feed}
+C {lab_pin.sym} 1480 1950 0 0 {name=l416 lab=nbias_early}
+C {lab_pin.sym} 1520 1980 0 0 {name=l417 lab=dump}
+C {lab_pin.sym} 1520 1950 0 0 {name=l418 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1950 0 0 {name=MND w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 1920 0 0 {name=l391 lab=dump}
-C {lab_pin.sym} 1630 1950 0 0 {name=l392 lab=dump}
-C {lab_pin.sym} 1670 1980 0 0 {name=l393 lab=dump_source}
-C {lab_pin.sym} 1670 1950 0 0 {name=l394 lab=vss}
+C {lab_pin.sym} 1670 1920 0 0 {name=l419 lab=dump}
+C {lab_pin.sym} 1630 1950 0 0 {name=l420 lab=dump}
+C {lab_pin.sym} 1670 1980 0 0 {name=l421 lab=dump_source}
+C {lab_pin.sym} 1670 1950 0 0 {name=l422 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1950 0 0 {name=MNDS w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1920 0 0 {name=l395 lab=dump_source}
-C {lab_pin.sym} 1780 1950 0 0 {name=l396 lab=vdd}
-C {lab_pin.sym} 1820 1980 0 0 {name=l397 lab=vss}
-C {lab_pin.sym} 1820 1950 0 0 {name=l398 lab=vss}
+C {lab_pin.sym} 1820 1920 0 0 {name=l423 lab=dump_source}
+C {lab_pin.sym} 1780 1950 0 0 {name=l424 lab=vdd}
+C {lab_pin.sym} 1820 1980 0 0 {name=l425 lab=vss}
+C {lab_pin.sym} 1820 1950 0 0 {name=l426 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPM3 w=8u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1570 0 0 {name=l399 lab=vdd}
-C {lab_pin.sym} 1780 1600 0 0 {name=l400 lab=pbias}
-C {lab_pin.sym} 1820 1630 0 0 {name=l401 lab=filter_diode}
-C {lab_pin.sym} 1820 1600 0 0 {name=l402 lab=vdd}
+C {lab_pin.sym} 1820 1570 0 0 {name=l427 lab=vdd}
+C {lab_pin.sym} 1780 1600 0 0 {name=l428 lab=pbias}
+C {lab_pin.sym} 1820 1630 0 0 {name=l429 lab=filter_diode}
+C {lab_pin.sym} 1820 1600 0 0 {name=l430 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 1600 0 0 {name=MNF w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1970 1570 0 0 {name=l403 lab=filter_diode}
-C {lab_pin.sym} 1930 1600 0 0 {name=l404 lab=filter_diode}
-C {lab_pin.sym} 1970 1630 0 0 {name=l405 lab=filter_source}
-C {lab_pin.sym} 1970 1600 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 1970 1570 0 0 {name=l431 lab=filter_diode}
+C {lab_pin.sym} 1930 1600 0 0 {name=l432 lab=filter_diode}
+C {lab_pin.sym} 1970 1630 0 0 {name=l433 lab=filter_source}
+C {lab_pin.sym} 1970 1600 0 0 {name=l434 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1600 0 0 {name=MNFS w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1570 0 0 {name=l407 lab=filter_source}
-C {lab_pin.sym} 2080 1600 0 0 {name=l408 lab=vdd}
-C {lab_pin.sym} 2120 1630 0 0 {name=l409 lab=vss}
-C {lab_pin.sym} 2120 1600 0 0 {name=l410 lab=vss}
+C {lab_pin.sym} 2120 1570 0 0 {name=l435 lab=filter_source}
+C {lab_pin.sym} 2080 1600 0 0 {name=l436 lab=vdd}
+C {lab_pin.sym} 2120 1630 0 0 {name=l437 lab=vss}
+C {lab_pin.sym} 2120 1600 0 0 {name=l438 lab=vss}
 T {each diode has a source switch like MNBS, so that the three sit at one level} 1930 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2250 1600 0 0 {name=RNF w=0.5e-6 l=735e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2250 1570 0 0 {name=l411 lab=filter_diode}
-C {lab_pin.sym} 2250 1630 0 0 {name=l412 lab=nbias_filtered}
+C {lab_pin.sym} 2250 1570 0 0 {name=l439 lab=filter_diode}
+C {lab_pin.sym} 2250 1630 0 0 {name=l440 lab=nbias_filtered}
 C {sg13g2_pr/cap_cmim.sym} 2400 1600 0 0 {name=CNF model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1570 0 0 {name=l413 lab=nbias_filtered}
-C {lab_pin.sym} 2400 1630 0 0 {name=l414 lab=vss}
+C {lab_pin.sym} 2400 1570 0 0 {name=l441 lab=nbias_filtered}
+C {lab_pin.sym} 2400 1630 0 0 {name=l442 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 1600 0 0 {name=MNS2N w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 1570 0 0 {name=l415 lab=nbias_filtered}
-C {lab_pin.sym} 2530 1600 0 0 {name=l416 lab=nbias_late}
-C {lab_pin.sym} 2570 1630 0 0 {name=l417 lab=nbias}
-C {lab_pin.sym} 2570 1600 0 0 {name=l418 lab=vss}
+C {lab_pin.sym} 2570 1570 0 0 {name=l443 lab=nbias_filtered}
+C {lab_pin.sym} 2530 1600 0 0 {name=l444 lab=nbias_late}
+C {lab_pin.sym} 2570 1630 0 0 {name=l445 lab=nbias}
+C {lab_pin.sym} 2570 1600 0 0 {name=l446 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1600 0 0 {name=MNS2P w=64u l=0.13u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 1570 0 0 {name=l419 lab=nbias_filtered}
-C {lab_pin.sym} 2680 1600 0 0 {name=l420 lab=nbias_early}
-C {lab_pin.sym} 2720 1630 0 0 {name=l421 lab=nbias}
-C {lab_pin.sym} 2720 1600 0 0 {name=l422 lab=vdd}
+C {lab_pin.sym} 2720 1570 0 0 {name=l447 lab=nbias_filtered}
+C {lab_pin.sym} 2680 1600 0 0 {name=l448 lab=nbias_early}
+C {lab_pin.sym} 2720 1630 0 0 {name=l449 lab=nbias}
+C {lab_pin.sym} 2720 1600 0 0 {name=l450 lab=vdd}
 T {16u/64u: this switch's channel noise sits in series with the filter cap, 4.7 nV/rtHz at ss and -40 C} 2530 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPU2 w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l423 lab=vdd}
-C {lab_pin.sym} -20 1800 0 0 {name=l424 lab=vss}
-C {lab_pin.sym} 20 1830 0 0 {name=l425 lab=pcn}
-C {lab_pin.sym} 20 1800 0 0 {name=l426 lab=vdd}
+C {lab_pin.sym} 20 1770 0 0 {name=l451 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l452 lab=vss}
+C {lab_pin.sym} 20 1830 0 0 {name=l453 lab=pcn}
+C {lab_pin.sym} 20 1800 0 0 {name=l454 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 1800 0 0 {name=MSE2 w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 1770 0 0 {name=l427 lab=pcn}
-C {lab_pin.sym} 130 1800 0 0 {name=l428 lab=nbias}
-C {lab_pin.sym} 170 1830 0 0 {name=l429 lab=vss}
-C {lab_pin.sym} 170 1800 0 0 {name=l430 lab=vss}
+C {lab_pin.sym} 170 1770 0 0 {name=l455 lab=pcn}
+C {lab_pin.sym} 130 1800 0 0 {name=l456 lab=nbias}
+C {lab_pin.sym} 170 1830 0 0 {name=l457 lab=vss}
+C {lab_pin.sym} 170 1800 0 0 {name=l458 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MPC2 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 0 {name=l431 lab=enbuf}
-C {lab_pin.sym} 280 1800 0 0 {name=l432 lab=pcn}
-C {lab_pin.sym} 320 1830 0 0 {name=l433 lab=nbias}
-C {lab_pin.sym} 320 1800 0 0 {name=l434 lab=vss}
+C {lab_pin.sym} 320 1770 0 0 {name=l459 lab=enbuf}
+C {lab_pin.sym} 280 1800 0 0 {name=l460 lab=pcn}
+C {lab_pin.sym} 320 1830 0 0 {name=l461 lab=nbias}
+C {lab_pin.sym} 320 1800 0 0 {name=l462 lab=vss}
 T {sense 0.5u/1u: a few uA at final nbias, so the precharge ends below it} 130 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1970 0 0 {name=l435 lab=srcp}
-C {lab_pin.sym} 0 2030 0 0 {name=l436 lab=vss}
+C {lab_pin.sym} 0 1970 0 0 {name=l463 lab=srcp}
+C {lab_pin.sym} 0 2030 0 0 {name=l464 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 150 2000 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 150 1970 0 0 {name=l437 lab=srcn}
-C {lab_pin.sym} 150 2030 0 0 {name=l438 lab=vss}
+C {lab_pin.sym} 150 1970 0 0 {name=l465 lab=srcn}
+C {lab_pin.sym} 150 2030 0 0 {name=l466 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 2000 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 1970 0 0 {name=l439 lab=bias}
-C {lab_pin.sym} 300 2030 0 0 {name=l440 lab=vss}
+C {lab_pin.sym} 300 1970 0 0 {name=l467 lab=bias}
+C {lab_pin.sym} 300 2030 0 0 {name=l468 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 450 2000 0 0 {name=C4 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 450 1970 0 0 {name=l441 lab=line}
-C {lab_pin.sym} 450 2030 0 0 {name=l442 lab=vss}
+C {lab_pin.sym} 450 1970 0 0 {name=l469 lab=line}
+C {lab_pin.sym} 450 2030 0 0 {name=l470 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 2000 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1970 0 0 {name=l443 lab=pbias}
-C {lab_pin.sym} 600 2030 0 0 {name=l444 lab=vss}
+C {lab_pin.sym} 600 1970 0 0 {name=l471 lab=pbias}
+C {lab_pin.sym} 600 2030 0 0 {name=l472 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 750 2000 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 750 1970 0 0 {name=l445 lab=nbias}
-C {lab_pin.sym} 750 2030 0 0 {name=l446 lab=vss}
+C {lab_pin.sym} 750 1970 0 0 {name=l473 lab=nbias}
+C {lab_pin.sym} 750 2030 0 0 {name=l474 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 2000 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 1970 0 0 {name=l447 lab=filter_diode}
-C {lab_pin.sym} 900 2030 0 0 {name=l448 lab=vss}
+C {lab_pin.sym} 900 1970 0 0 {name=l475 lab=filter_diode}
+C {lab_pin.sym} 900 2030 0 0 {name=l476 lab=vss}
 T {wire loads} 0 2060 0 0 0.2 0.2 {}
