@@ -81,7 +81,7 @@ foreach run 1 0
   reset
   save time vtankp#branch vtankn#branch gate_low gate_high vbank vdd outp outn xtail.late
   if $run eq 1
-    tran 1u $&enable_stop 0 20n
+    tran 1u $&enable_stop 0 10n
     set events = ( enable )
     let starts = vector(2)
     let starts[0] = t_enable

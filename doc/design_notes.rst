@@ -918,8 +918,9 @@ through the level's 4 MOhm. The band step moves the levels and vbank by less tha
 figures come from the same deck on the tail before the buffer bias filter was added.
 
 One transient over all events at 1 us steps stopped at the end of the start window (timestep too small), and
-with the timer's Schmitt trigger the enable run still stopped there at 50 ns steps at tt and ss, so it takes
-20 ns steps. The enabled DC point failed at ss and fell back to a transient one that left the window open;
+with the timer's Schmitt trigger the enable run still stopped there at 50 ns steps at tt and ss, and at
+20 ns steps at ss once the band units were in (clean-clone sign-off run), so it takes 10 ns steps, at about
+4 CPU-minutes a corner. The enabled DC point failed at ss and fell back to a transient one that left the window open;
 the bench holds the timer node high while the operating point is found, and checks the run's start against
 the end of the enable run.
 

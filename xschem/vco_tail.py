@@ -236,7 +236,8 @@ note(130, y + 60, "sense 0.5u/1u: a few uA at final nbias, so the precharge ends
 
 y += 200
 for i, (net, c) in enumerate([("srcp", "20f"), ("srcn", "20f"), ("bias", "20f"), ("line", "40f"), ("pbias", "5f"), ("nbias", "20f"),
-                              ("filter_diode", "10f")]):
+                              ("filter_diode", "10f"), ("slow", "5f"), ("lateb", "5f"), ("trigger", "5f"), ("triggerb", "5f"),
+                              ("late", "10f"), ("lateb_fast", "5f"), ("late_delayed", "5f"), ("window", "5f")]):
     cpara(f"C{i + 1}", 150 * i, y, net, c)
 note(0, y + 60, "wire loads")
 

@@ -664,4 +664,28 @@ C {lab_pin.sym} 750 2030 0 0 {name=l474 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 2000 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 900 1970 0 0 {name=l475 lab=filter_diode}
 C {lab_pin.sym} 900 2030 0 0 {name=l476 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1050 2000 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1050 1970 0 0 {name=l477 lab=slow}
+C {lab_pin.sym} 1050 2030 0 0 {name=l478 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 2000 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 1970 0 0 {name=l479 lab=lateb}
+C {lab_pin.sym} 1200 2030 0 0 {name=l480 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1350 2000 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1350 1970 0 0 {name=l481 lab=trigger}
+C {lab_pin.sym} 1350 2030 0 0 {name=l482 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 2000 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1500 1970 0 0 {name=l483 lab=triggerb}
+C {lab_pin.sym} 1500 2030 0 0 {name=l484 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1650 2000 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1650 1970 0 0 {name=l485 lab=late}
+C {lab_pin.sym} 1650 2030 0 0 {name=l486 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 2000 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 1970 0 0 {name=l487 lab=lateb_fast}
+C {lab_pin.sym} 1800 2030 0 0 {name=l488 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1950 2000 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1950 1970 0 0 {name=l489 lab=late_delayed}
+C {lab_pin.sym} 1950 2030 0 0 {name=l490 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 2000 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2100 1970 0 0 {name=l491 lab=window}
+C {lab_pin.sym} 2100 2030 0 0 {name=l492 lab=vss}
 T {wire loads} 0 2060 0 0 0.2 0.2 {}
