@@ -88,8 +88,9 @@ else
   set ok = 0
 end
 
-* start window, code 15: the line leaves the diode for the filter cap when late rises
-tran 100n 1m
+* start window, code 15: the line leaves the diode for the filter cap when late rises. At 100 ns steps the
+* solver stopped on the timer's edge at ff, 1.32 V, 85 C with wcs passives, so the run takes 20 ns steps.
+tran 100n 1m 0 20n
 let ip = -i(vsrcp)
 let swap = -1
 let inside = -1

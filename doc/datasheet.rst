@@ -123,7 +123,8 @@ Electrical characteristics
 Minimum and maximum are over the ss, tt and ff corners (ss at 1.08 V and -40 C, ff at 1.32 V and 85 C)
 and, where the figure says so, over supply, temperature and mismatch samples; typical is tt at 1.20 V and
 27 C. Every figure comes from the whole ``signoff run signoff/portlotrim.toml`` that ``.ci/run`` made on a
-clean clone of this revision, from the bench named in the last column. Transistor figures simulate the
+clean clone of revision 96ad09a, from the bench named in the last column, except the estimate at ss,
+1.08 V and 85 C, which comes from ``make crossings`` on the same design. Transistor figures simulate the
 core extracted from its layout (capacitance only) with the tail, buffer and gate bias as schematics;
 model figures come from the model, whose parameters come from block runs of that extracted core at each
 corner, and the phase noise and its figure of merit are estimates.
@@ -139,98 +140,104 @@ corner, and the phase noise and its figure of merit are estimates.
      - Unit
      - Source
    * - Frequency, band 3, code 8, vtune vdd/2, untrimmed
-     - 9.932
-     - 10.010
-     - 10.070
+     - 9.933
+     - 10.009
+     - 10.071
      - GHz
      - osc bench, transistors
    * - Frequency range, band 0 at vtune 0.2 V to band 7 at vdd - 0.2 V, code 8
-     - 9.114
+     - 9.122
      -
-     - 10.897
+     - 10.896
      - GHz
      - model bench's transients, transistors
    * - Tuning gain at 10.0 GHz, part as trimmed
-     - -1.01
-     - -1.01
+     - -1.02
+     - -1.02
      - -0.99
      - GHz/V
      - model bench, model
    * - Band step over the mean step, tt, 30 mismatch samples
-     - 0.988
+     - 0.955
      -
-     - 1.013
+     - 1.017
      -
      - bandcap bench, transistors
    * - Buffer output swing, differential, band 3, code 8
-     - 367
-     - 432
-     - 439
+     - 384
+     - 452
+     - 483
      - mVpp
      - osc bench, transistors
    * - Least margin of 10.0 GHz from the window's ends after trim, 1.08 to 1.32 V, -40 to 85 C, 2 samples
-     - 222
-     - 225
+     - 216
+     - 219
      -
      - MHz
      - trim bench, transistors
-   * - Tank swing after trim, 1.08 to 1.32 V, -40 to 85 C, 2 samples
-     - 645
+   * - Tank swing after trim at the vtune that holds 10.0 GHz, 1.08 to 1.32 V, -40 to 85 C, 2 samples
+     - 606
      -
-     - 810
+     - 793
      - mVpp
      - trim bench, transistors
-   * - Start-up to 90 % of the final swing, code 0, bands 0 and 7, ss at -40 and 85 C
+   * - Start-up to 90 % of the swing kept after the start window, code 0, bands 0 and 7, ss at -40 and 85 C
      -
      -
-     - 9.9
+     - 17.7
      - ns
      - startup bench, transistors
    * - Supply current, code 15, buffer on
      -
-     - 4.75
+     - 4.91
      -
      - mA
      - current bench, transistors
    * - Supply current with en low
      -
      - 0.04
-     - 2.13
+     - 1.89
      - uA
      - idle bench, transistors
    * - Tail settling to 1 % after enable, code 15
      -
-     - 5.3
-     - 6.3
+     - 6.5
+     - 8.4
      - ns
      - tail bench, schematic
-   * - Phase noise at 1 MHz from 10.0 GHz, part as trimmed, estimate
+   * - End of the start window after enable
+     - 113
+     - 148
+     - 183
+     - us
+     - tail bench, schematic
+   * - Phase noise at 1 MHz from 10.0 GHz, part as trimmed, tt, ss, ff and ss at 1.08 V and 85 C, estimate
      -
-     - -104.2
-     - -103.4
+     - -104.07
+     - -103.51
      - dBc/Hz
-     - model bench, model
+     - model bench and crossings run, model
    * - Core power, the two tails at the trimmed code
-     - 1.48
-     - 2.10
-     - 2.69
+     - 1.49
+     - 2.08
+     - 2.74
      - mW
      - model bench, model
    * - Figure of merit from core power, estimate
      - 179.1
-     - 181.0
+     - 180.9
      - 183.3
      - dBc/Hz
      - model bench, model
    * - Model frequency against the transistors, largest error
      -
      - 0.13
-     - 0.24
+     - 0.26
      - %
      - model bench
    * - Frequency change with supply, fixed codes and vtune
      -
-     - 173
+     - 174.5
      -
      - MHz/V
      - pushing bench, transistors
@@ -308,7 +315,8 @@ layout picture by ``make layout-png`` from the core's GDS.
 
 .. figure:: startup_ss.png
 
-   Start-up at ss, 1.08 V, 85 C, band 7 and code 0, the slowest case of the startup bench (transistors).
+   Start-up at ss, 1.08 V, 85 C, band 7 and code 0, the slowest case of the startup bench (transistors);
+   the dashed lines mark 90 % of the swing that the part keeps after the start window.
 
 .. figure:: vco_core.png
 

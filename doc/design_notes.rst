@@ -42,7 +42,7 @@ drain rises by the current that the diode still lacks. A 1 : 4 NMOS pair under a
 tails 0.3 to 2.2 % from their final current during the window, and the window's end steps them back
 through the filter's time constant.
 
-.. list-table:: Tail bench, ``signoff sim signoff/portlotrim.toml tail --corner C`` on this revision, schematic
+.. list-table:: Tail bench in the clean-clone sign-off run, schematic
    :header-rows: 1
 
    * - Figure
@@ -67,7 +67,7 @@ through the filter's time constant.
      - 9.5
    * - End of the start window (us)
      - 148
-     - 182
+     - 183
      - 113
    * - Tail current in the window against after it, code 15 (%)
      - +0.3
@@ -373,57 +373,61 @@ also give the buffer's gain.
      - ss
      - ff
    * - Band and code that the trim picks from the model's readings
-     - 3, 9
-     - 2, 7
-     - 5, 11
-   * - Trim bench, same corner (sample 1)
-     - 3, 8
-     - 2, 7
-     - 5, 11
+     - 3, 7
+     - 2, 6
+     - 5, 9
+   * - Trim bench, same corner (samples 1 and 2)
+     - 3, 4 and 5
+     - 2, 3 and 4
+     - 5, 6 and 7
    * - vtune at 10.0 GHz (V), tuning there (GHz/V)
-     - 0.618, -1.01
-     - 0.624, -0.99
-     - 0.522, -0.99
+     - 0.622, -1.02
+     - 0.629, -1.00
+     - 0.526, -0.99
    * - Swing at the trimmed code (mVpp)
-     - 750
-     - 656
-     - 764
+     - 738
+     - 663
+     - 782
    * - Rp (Ohm), loaded Q, noise factor
-     - 311, 11.3, 3.16
+     - 311, 11.3, 3.18
      - 343, 12.5, 3.06
-     - 284, 10.3, 3.08
+     - 284, 10.3, 3.11
    * - Leeson white term (dBc/Hz)
-     - -106.5
-     - -107.0
-     - -105.6
+     - -106.3
+     - -107.1
+     - -105.7
    * - Varactor gate resistors
-     - -112.1
+     - -112.0
      - -113.0
-     - -111.8
+     - -111.7
    * - Gate levels
      - -122.0
      - -124.8
      - -119.2
    * - vtune through 1 kOhm
      - -110.7
-     - -112.0
+     - -111.9
      - -110.2
    * - Tail current
-     - -127.9
-     - -129.5
-     - -127.1
+     - -127.6
+     - -131.2
+     - -127.8
+   * - Buffer bias line (nbias)
+     - -130.1
+     - -126.9
+     - -129.0
    * - Phase noise at 1 MHz, estimate (dBc/Hz)
-     - -104.2
-     - -105.0
-     - -103.4
+     - -104.07
+     - -104.99
+     - -103.51
    * - Core power (mW), figure of merit (dBc/Hz)
-     - 2.10, 181.0
-     - 1.48, 183.3
-     - 2.69, 179.1
+     - 2.08, 180.9
+     - 1.49, 183.3
+     - 2.74, 179.1
    * - Largest frequency error against the transistors (%)
      - 0.13
      - 0.05
-     - 0.24
+     - 0.26
 
 The noise deck runs at the part's band and code with vtune where the model puts 10.0 GHz at the corner's
 supply and temperature. The white term takes Rp and the loaded Q from the tank copy, the noise factor as
@@ -431,9 +435,10 @@ the tank's noise current over that of Rp alone, and the carrier power at the swi
 the trimmed code. The gate term takes each side at half the model's tuning slope there with the noisier
 gate, which bounds the sum over the two groups, the level term the noisier level at the whole slope, the
 vtune term the bench's 1 kOhm drive, and the tail term half the two tails' summed 1 MHz noise against the
-slope of frequency on one tail's current. The worst corner, ff, has 3.4 dB of margin to -100 dBc/Hz, and tt
-meets the -104 stretch goal by 0.2 dB. The model's largest error, 0.24 % at ff in band 0 at vtune 0.2 V,
-is where the varactor's curve bends most within a gate's swing.
+slope of frequency on one tail's current, and the nbias term the buffer bias line's 1 MHz noise against the
+frequency's slope on nbias. The worst corner, ff, has 3.5 dB of margin to -100 dBc/Hz, as does ss at
+1.08 V and 85 C in the crossings run, and tt meets the -104 stretch goal by 0.07 dB. The model's largest
+error, 0.26 % at ff, lies where the varactor's curve bends most within a gate's swing.
 
 The model's estimate at ss, 1.08 V and 85 C, the hottest slow case, comes from ``make crossings``, which
 runs the model bench at the ss_hot crossing of ``benches/crossings.toml``; see crossings.
@@ -465,41 +470,44 @@ from the faults check of the same run (model bench on the patched copy).
      - ss
      - ff
    * - Band, code
-     - 3, 3
-     - 2, 2
-     - 5, 5
+     - 3, 1
+     - 2, 0
+     - 5, 3
    * - Gate resistor term (dBc/Hz)
-     - -102.7
-     - -103.1
      - -102.8
+     - -103.2
+     - -102.6
    * - Leeson white term (dBc/Hz)
-     - -107.2
-     - -107.7
-     - -105.9
+     - -107.0
+     - -107.6
+     - -106.4
    * - Phase noise at 1 MHz (dBc/Hz)
-     - -100.9
+     - -100.8
      - -101.3
      - -100.5
 
-The gate term rises 9 to 10 dB, but the longer resistors also pass less of the tank's swing into their own
-loss, so the loaded Q rises from 10.3 to 11.8 at ff and the trim picks a code five or six lower; the white
-term improves by about 0.5 dB. With 1.5 kOhm the gate term sits 6 to 7 dB under the white term, so ten
-times its noise raises the sum by about 3 dB, less than the 3.4 dB of margin at ff. The sum stays 0.5 dB
-under the limit, and the fault stays in the configuration, listed as a miss in signoff/pending.
+The gate term rises about 9 dB, but the longer resistors also pass less of the tank's swing into their own
+loss, so the loaded Q rises from 10.3 to 11.8 at ff and the trim picks a code six lower; the white term
+improves by about 0.7 dB. With 1.5 kOhm the gate term sits 6 to 7 dB under the white term, so ten
+times its noise raises the sum by about 3 dB, less than the 3.5 dB of margin at ff. The sum stays 0.5 dB
+under the limit, and the fault stays in the configuration, listed as a miss in signoff/pending. In the
+clean-clone run before the base fell to 40 units, the patched part's code fell below the range at tt and
+ss (code positions -1.8 and -3.0), the model bench stopped there, and those rows gave no value.
 
 Device stress
 -------------
 
 The stress bench runs the macro at the highest code, band 0 and both window ends at ff, -40 C and 1.32 V,
-and reports for each kind of device the largest voltage across its gate oxide (gate to source and to drain)
+once from the DC point and once with the start window held open, and reports for each kind of device the largest voltage across its gate oxide (gate to source and to drain)
 and from drain to source. The kit's process specification is on this machine only as a PDF that no tool
 here turns into text, so the limit is the 1.32 V supply maximum. The pair's drain-to-bulk junction rides on
 vdd with the tank, reaches 1.57 V there, and is printed as junction_v and not judged, since a reverse-biased
 junction is no oxide stress.
 
 With every varactor gate at 0 V a gate saw 1.34 V at vtune 1.12 V, code 15. The low group's gates now sit
-near 0.06 V there, and the largest figure is the varactor's 1.24 V (stress bench in the whole sign-off run,
-extracted core). The off bank switch, whose drain used to reach 1.60 V, stays near 1.06 V on vbank.
+near 0.06 V there, and the largest figure is the varactor's 1.25 V, in the start window as after it (stress
+bench in the whole sign-off run, extracted core). The off bank switch, whose drain used to reach 1.60 V,
+stays near 1.06 V on vbank.
 
 Crossings
 ---------
@@ -507,7 +515,9 @@ Crossings
 ``make crossings`` runs each block's shortest bench where the sign-off corners do not reach, from
 ``benches/crossings.toml``: tail, buffer, bandcap (the core extracted, with its bias) and osc (the whole
 macro, band 3, code 8), and the model bench at ss, 1.08 V and 85 C. The table is its run on this revision,
-which took 14.5 CPU-minutes.
+which took 13.9 CPU-minutes. In that run the tail bench's start-window run at 100 ns steps stopped on
+'timestep too small' at the timer's edge at ff, 1.32 V, 85 C with wcs passives; the bench now takes 20 ns
+steps there, and its row below is from that bench run again at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -524,44 +534,44 @@ which took 14.5 CPU-minutes.
      - 226
      - 9.1
      - 0.629, 99
-     - 0.995, 1.006
-     - 9.911, 444
+     - 0.974, 1.009
+     - 9.909, 412
    * - ff, 1.08 V, 85 C
-     - 7.0, 6.0
+     - 7.0, 5.9
      - 103
      - 9.6
      - 0.587, 214
-     - 0.995, 1.007
-     - 10.178, 467
+     - 0.951, 1.014
+     - 10.180, 435
    * - ff, 1.32 V, -40 C
-     - 5.9, 5.7
+     - 5.9, 5.6
      - 85
      - 9.2
      - 0.546, 364
-     - 0.995, 1.007
-     - 10.041, 470
+     - 0.949, 1.014
+     - 10.039, 440
    * - ss, -40 C, res and cap bcs
-     - 8.1, 7.9
-     - 148
+     - 8.1, 7.8
+     - 149
      - 9.6
      - 0.493, 159
-     - 0.995, 1.007
-     - 10.385, 371
+     - 0.954, 1.013
+     - 10.382, 348
    * - ff, 1.32 V, 85 C, res and cap wcs
-     - 4.5, 6.4
+     - 4.4, 6.4
      - 140
      - 8.8
      - 0.666, 257
-     - 0.995, 1.006
-     - 9.692, 553
+     - 0.967, 1.011
+     - 9.693, 514
 
 Every block works at every crossing, and each figure that a sign-off row judges holds that row's limit
 there, the start window's end among them. The buffer's gain spans 0.49 to 0.67 across the crossings
 against the trim's nominal 0.602, which is the largest error the trim carries into the swing.
 
-The model's estimate at ss, 1.08 V and 85 C is -103.51 dBc/Hz, with the model's part trimmed to band 2,
-code 3. Rp is 290 Ohm, the loaded Q 10.6 and the noise factor 2.83 at 649 mVpp, and the model's largest
-frequency error there is 0.125 %.
+The model's estimate at ss, 1.08 V and 85 C is -103.50 dBc/Hz, with the model's part trimmed to band 2,
+code 6. Rp is 290 Ohm, the loaded Q 10.6 and the noise factor 2.83 at 647 mVpp, and the model's largest
+frequency error there is 0.109 %.
 
 .. list-table:: Model bench at ss, 1.08 V, 85 C (crossings run), extracted core
    :header-rows: 1
@@ -569,25 +579,26 @@ frequency error there is 0.125 %.
    * - Term
      - dBc/Hz
    * - Leeson white term
-     - -104.62
+     - -104.60
    * - Varactor gate resistors
-     - -113.78
+     - -113.81
    * - Gate levels
-     - -124.85
+     - -124.88
    * - vtune through 1 kOhm
-     - -112.80
+     - -112.84
    * - Tail current
-     - -129.90
+     - -129.73
    * - nbias
      - -126.84
    * - Phase noise at 1 MHz, estimate
-     - -103.51
+     - -103.50
 
 Trim over mismatch
 ------------------
 
-``make trim-mismatch`` ran the trim bench at 10 fixed-seed samples at each of tt, ss and ff (extracted core),
-on revision 73dca20, before the varactor's gate resistors were moved in the layout (0.5 fF more on each tank
+``make trim-mismatch`` was not run on this revision, whose tail trims every corner about three codes lower
+than before (the trim bench's two samples a corner: tt 4 and 5, ss 3 and 4, ff 6 and 7). It last ran the
+trim bench at 10 fixed-seed samples at each of tt, ss and ff (extracted core), on revision 73dca20, before the varactor's gate resistors were moved in the layout (0.5 fF more on each tank
 node), the tail's settling amplifier and the shorter first readings; it took about 115 minutes on 8 cores that
 it shared with a whole sign-off run and the CI run. Each sample was trimmed once at 27 C and 1.20 V and
 checked at every pair of 1.08, 1.20, 1.32 V and -40, 27, 85 C. No sample was missed by the trim, and every
@@ -1102,8 +1113,8 @@ Supply pushing
    junctions on vdd as the likely cause. Those now sit on vbank, and pushing fell to 105 MHz/V. With the
    two-level varactor it rose again: 266 MHz/V with the levels taken from vbank, 151 MHz/V from the tail's
    diode node through a 4 um / 1 um PMOS diode (pushing bench at tt), and 173 MHz/V with the 1 um / 1 um
-   diode (whole sign-off run). The levels now move 6.5 mV over the supply range, so most of it is likely the
-   varactor itself: at vtune 0.6 V the gates-at-0 V curve was flat, and the new one tunes at 1 GHz/V, so a
+   diode (whole sign-off run); this revision reads 174.5 MHz/V (clean-clone sign-off run). The levels
+   move 6.5 mV over the supply range, so most of it is likely the varactor itself: at vtune 0.6 V the gates-at-0 V curve was flat, and the new one tunes at 1 GHz/V, so a
    swing that follows the supply moves the varactor's capacitance averaged over the swing. The stretch row
    stays missed.
 
@@ -1179,7 +1190,7 @@ Timer leaked at ff and 85 C
    at ss. Twelve fingers at half that current gave 82 to 135 us. The timer now charges an 8 pF MIM cap at
    about 25 nA, and its reset is two stacked 0.3 um / 1 um devices; the node loses 1.4 nA of 28 nA at 0.2 V
    and 0.5 nA at 0.35 V at ff and 85 C, and under 0.05 nA at tt and ss (the same study deck). The window
-   ends at 113 to 182 us over the corners.
+   ends at 113 to 183 us over the corners.
 
 Tails jumped at the filter swap
    At the window's end the timer's inverter output crossed mid-rail over several nanoseconds, the diode's
@@ -1234,6 +1245,7 @@ Trimmed codes near the bottom of the range
    cell (DRC and LVS failed on both), so the switches stay at 60 um. The base is now 40 units, and three
    band units join each tail in bands 6 and 7 through two cut switches in series on band2 and band1, so code
    0 still carries 43 units where the tank's loss is highest: 426 mVpp kept and t90 of 17.7 ns at ss, 85 C
-   and band 7 (startup bench), while the trim bench's ss part without mismatch trims to code 6 in band 2.
-   The model's blocks deck holds the tail copy in bands 0 to 5, and the model bench stops on a part that the
+   and band 7 (startup bench), while the clean-clone sign-off run trimmed the trim bench's samples to codes 4
+   and 5 (tt), 3 and 4 (ss) and 6 and 7 (ff), the model's parts to 7, 6 and 9, and the patched part of the
+   varactor-gate fault to 1, 0 and 3. The model's blocks deck holds the tail copy in bands 0 to 5, and the model bench stops on a part that the
    trim would put in band 6 or 7.

@@ -227,7 +227,7 @@ phase noise was estimated once more by impulse sensitivity. Each case below is f
        that never ends keeps the unfiltered tails.
      - medium
      - The timer charges an 8 pF MIM cap from a 1/2000 copy of the reference, about 25 nA, through a stacked
-       reset that leaks 1.4 nA there. The window ends at 113 to 182 us at the corners, 106 to 115 us over
+       reset that leaks 1.4 nA there. The window ends at 113 to 183 us at the corners, 106 to 115 us over
        three mismatch samples at ff and 226 us at ss and 85 C.
      - start_window_end row (80 to 300 us) at tt, ss and ff; crossings run, including ff at 1.32 V and 85 C
        with wcs passives

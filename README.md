@@ -38,32 +38,41 @@ land on the core's TopMetal2 pins.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a
-clean clone of this revision, from the bench named beside it, with the core extracted from its layout
-(capacitance only) and the tail, buffer and gate bias as schematics. The phase noise and model rows come
-from the model, whose parameters come from block runs of the extracted core at each corner; the phase
-noise is an estimate. The worst value over the corners, supplies, temperatures and samples that the row
-names is given. The datasheet gives the minimum, typical and maximum of each figure.
+clean clone of revision 96ad09a, whose design and benches this revision keeps, from the bench named beside
+it, with the core extracted from its layout (capacitance only) and the tail, buffer and gate bias as
+schematics. The phase noise and model rows come from the model, whose parameters come from block runs of
+the extracted core at each corner; the phase noise is an estimate. The worst value over the corners,
+supplies, temperatures and samples that the row names is given. The datasheet gives the minimum, typical
+and maximum of each figure.
 
 | Row | Bench | Corners | Limit | Worst |
 |---|---|---|---|---|
 | osc_frequency | osc | tt | 9.7 to 10.3 GHz | 10.01 GHz |
-| osc_output | osc | tt, ss, ff | at least 300 mVpp | 367 mVpp (ss) |
-| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 222 MHz (ss) |
-| trimmed_swing | trim | as trim_margin | 560 to 840 mVpp | 645 to 810 mVpp |
-| startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 9.9 ns (85 C, band 7) |
-| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.988 |
-| band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.013 |
-| supply_current | current | tt | at most 12 mA | 4.75 mA |
-| phase_noise | model | tt, ss, ff | at most -100 dBc/Hz | -103.4 dBc/Hz (ff), estimate |
-| model_frequency | model | tt, ss, ff | at most 0.5 % | 0.24 % (ff) |
-| phase_noise_typical (stretch) | model | tt | at most -104 dBc/Hz | -104.2 dBc/Hz, estimate |
-| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 173 MHz/V, missed |
-| idle_current (own) | idle | tt, ss, ff | at most 10 uA | 2.13 uA (ff) |
-| buffer_headroom (own) | buffer | tt, ss, ff | at least 50 mV | 97 mV (ss) |
+| osc_output | osc | tt, ss, ff | at least 300 mVpp | 384 mVpp (ss) |
+| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 216 MHz (ss) |
+| trimmed_swing | trim | as trim_margin, at the vtune that holds 10.0 GHz | 560 to 840 mVpp | 606 to 793 mVpp |
+| startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 17.7 ns (85 C, band 7) |
+| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.955 |
+| band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.017 |
+| supply_current | current | tt | at most 12 mA | 4.91 mA |
+| phase_noise | model | tt, ss, ff | at most -100 dBc/Hz | -103.5 dBc/Hz (ff), estimate |
+| model_frequency | model | tt, ss, ff | at most 0.5 % | 0.26 % (ff) |
+| phase_noise_typical (stretch) | model | tt | at most -104 dBc/Hz | -104.07 dBc/Hz, estimate |
+| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 174.5 MHz/V, missed |
+| idle_current (own) | idle | tt, ss, ff | at most 10 uA | 1.89 uA (ff) |
+| buffer_headroom (own) | buffer | tt, ss, ff, in and after the start window | at least 50 mV | 120 mV (ss) |
 | tail_source_range (own) | tail | tt, ss, ff | at most 12 % | 9.5 % (ff) |
-| tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 6.3 ns (ss) |
-| buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 6.8 ns (ss) |
-| device_stress (own) | stress | ff at -40 C | at most 1.32 V | 1.24 V (varactor) |
+| tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 8.4 ns (ss) |
+| buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 8.2 ns (ss) |
+| device_stress (own) | stress | ff at -40 C, in and after the start window | at most 1.32 V | 1.25 V (varactor) |
+| start_window_end (own) | tail | tt, ss, ff | 80 to 300 us | 113 to 183 us |
+| wait_tail (own) | waits | tt, ss, ff | at most 0.2 % | 0.016 % (ss) |
+| wait_levels (own) | waits | tt, ss, ff | at most 1 mV | 0.22 mV (ss) |
+| amplifier_phase_margin (own) | loop_gain | tt, ss, ff, codes 0 and 15 | at least 45 degrees | 51.4 degrees (ss) |
+
+The startup bench judges t90 and its 400 mVpp floor against the swing that the part keeps after the start
+window, 426 mVpp at the slowest point. The model's estimate at ss, 1.08 V and 85 C, which no sign-off
+corner reaches, is -103.50 dBc/Hz (`make crossings` on this design).
 
 `signoff run signoff/vco_core.toml` judges the drawn core alone: DRC clean, LVS matched, and its tank
 capacitance imbalance at bands 0 and 7 at most 0.099 % against 1 % (ss), with the planted asymmetric Cds
@@ -105,30 +114,34 @@ and prints the phase-noise estimate and the model's frequency error.
 
 ### CPU budget
 
-The clean-clone CI run of revision 5a59190, whose design and benches this revision keeps, took 25 minutes on 8
-cores with an empty HOME: 19 minutes in the benches of `signoff run signoff/portlotrim.toml`, 6 minutes in its
-planted faults, and under a minute for the installs, the build, the tests and the drawn core's own run. The
-processes used 179 CPU-minutes. Two earlier clean-clone runs, before the last change to the model's blocks
-deck, took 28 and 31 minutes on the same machine, so the time moves by minutes from run to run and sits close
-to the 30 minutes that CI aims at. The table sums the wall time of each ngspice run in the macro's benches,
-with up to about twenty runs sharing the 8 cores; every ngspice run uses one thread.
+The clean-clone CI run of revision 96ad09a, with an empty HOME on 8 cores, used 127.5 CPU-minutes (user
+plus system time of `/usr/bin/time -v bash .ci/run`) in 19 minutes of wall time: 15 minutes in the
+benches of `signoff run signoff/portlotrim.toml`, 3.4 minutes in its planted faults, and under a minute
+for the installs, the build, the tests and the drawn core's own run. The budget is 150 CPU-minutes, so that
+the run also fits a 2-core machine within CI's 120 minutes. The table sums the wall time of each ngspice
+run in the macro's benches, from its deck's and log's times, with up to about twenty runs sharing the 8
+cores, so it adds up to more than the CPU time; every ngspice run uses one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 219 readings | 174 | 123 |
-| model | 3 corners, 62 runs | 59 | 213 |
-| startup | 4 | 13 | 227 |
-| bandcap | 30 | 5.5 | 21 |
-| osc | 3 | 5.1 | 109 |
-| tail | 3 | 3.4 | 70 |
-| pushing | 1 | 2.9 | 175 |
-| current | 1 | 2.0 | 118 |
-| stress | 1 | 1.2 | 70 |
-| buffer, idle | 6 | 0.3 | 4 |
+| trim | 6 samples, 159 readings | 89.7 | 59 |
+| model | 3 corners, 66 runs | 33.4 | 70 |
+| model under the varactor-gate fault | 3 corners, 71 runs | 29.5 | 64 |
+| startup | 4 | 15.8 | 251 |
+| waits | 3 | 12.6 | 257 |
+| bandcap, and under the band bank fault | 60 | 9.6 | 27 |
+| osc | 3 | 4.7 | 102 |
+| tail | 3 | 3.7 | 76 |
+| pushing | 1 | 2.8 | 169 |
+| stress | 1 | 2.0 | 123 |
+| current | 1 | 1.9 | 116 |
+| buffer, idle, loop_gain | 12 | 1.4 | 22 |
 
-The trim samples bound the run: each takes about 33 readings of 3 to 4 ns at 0.7 ps steps on two workers,
-and those at ss read their swing again for 7 ns at -40 and 27 C. The model bench starts when the trim
-samples and start-up runs free their places, and its planted fault runs it again at all three corners.
+The trim samples bound the run: each takes about 25 readings of 2.4 to 2.8 ns at 0.65 ps steps in
+trapezoidal integration on two workers, and the slower ss readings run again for 3.5 ns. The model bench
+starts when the trim samples and start-up runs free their places, and its planted fault runs it again at
+all three corners. The previous revision's run, before the trim and model benches' readings were cut, used
+188 CPU-minutes.
 
 ## Pins and use
 
