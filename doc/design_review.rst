@@ -249,7 +249,8 @@ phase noise was estimated once more by impulse sensitivity. Each case below is f
        tail bench's boost figure was read after the boost had faded.
      - low to medium
      - The trim bench checks each grid point's swing at the vtune that puts the trimmed part at 10.0 GHz
-       there. The boost figure is gone; the tail bench reads the window's current halfway through it.
+       there, interpolated from the point's two window-end readings (within 0.7 % of a reading there, tt).
+       The boost figure is gone; the tail bench reads the window's current halfway through it.
      - trimmed_swing row; tail bench's window_pct figure
    * - G8
      - The phase-noise model had no term for nbias, which carried 29 to 41 nV/rtHz at 1 MHz from the PMOS

@@ -38,7 +38,7 @@ land on the core's TopMetal2 pins.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a
-clean clone of revision 96ad09a, whose design and benches this revision keeps, from the bench named beside
+clean clone of revision 3247825, whose design and benches this revision keeps, from the bench named beside
 it, with the core extracted from its layout (capacitance only) and the tail, buffer and gate bias as
 schematics. The phase noise and model rows come from the model, whose parameters come from block runs of
 the extracted core at each corner; the phase noise is an estimate. The worst value over the corners,
@@ -114,9 +114,9 @@ and prints the phase-noise estimate and the model's frequency error.
 
 ### CPU budget
 
-The clean-clone CI run of revision 96ad09a, with an empty HOME on 8 cores, used 127.5 CPU-minutes (user
-plus system time of `/usr/bin/time -v bash .ci/run`) in 19 minutes of wall time: 15 minutes in the
-benches of `signoff run signoff/portlotrim.toml`, 3.4 minutes in its planted faults, and under a minute
+The clean-clone CI run of revision 3247825, with an empty HOME on 8 cores, used 127.7 CPU-minutes (user
+plus system time of `/usr/bin/time -v bash .ci/run`) in 19 minutes of wall time: 15.5 minutes in the
+benches of `signoff run signoff/portlotrim.toml`, 3.3 minutes in its planted faults, and under a minute
 for the installs, the build, the tests and the drawn core's own run. The budget is 150 CPU-minutes, so that
 the run also fits a 2-core machine within CI's 120 minutes. The table sums the wall time of each ngspice
 run in the macro's benches, from its deck's and log's times, with up to about twenty runs sharing the 8
@@ -124,18 +124,18 @@ cores, so it adds up to more than the CPU time; every ngspice run uses one threa
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 159 readings | 89.7 | 59 |
-| model | 3 corners, 66 runs | 33.4 | 70 |
-| model under the varactor-gate fault | 3 corners, 71 runs | 29.5 | 64 |
-| startup | 4 | 15.8 | 251 |
-| waits | 3 | 12.6 | 257 |
-| bandcap, and under the band bank fault | 60 | 9.6 | 27 |
-| osc | 3 | 4.7 | 102 |
-| tail | 3 | 3.7 | 76 |
-| pushing | 1 | 2.8 | 169 |
-| stress | 1 | 2.0 | 123 |
-| current | 1 | 1.9 | 116 |
-| buffer, idle, loop_gain | 12 | 1.4 | 22 |
+| trim | 6 samples, 159 readings | 89.1 | 57 |
+| model | 3 corners, 66 runs | 34.7 | 72 |
+| model under the varactor-gate fault | 3 corners, 71 runs | 29.2 | 64 |
+| startup | 4 | 14.6 | 229 |
+| waits | 3 | 12.3 | 263 |
+| bandcap, and under the band bank fault | 60 | 9.4 | 30 |
+| tail | 3 | 5.9 | 124 |
+| osc | 3 | 4.2 | 91 |
+| pushing | 1 | 3.1 | 185 |
+| current | 1 | 2.1 | 123 |
+| stress | 1 | 2.0 | 122 |
+| buffer, idle, loop_gain | 12 | 1.6 | 26 |
 
 The trim samples bound the run: each takes about 25 readings of 2.4 to 2.8 ns at 0.65 ps steps in
 trapezoidal integration on two workers, and the slower ss readings run again for 3.5 ns. The model bench
