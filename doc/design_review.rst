@@ -155,8 +155,9 @@ that cut.
      - At the lowest code the swing settles at 309 mVpp at ss, 85 C in band 7, under the start-up bench's
        400 mVpp floor.
      - medium to high
-     - Sixteen boost units join each tail for the start window after enable, and the bank switches grew from
-       40 to 60 um.
+     - The bank switches grew from 40 to 60 um. Sixteen boost units first joined each tail for the start
+       window; they hid the swing that the part keeps (G2) and were replaced by a base of 40 units with three
+       more in bands 6 and 7.
      - startup_time row at bands 0 and 7, -40 and 85 C
    * - F5
      - At ff, -40 C, 1.32 V and code 15 the tank swings 1615 mVpp, an off bank switch's drain reaches 1.60 V
