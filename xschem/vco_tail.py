@@ -97,7 +97,7 @@ note(880, 60, "followers on the diode's node and on the line, since at ss and -4
 # still lacks times RDR; the amplifier feeds bias with that difference times its gain until the diode takes
 # all of iref
 rppd("RDR", 1500, 200, "drain", "bias", 1, 38.2)
-note(1480, 120, "20 kOhm: in the window the drain sits up to 23 mV over bias (ss, the amplifier's offset), which takes 1.2 uA off the diode; 40 kOhm settled slower against the drain's own capacitance (8.9 ns at ff)")
+note(1480, 120, "20 kOhm: in the window the drain sits up to 16 mV over bias (ss, the amplifier's offset), which takes 0.8 uA off the diode; 40 kOhm slowed the code-15 settling to 11.6 ns at tt")
 nmos("MAI", 1650, 200, "amplifier_drain", "drain", "amplifier_source", "w=1u l=0.5u ng=1")
 nmos("MAB", 1800, 200, "bias", "bias", "amplifier_source", "w=4u l=0.5u ng=4")
 pmos("MAP", 1650, 100, "amplifier_drain", "amplifier_drain", "vdd", "w=8u l=0.5u ng=4")
@@ -140,10 +140,10 @@ nmos("MWQN2", 3900, 300, "late", "triggerb", "vss", "w=1u l=0.13u ng=1")
 pmos("MWQP2", 3900, 200, "late", "triggerb", "vdd", "w=2u l=0.13u ng=1")
 note(3280, 380, "Schmitt trigger on lateb, long L: lateb crosses mid-rail over microseconds while slow snaps, and a plain inverter there left late half-way, so the swap switches and the amplifier turned over in no set order")
 pmos("MWF", 750, 250, "slow", "lateb", "vdd", "w=0.15u l=1u ng=1")
-note(0, 480, "MWS copies pbias's 50 uA at about 1/2000 into 8 pF of MIM, so the window lasts 130 to 210 us, over seven filter time constants at every corner")
+note(0, 480, "MWS copies pbias's 50 uA at about 1/2000 into 8 pF of MIM, so the window lasts about 110 to 230 us, over seven filter time constants at every corner")
 note(0, 505, "MIM, not a MOS cap, and a stacked reset: at ff and 85 C a single reset leaked 3.8 nA off slow; the stack leaks about 1.4 nA of the 28 nA")
 note(0, 530, "the long-L inverter keeps its crowbar small while slow crosses")
-note(750, 200, "MWF pulls slow up once lateb starts to fall, so the window ends in one sharp edge")
+note(750, 200, "MWF pulls slow up once lateb starts to fall, and the Schmitt trigger on lateb gives late one sharp edge")
 nmos("MS1N", 750, 300, "bias", "lateb_delayed", "line", "w=4u l=0.13u ng=2")
 pmos("MS1P", 900, 300, "line", "late_delayed", "bias", "w=16u l=0.13u ng=8")
 nmos("MS2N", 1050, 300, "filtered", "late", "line", "w=8u l=0.13u ng=4")
@@ -160,8 +160,8 @@ nmos("MWEN1", 3000, 300, "lateb_later", "late_delayed", "vss", "w=0.3u l=1u ng=1
 pmos("MWEP1", 3000, 200, "lateb_later", "late_delayed", "vdd", "w=0.3u l=1u ng=1")
 nmos("MWEN2", 3150, 300, "late_later", "lateb_later", "vss", INV_N)
 pmos("MWEP2", 3150, 200, "late_later", "lateb_later", "vdd", INV_P)
-note(2530, 95, "The amplifier stops a few ns after MS1 has cut the line from the diode, since its turn-off moves the diode's node by tens of mV")
-note(2530, 120, "MS2 closes on late's fast edge and MS1 opens a long-L stage later: with MS1 open first, the switches' charge landed on the line alone and the tails jumped 20 % at the swap (ff, -40 C)")
+note(2530, 95, "The amplifier stops about 0.1 ns after MS1 has cut the line from the diode, since its turn-off moves the diode's node by tens of mV")
+note(2530, 120, "MS2 closes on late's fast edge and MS1 opens a long-L stage, about 0.2 ns, later: with MS1 open first, the switches' charge landed on the line alone and the tails jumped 20 % at the swap (ff, -40 C)")
 note(750, 380, "the line swaps from the diode to the filter cap when late rises; with en low it stays on the diode and so is pulled down")
 
 

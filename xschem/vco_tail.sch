@@ -91,7 +91,7 @@ T {followers on the diode's node and on the line, since at ss and -40 C the line
 C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=RDR w=0.5e-6 l=38.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l51 lab=drain}
 C {lab_pin.sym} 1500 230 0 0 {name=l52 lab=bias}
-T {20 kOhm: in the window the drain sits up to 23 mV over bias (ss, the amplifier's offset), which takes 1.2 uA off the diode; 40 kOhm settled slower against the drain's own capacitance (8.9 ns at ff)} 1480 120 0 0 0.2 0.2 {}
+T {20 kOhm: in the window the drain sits up to 16 mV over bias (ss, the amplifier's offset), which takes 0.8 uA off the diode; 40 kOhm slowed the code-15 settling to 11.6 ns at tt} 1480 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 200 0 0 {name=MAI w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1670 170 0 0 {name=l53 lab=amplifier_drain}
 C {lab_pin.sym} 1630 200 0 0 {name=l54 lab=drain}
@@ -240,10 +240,10 @@ C {lab_pin.sym} 770 220 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 730 250 0 0 {name=l162 lab=lateb}
 C {lab_pin.sym} 770 280 0 0 {name=l163 lab=slow}
 C {lab_pin.sym} 770 250 0 0 {name=l164 lab=vdd}
-T {MWS copies pbias's 50 uA at about 1/2000 into 8 pF of MIM, so the window lasts 130 to 210 us, over seven filter time constants at every corner} 0 480 0 0 0.2 0.2 {}
+T {MWS copies pbias's 50 uA at about 1/2000 into 8 pF of MIM, so the window lasts about 110 to 230 us, over seven filter time constants at every corner} 0 480 0 0 0.2 0.2 {}
 T {MIM, not a MOS cap, and a stacked reset: at ff and 85 C a single reset leaked 3.8 nA off slow; the stack leaks about 1.4 nA of the 28 nA} 0 505 0 0 0.2 0.2 {}
 T {the long-L inverter keeps its crowbar small while slow crosses} 0 530 0 0 0.2 0.2 {}
-T {MWF pulls slow up once lateb starts to fall, so the window ends in one sharp edge} 750 200 0 0 0.2 0.2 {}
+T {MWF pulls slow up once lateb starts to fall, and the Schmitt trigger on lateb gives late one sharp edge} 750 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 300 0 0 {name=MS1N w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 270 0 0 {name=l165 lab=bias}
 C {lab_pin.sym} 730 300 0 0 {name=l166 lab=lateb_delayed}
@@ -314,8 +314,8 @@ C {lab_pin.sym} 3170 170 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 3130 200 0 0 {name=l218 lab=lateb_later}
 C {lab_pin.sym} 3170 230 0 0 {name=l219 lab=late_later}
 C {lab_pin.sym} 3170 200 0 0 {name=l220 lab=vdd}
-T {The amplifier stops a few ns after MS1 has cut the line from the diode, since its turn-off moves the diode's node by tens of mV} 2530 95 0 0 0.2 0.2 {}
-T {MS2 closes on late's fast edge and MS1 opens a long-L stage later: with MS1 open first, the switches' charge landed on the line alone and the tails jumped 20 % at the swap (ff, -40 C)} 2530 120 0 0 0.2 0.2 {}
+T {The amplifier stops about 0.1 ns after MS1 has cut the line from the diode, since its turn-off moves the diode's node by tens of mV} 2530 95 0 0 0.2 0.2 {}
+T {MS2 closes on late's fast edge and MS1 opens a long-L stage, about 0.2 ns, later: with MS1 open first, the switches' charge landed on the line alone and the tails jumped 20 % at the swap (ff, -40 C)} 2530 120 0 0 0.2 0.2 {}
 T {the line swaps from the diode to the filter cap when late rises; with en low it stays on the diode and so is pulled down} 750 380 0 0 0.2 0.2 {}
 T {Every unit's gate stays on the line and a code cuts its source: off gate switches leaked the filtered line 26 mV low at ff and 85 C, and a code step drew charge from the filter cap} 150 695 0 0 0.2 0.2 {}
 T {cut switches 4u a unit, about 3 % of the rppd, and the base has one on en so that every unit sees the same; the band units' two in series are twice as wide} 150 670 0 0 0.2 0.2 {}
