@@ -28,25 +28,29 @@ build/netlist/vco_core.spice: build/netlist/vco_pair.spice build/netlist/vco_var
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/%,$^) > $@
 	cat cells/vco_core.spice >> $@
 
-# Magic reads a stale .mag of a former run in place of the cell it is told to draw, so the folder starts
-# empty; Magic writes rppd without EXTBlock, which the second step adds
-layout: build/layout/vco_core.gds build/netlist/vco_core.spice
+# Magic reads a stale .mag of a former run in place of the cell it is told to draw, so each cell's folder
+# starts empty; Magic writes rppd without EXTBlock, which the second step adds
+DRAWN := vco_core vco_buffer
+layout: $(DRAWN:%=build/layout/%.gds) build/netlist/vco_core.spice
 
-build/layout/vco_core.gds: layout/vco_core.tcl layout/rppd_extblock.py
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl < /dev/null > magic.log 2>&1
-	@test -s build/layout/vco_core_magic.gds || { tail build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/rppd_extblock.py build/layout/vco_core_magic.gds $@
+build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rppd_extblock.py
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/$*/$*_magic.gds || { tail build/layout/$*/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/rppd_extblock.py build/layout/$*/$*_magic.gds $@
 
-layout-png: doc/vco_core.png
+layout-png: doc/vco_core.png doc/vco_buffer.png
 
-doc/vco_core.png: build/layout/vco_core.gds layout/vco_core_png.py
-	klayout -zz -rd gds=$< -rd png=$@ -r layout/vco_core_png.py
+doc/vco_core.png: build/layout/vco_core.gds layout/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=700 -rd height=1700 -r layout/layout_png.py
+
+doc/vco_buffer.png: build/layout/vco_buffer.gds layout/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=1000 -rd height=720 -r layout/layout_png.py
 
 # The datasheet's plots, from the run folders of a whole signoff run of the macro (RUN) and the drawn core.
 RUN ?= build/signoff/portlotrim
-plots: doc/vco_core.png
+plots: doc/vco_core.png doc/vco_buffer.png
 	python3 doc/plots.py $(RUN)
 
 sim: netlist
@@ -61,6 +65,7 @@ clean:
 .PHONY: rules
 rules:
 	$(PYTHON_EXE) layout/rules.py build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/rules.py build/layout/vco_buffer.gds --no-well
 
 # Four runs of two ngspice workers each fill eight cores.
 .PHONY: trim-mismatch

@@ -4,7 +4,8 @@ Design notes
 These notes keep what went wrong while the oscillator was built, with the cause and the fix, and the
 measurements that sized it. Each figure names the run that made it and whether it comes from the schematic
 or from the extracted core. From the second revision on, every bench simulates the core as drawn and
-extracted (capacitance only), with the tail and buffer as schematics.
+extracted (capacitance only), with the tail and buffer as schematics; since the buffer was drawn, it is
+extracted in every bench too.
 
 Tail bias
 ---------
@@ -121,6 +122,73 @@ inductor is 0.435 nH. The table is from
      - 9.798
      - 9.545
      - 9.293
+
+Drawn buffer
+------------
+
+``layout/vco_buffer.tcl`` draws the buffer with the kit's generators in one cell of 73 um by 48 um, with
+the inputs at x = -26 and 26 um on its lower edge. From the bottom up:
+
+- Caps row: the coupling caps, their gate resistors in two series halves outside them, and between them the
+  common-mode bias: its 20 um cap in the middle, the feed rppd on the left and the two diodes and the enable
+  switch on the right.
+- Tails: A B B A, 15 fingers a cell, drains on the strips that mirror the row about its middle, gates on
+  one metal1 bar out to nbias on the right, sources on a tie rail out to vss on the left.
+- Degeneration: two mirrored halves joined in the middle, whose outer ends carry the straps from the
+  pair's source buses to the tails' buses.
+- Pair: dummy A B B A dummy with a tie ring, 8 fingers a cell. The strips stay in metal1; a metal2 band
+  over each cell takes its drains and one its sources, and two metal3 risers a band reach the metal4
+  buses.
+- Loads: each in two 24 um halves, R1 from the upper left to the lower right and R2 mirrored, so that both
+  have their centroid in the middle; the halves cross in the middle, R1 in metal1 and R2 in metal2. The
+  outputs leave the lower row's outer ends, outp on the left and outn on the right, and vdd the upper
+  row's ends, to a metal5 rail.
+
+The caps have their bottom plates on the inputs, so that their substrate capacitance loads the tank
+rather than the gates. The gates reach the pair through TopMetal1 from the top plate's inner side and a
+metal5 column just outside the pair's tie ring.
+
+The first cut read a gain of 0.51 to 0.54 (``signoff run signoff/vco_buffer.toml`` on that cut, ff
+lowest) against 0.595 to 0.615 for the schematic without its wire estimates in the same bench. Its drain
+and source strips rose in metal2 and metal3 over every finger, its gate lines ran 34 um out to the gate
+resistors and down a 30 um metal4 column, its output buses ran side by side to pins on the right edge, and
+each load was two parallel 1 um strips. The extraction gave each drain 17 fF to its source, each gate
+10 fF to vss and 5.5 fF between the outputs. The schematic with those capacitances added, one kind at a
+time, gave these gains at tt (``signoff sim`` of the schematic in the gain bench, 0.615 without them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to the schematic
+     - Gain at tt
+   * - 10 fF from each gate to vss
+     - 0.594
+   * - 17 fF from each drain to its source
+     - 0.605
+   * - 5.5 fF between the outputs
+     - 0.589
+   * - 15 fF between the sources
+     - 0.627
+   * - all four
+     - 0.566
+
+The first cut's extracted devices alone, with every parasitic capacitance taken out, gave 0.595: the loads
+as parallel 1 um strips cost 1.2 % and the pair as 16 single fingers 1.1 %. The second cut has the bands
+and risers in the pair, the crossed 2 um loads, output buses that leave on opposite sides and a short gate
+column: 0.559 to 0.581. The caps turned over, bottom plates on the inputs, gave 0.561 to 0.583. The drawn
+gate still carries 7 fF to vss, mostly from the pair's gate poly and bars and the gate lines, so the
+degeneration went from 27.8 to 24.6 um, which sets the extracted gain at tt back near the schematic's
+0.602 that the trim was built on. With 24.8 um the gain bench read 0.599 (tt), 0.599 (ss) and 0.577 (ff),
+and with 25.8 um 0.593, 0.593 and 0.571.
+
+The gain bench biases the buffer alone with 100 uA into a copy of the tail cell's 4 um / 0.5 um buffer
+diode, which gives it 2.73, 2.58 and 2.90 mA at tt, ss and ff (that bench with its current printed). In
+the macro the tail cell gives it 2.62, 2.23 and 3.00 mA (buffer bench), so at ss the buffer bench reads a
+lower gain than the gain bench.
+
+The planted layout fault moves outp's bus to 0.3 um above outn's and runs both out to the left edge, side
+by side for about 40 um. That adds 7.4 fF between the outputs, and the gain at ff falls to 0.544 (faults
+check of ``signoff run signoff/vco_buffer.toml``).
 
 Varactor gate levels
 --------------------

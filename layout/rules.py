@@ -37,7 +37,8 @@ LAYERS = {
 }
 
 # GatPoly and the block layers may be absent. NWell may not: without it the P+ of every PMOS
-# would count as a substrate tie.
+# would count as a substrate tie. A cell with no PMOS is checked with --no-well, which asks instead that
+# it has no NWell and no gate over P+.
 LATCHUP_LAYERS = ["Activ", "pSD", "Cont", "NWell"]
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -136,9 +137,12 @@ def measure(rule, needed, missing, check):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: rules.py GDS")
-    layout, top = read_layout(sys.argv[1])
+    arguments = sys.argv[1:]
+    no_well = "--no-well" in arguments
+    paths = [argument for argument in arguments if argument != "--no-well"]
+    if len(paths) != 1 or len(arguments) != len(paths) + no_well:
+        sys.exit("usage: rules.py GDS [--no-well]")
+    layout, top = read_layout(paths[0])
     dbu = layout.dbu
     layers = {}
     for name, (number, datatype) in LAYERS.items():
@@ -146,7 +150,17 @@ def main():
         layers[name] = db.Region() if index is None else db.Region(top.shapes(index))
     missing = {name for name, region in layers.items() if region.is_empty()}
 
-    passed = measure("LU.b", LATCHUP_LAYERS, missing, lambda: latchup(layers, dbu))
+    needed = LATCHUP_LAYERS
+    if no_well:
+        if "NWell" not in missing:
+            fail("--no-well was given, but the layout has NWell (31/0)")
+        pmos = layers["Activ"] & layers["pSD"] & layers["GatPoly"]
+        if not pmos.is_empty():
+            center = pmos.bbox().center()
+            fail(f"--no-well was given, but a gate crosses P+ Activ at ({center.x * dbu:.3f}, {center.y * dbu:.3f}) um")
+        needed = [name for name in LATCHUP_LAYERS if name != "NWell"]
+
+    passed = measure("LU.b", needed, missing, lambda: latchup(layers, dbu))
     for rule, metal, wide, run, space in SPACINGS:
         # Lines under IND are not taken as wide, as in the kit's deck
         candidates = layers[metal] - layers["IND"] if metal == "TopMetal2" else layers[metal]

@@ -32,74 +32,7 @@ set tank_x 21
 set spine_w 4
 set pin_y 8
 
-snap internal
-units microns
-drc off
-
-# drawing
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc metal {level} {
-    return "m$level"
-}
-
-# Magic gives a via only its own box of metal, so both metals are painted first, wider by the enclosure
-proc via {level x1 y1 x2 y2} {
-    set enclosure [dict get {1 {0.06 0.06} 2 {0.06 0.06} 3 {0.06 0.06} 4 {0.06 0.06} 5 {0.1 0.32} 6 {0 0}} $level]
-    lassign $enclosure below above
-    rect [metal $level] [expr {$x1 - $below}] [expr {$y1 - $below}] [expr {$x2 + $below}] [expr {$y2 + $below}]
-    rect [metal [expr {$level + 1}]] [expr {$x1 - $above}] [expr {$y1 - $above}] [expr {$x2 + $above}] [expr {$y2 + $above}]
-    rect "via$level" $x1 $y1 $x2 $y2
-}
-
-# vias from metal `from` up to metal `to`, all centred on x y
-proc stack {from to x y} {
-    for {set level $from} {$level < $to} {incr level} {
-        set half [dict get {1 0.35 2 0.35 3 0.35 4 0.35 5 0.31 6 0.95} $level]
-        via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-proc tie {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sg13g2::subconn_draw
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    rect nsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect nsc $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-# a generator device with its origin at x y
-proc device {name generator x y parameters {orient 0}} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$parameters
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    box values $x $y $x $y
-    getcell $def $orient child 0 0 parent $x $y
-    identify $name
-    select clear
-}
-
-proc label_pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc strip_x {x nf pitch k} {
-    return [expr {$x + ($k - $nf / 2.0) * $pitch}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # pair: A (drain tankp, gate tankn, source srcp) and B (drain tankn, gate tankp, source srcn) in one
 # row, dummy A B B A dummy; strips of even index are sources. Metal2 buses across the strips, top
@@ -108,10 +41,7 @@ proc strip_x {x nf pitch k} {
 proc draw_pair {} {
     global pair_finger_w pair_l pair_nf dummy_nf cds_side cs_side tank_x
     load vco_pair
-    set pitch [expr {$pair_l + 0.38}]
-    set gap 0.21
-    set cell_w [expr {$pair_nf * $pitch + 0.3}]
-    set dummy_w [expr {$dummy_nf * $pitch + 0.3}]
+    lassign [pair_row $pair_l $pair_nf $dummy_nf] pitch cell_w b_x a_x dummy_x row_half
     set strip_h [expr {$pair_finger_w / 2.0 - 0.07}]
     set band_gap 0.31
     set band_h [expr {(2 * $strip_h - 3 * $band_gap) / 4.0}]
@@ -124,11 +54,6 @@ proc draw_pair {} {
     set bar_shift 0.095
     set bar_lo [expr {$pair_finger_w / 2.0 + 0.075}]
     set bar_hi [expr {$pair_finger_w / 2.0 + 0.365}]
-
-    set b_x [expr {$gap / 2 + $cell_w / 2}]
-    set a_x [expr {$gap / 2 + $cell_w + $gap + $cell_w / 2}]
-    set dummy_x [expr {$gap / 2 + 2 * $cell_w + 2 * $gap + $dummy_w / 2}]
-    set row_half [expr {$gap / 2 + 2 * $cell_w + 2 * $gap + $dummy_w}]
 
     set common [list w $pair_finger_w l $pair_l nf $pair_nf conn_gates 1 viasrc 0 viadrn 0]
     set cells [list \
@@ -159,23 +84,7 @@ proc draw_pair {} {
         rect m2 $x1 [expr {min($y1, $b1)}] $x2 [expr {max($y2, $b2)}]
     }
 
-    # dummies: every terminal on vss through one sheet of metal1 to the tie ring
-    set tie_in [expr {$bar_hi + 0.55}]
-    set tie_out [expr {$tie_in + 0.3}]
-    set ring_in [expr {$row_half + 0.5}]
-    set ring_out [expr {$ring_in + 0.3}]
-    foreach side {-1 1} name {dummy_left dummy_right} {
-        set x [expr {$side * $dummy_x}]
-        device $name sg13_lv_nmos $x $bar_shift [list w $pair_finger_w l $pair_l nf $dummy_nf conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-        set inner [expr {$x - $side * ($dummy_w / 2 - 0.02)}]
-        set outer [expr {$side * $ring_out}]
-        rect m1 [expr {min($inner, $outer)}] -$strip_h [expr {max($inner, $outer)}] $strip_h
-        rect m1 [expr {$x - $dummy_w / 2 + 0.02}] 0 [expr {$x + $dummy_w / 2 - 0.02}] [expr {$bar_hi - 0.04}]
-    }
-    tie -$ring_out $tie_in $ring_out $tie_out
-    tie -$ring_out -$tie_out $ring_out -$tie_in
-    tie -$ring_out -$tie_out -$ring_in $tie_out
-    tie $ring_in -$tie_out $ring_out $tie_out
+    lassign [dummies_and_ring 0 $dummy_x $pair_finger_w $pair_l $dummy_nf $row_half] tie_in tie_out ring_out
 
     # buses, and their ends: tanks up to the spines, sources down to Cds
     foreach net {tankp srcp srcn tankn} {

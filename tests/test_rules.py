@@ -152,3 +152,31 @@ def test_missing_layer(python, tmp_path, layer, rules):
     unmeasured = [line.split(":")[0] for line in output.splitlines() if f"the layout has no {layer}" in line]
     assert unmeasured == rules
     assert output.splitlines()[-1] == "layout rules: FAIL"
+
+
+def test_no_well(python, tmp_path):
+    path = tmp_path / "no_well.gds"
+    subprocess.run([python, str(CASES), "no_well", str(path)], check=True, timeout=60)
+    run = subprocess.run([python, str(SCRIPT), str(path), "--no-well"], capture_output=True, text=True, timeout=120)
+    lines = run.stdout.splitlines()
+    assert [LINE.match(line).group(1) for line in lines[:-1]] == RULES
+    assert all(LINE.match(line).group(2) == "0" for line in lines[:-1])
+    assert lines[-1] == "layout rules: PASS"
+    assert run.returncode == 0
+
+    code, output = check(python, path)
+    assert code != 0
+    assert "LU.b: not measured, the layout has no NWell" in output
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_well_pmos", "a gate crosses P+ Activ at (43.500, 3.000) um"),
+    ("clean", "the layout has NWell"),
+])
+def test_no_well_refused(python, tmp_path, case, message):
+    path = tmp_path / f"{case}.gds"
+    subprocess.run([python, str(CASES), case, str(path)], check=True, timeout=60)
+    run = subprocess.run([python, str(SCRIPT), str(path), "--no-well"], capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert run.stdout.splitlines()[-1] == "layout rules: FAIL"

@@ -31,10 +31,10 @@ C {lab_pin.sym} 420 -180 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 380 -150 0 0 {name=l10 lab=gn}
 C {lab_pin.sym} 420 -120 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 420 -150 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rsil.sym} 200 -60 0 0 {name=R3 w=1e-6 l=27.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 -60 0 0 {name=R3 w=1e-6 l=24.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -90 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 -30 0 0 {name=l14 lab=sn}
-T {200 ohm degeneration: gain 0.6 at 10 GHz} 240 -80 0 0 0.2 0.2 {}
+T {170 ohm degeneration: 0.60 gain at 10 GHz as drawn and extracted} 240 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M3 l=0.5u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} -20 50 0 0 {name=l16 lab=nbias}
@@ -47,12 +47,12 @@ C {lab_pin.sym} 380 50 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} 420 80 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 420 50 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -300 -150 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -180 0 0 {name=l23 lab=inp}
-C {lab_pin.sym} -300 -120 0 0 {name=l24 lab=gp}
-T {216 fF: 85% coupling, 44 fF seen by the tank} -260 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} -300 -180 0 0 {name=l23 lab=gp}
+C {lab_pin.sym} -300 -120 0 0 {name=l24 lab=inp}
+T {216 fF: 85% coupling, 44 fF seen by the tank; bottom plate on the tank} -260 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=C2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -180 0 0 {name=l25 lab=inn}
-C {lab_pin.sym} 700 -120 0 0 {name=l26 lab=gn}
+C {lab_pin.sym} 700 -180 0 0 {name=l25 lab=gn}
+C {lab_pin.sym} 700 -120 0 0 {name=l26 lab=inn}
 C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=R4 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -30 0 0 {name=l27 lab=gp}
 C {lab_pin.sym} -300 30 0 0 {name=l28 lab=vcm}
@@ -85,21 +85,3 @@ C {lab_pin.sym} 1220 130 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 100 0 0 {name=l56 lab=vss}
 T {3u switch: en low stops the vcm leg} 1240 80 0 0 0.2 0.2 {}
 T {600 fF keeps vcm quiet} 1040 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 250 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -300 220 0 0 {name=l43 lab=inp}
-C {lab_pin.sym} -300 280 0 0 {name=l44 lab=vss}
-T {input wiring} -260 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 250 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -200 220 0 0 {name=l45 lab=inn}
-C {lab_pin.sym} -200 280 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 250 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 220 0 0 {name=l47 lab=outp}
-C {lab_pin.sym} 100 280 0 0 {name=l48 lab=vss}
-T {output wiring} 140 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 250 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 220 0 0 {name=l49 lab=outn}
-C {lab_pin.sym} 200 280 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 250 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 220 0 0 {name=l51 lab=nbias}
-C {lab_pin.sym} 500 280 0 0 {name=l52 lab=vss}
-T {nbias wiring} 540 230 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ from model.amplitude import buffer_mvpp, swing_mvpp  # noqa: E402
 from model.frequency import frequency_ghz  # noqa: E402
 from trim.procedure import BANDS, CODES, NOMINAL_BUFFER_GAIN, TARGET_SWING_MVPP, amplitude_name, frequency_name  # noqa: E402
 
-# The model bench's parameters at tt, 27 C and 1.20 V, on the extracted core
+# The model bench's parameters at tt, 27 C and 1.20 V, on the extracted core of revision 5a59190
 # (signoff sim signoff/portlotrim.toml model --corner tt).
 TANK = Tank(
     process="tt", vdd=1.2, temp=27.0, coil_nh=0.435, coil_ohm=1.82212,

@@ -18,7 +18,7 @@ LAYERS = {
 
 
 class Case:
-    def __init__(self, leave_out=()):
+    def __init__(self, leave_out=(), pmos=True):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("rules_case")
@@ -30,11 +30,12 @@ class Case:
         self.box("Cont", 0.42, 0.42, 0.58, 0.58)
         self.box("Activ", 5, 0, 8, 2)
         self.box("GatPoly", 6.4, -0.5, 6.6, 2.5)
-        self.box("NWell", 40, 0, 50, 10)
-        self.box("Activ", 42, 2, 45, 4)
-        self.box("pSD", 41.8, 1.8, 45.2, 4.2)
-        self.box("Cont", 42.2, 2.2, 42.36, 2.36)
-        self.box("Activ", 47, 2, 48, 3)
+        if pmos:
+            self.box("NWell", 40, 0, 50, 10)
+            self.box("Activ", 42, 2, 45, 4)
+            self.box("pSD", 41.8, 1.8, 45.2, 4.2)
+            self.box("Cont", 42.2, 2.2, 42.36, 2.36)
+            self.box("Activ", 47, 2, 48, 3)
 
         # a narrow line on each metal
         for number in range(1, 6):
@@ -131,10 +132,27 @@ for number in range(2, 6):
     CASES[f"m{number}_wide_both_close"] = lines(f"Metal{number}", 0.4, 0.4, 0.22)
 
 
+def pmos_without_well(case):
+    case.box("Activ", 42, 2, 45, 4)
+    case.box("pSD", 41.8, 1.8, 45.2, 4.2)
+    case.box("GatPoly", 43.4, 1.5, 43.6, 4.5)
+    case.box("Cont", 42.2, 2.2, 42.36, 2.36)
+
+
+# cells with no n-well, for --no-well
+WELL_FREE = {
+    "no_well": lambda case: None,
+    "no_well_pmos": pmos_without_well,
+}
+
+
 def main():
     name, path = sys.argv[1], sys.argv[2]
     if name.startswith("without_"):
         case = Case(leave_out=[name.removeprefix("without_")])
+    elif name in WELL_FREE:
+        case = Case(pmos=False)
+        WELL_FREE[name](case)
     else:
         case = Case()
         CASES[name](case)

@@ -1,4 +1,4 @@
-# Writes doc/vco_core.png, the drawn core as KLayout shows it: klayout -zz -rd gds=GDS -rd png=PNG -r THIS
+# Writes a drawn cell as KLayout shows it: klayout -zz -rd gds=GDS -rd png=PNG -rd width=W -rd height=H -r THIS
 import os
 
 import pya
@@ -13,4 +13,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 700, 1700)
+view.save_image(png, int(width), int(height))
