@@ -139,7 +139,11 @@ def ngspice(path, name, temp):
     log.write_text(done.stdout + done.stderr)
     errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
               if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small|aborted", line, re.I)]
-    if any(re.search(r"transient op failed|operating point could not", line, re.I) for line in errors):
+    # Where gmin and source stepping both fail, ngspice starts from a ramped transient op, from which the tank
+    # may not have started by the run's end; a measure that then fails is the operating point's failure.
+    ramped = re.search(r"source stepping failed", done.stdout + done.stderr, re.I)
+    if any(re.search(r"transient op failed|operating point could not", line, re.I) for line in errors) or (
+            ramped and errors):
         raise OperatingPointError(f"ngspice found no operating point for {name}; see {log}")
     if done.returncode or errors:
         raise BenchError(f"ngspice failed on {name}: {errors[0] if errors else f'exit {done.returncode}'}; see {log}")

@@ -6,9 +6,9 @@ sg13_lv devices only. An NMOS cross-coupled pair with capacitive-divided feedbac
 lumped differential inductor, PMOS varactors on two filtered gate levels and a 3-bit MIM band bank. A
 degenerated NMOS mirror with a 4-bit amplitude code feeds the pair's two tails from the host's 50 uA
 reference, and a CML buffer drives the next stage's input pair. A production trim at 27 C and 1.20 V picks
-the band and amplitude codes from buffer readings. The core (pair, divider, varactors and bank) is drawn;
-the inductor, 0.435 nH with a Q of 15 at 10 GHz, is a model outside it and lands on the core's two
-TopMetal2 pins.
+the band and amplitude codes from buffer readings. The core (pair, divider, varactors and bank) and the
+buffer are drawn; the inductor, 0.435 nH with a Q of 15 at 10 GHz, is a model outside the core and lands on
+its two TopMetal2 pins.
 
 Block diagram
 -------------
@@ -19,7 +19,7 @@ Block diagram
      |    |     |                      |
     +-------------+  nbias, en  +--------------+        +-------------+
     |  vco_tail   |-----------> |  vco_buffer  |--outp->| next stage  |
-    | mirror,trim |             | CML, rsil    |--outn->| (input pair)|
+    | mirror,trim |             | CML (drawn)  |--outn->| (input pair)|
     | filter,start|             +--------------+        +-------------+
     +-------------+               ^ inp inn   | vbank
       srcp  srcn   bias           |           v
@@ -264,7 +264,7 @@ follows the waits of the table above, after enable and after every band, code or
 3. In that band, with vtune at 0.54 V, read the buffer's differential peak-to-peak amplitude at amplitude
    codes 4 and 12, in mVpp, and add them as ``amp_code4_mvpp`` and ``amp_code12_mvpp``.
 4. Run ``python3 -m trim READINGS.json``. It maps each amplitude to a tank swing through the nominal buffer
-   gain of 0.602, fits the affine swing law through the two codes and picks the code nearest 735 mVpp,
+   gain of 0.598, fits the affine swing law through the two codes and picks the code nearest 735 mVpp,
    where the swing's drift over supply and temperature is centred.
 
 .. list-table::
@@ -322,3 +322,8 @@ layout picture by ``make layout-png`` from the core's GDS.
 
    The drawn core, 65 um by 176 um: the pair and its divider caps at the top, the varactor cell below them,
    then the band bank.
+
+.. figure:: vco_buffer.png
+
+   The drawn buffer, 73 um by 48 um: the coupling caps under the inputs with the gate resistors outside
+   them and the common-mode bias between them, then the tails, the degeneration, the pair and the loads.

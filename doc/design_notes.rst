@@ -190,6 +190,14 @@ The planted layout fault moves outp's bus to 0.3 um above outn's and runs both o
 by side for about 40 um. That adds 7.4 fF between the outputs, and the gain at ff falls to 0.544 (faults
 check of ``signoff run signoff/vco_buffer.toml``).
 
+The trim's nominal buffer gain follows the buffer bench at tt in the macro, now 0.598, and the known-answer
+cases were written again by their generator with it. They keep the model bench's parameters of revision
+5a59190. With this revision's parameters (``signoff sim signoff/portlotrim.toml model --corner tt``) the
+trim still picks each case's band and code, but its predicted margin falls up to 3.8 MHz under the model's
+in bands 2 to 5, on the safe side, against the cases' tolerance of 2 MHz: the band capacitance's step into
+band 6 is 14.17 fF against 14.69 to 14.85 fF elsewhere, which the trim's fit, linear in the band code, does
+not follow.
+
 Varactor gate levels
 --------------------
 

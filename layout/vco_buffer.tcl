@@ -1,26 +1,26 @@
 # vco_buffer: degenerated NMOS pair with rsil loads, AC-coupled inputs and the common-mode bias
 
 # input pair: two cells of pair_nf fingers a side, dummy A B B A dummy
-set pair_finger_w 2
+set pair_finger_w 4
 set pair_l 0.13
-set pair_nf 8
-set dummy_nf 2
+set pair_nf 4
+set dummy_nf 1
 
 # tails: two cells of tail_nf fingers a side, A B B A
-set tail_finger_w 2
+set tail_finger_w 6
 set tail_l 0.5
-set tail_nf 15
+set tail_nf 5
 
-# loads and degeneration in two series halves each
-set load_w 2
-set load_l 24
+# loads: two parallel strips each, R1 R2 R2 R1 from the bottom; degeneration in one strip
+set load_w 1
+set load_l 48
 set degeneration_w 1
-set degeneration_l 12.3
+set degeneration_l 27.8
 
-# coupling caps, gate resistors in two series halves, common-mode bias
+# coupling caps, gate resistors, common-mode bias
 set coupling_side 12
 set gate_res_w 0.5
-set gate_res_l 20
+set gate_res_l 40
 set bias_cap_side 20
 set bias_res_l 20
 set bias_finger_w 3
@@ -28,12 +28,12 @@ set bias_finger_w 3
 # floorplan: inputs under the core's spines, rows upwards from the caps
 set input_x 26
 set caps_y 10.6
-set tail_y 23.6
+set tail_y 25.6
 set edge_x 36.5
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# m1 pad over a resistor head at x y; for a strip turned on its side the pad is as tall as the strip
+# metal1 pad over a resistor head; tall for a strip on its side
 proc head {x y {tall 0}} {
     set half [expr {$tall > 0 ? $tall / 2.0 - 0.05 : 0.23}]
     set side [expr {$tall > 0 ? 0.2 : 0.3}]
@@ -56,11 +56,12 @@ proc draw_pair {y} {
     set bar_shift 0.095
     set bar_lo [expr {$pair_finger_w / 2.0 + 0.115}]
     set bar_hi [expr {$pair_finger_w / 2.0 + 0.325}]
+    set edge [expr {$pair_finger_w / 2.0}]
     set buses [dict create \
-        outn [list [expr {$y + 2.0}] [expr {$y + 2.5}]] \
-        outp [list [expr {$y + 4.0}] [expr {$y + 4.5}]] \
-        sp [list [expr {$y - 2.5}] [expr {$y - 2.0}]] \
-        sn [list [expr {$y - 3.5}] [expr {$y - 3.0}]]]
+        outn [list [expr {$y + $edge + 1.0}] [expr {$y + $edge + 1.5}]] \
+        outp [list [expr {$y + $edge + 3.0}] [expr {$y + $edge + 3.5}]] \
+        sp [list [expr {$y - $edge - 1.5}] [expr {$y - $edge - 1.0}]] \
+        sn [list [expr {$y - $edge - 2.5}] [expr {$y - $edge - 2.0}]]]
 
     set common [list w $pair_finger_w l $pair_l nf $pair_nf conn_gates 1 viasrc 0 viadrn 0]
     foreach {name x half} [list a_left [expr {-$a_x}] a b_left [expr {-$b_x}] b b_right $b_x b a_right $a_x a] {
@@ -87,7 +88,7 @@ proc draw_pair {y} {
         }
 
         # two risers a band, between the strips
-        foreach k {2 6} {
+        foreach k {0 2} {
             set rx [expr {[strip_x $x $pair_nf $pitch $k] + $pitch / 2}]
             lassign [dict get $buses $drain] b1 b2
             lassign $drain_band y1 y2
@@ -109,12 +110,11 @@ proc draw_pair {y} {
 
     set ring_in [lindex [dummies_and_ring $y $dummy_x $pair_finger_w $pair_l $dummy_nf $row_half] 3]
 
-    # source buses out to the degeneration's straps, sp left and sn right; drain buses out to the loads'
-    # output ends, outn right and outp left
+    # buses out to the straps and the loads' ends
     set strap_x [dict get $::floor strap_x]
     set cell_end [expr {$a_x + $cell_w / 2}]
-    set load_x [dict get $::floor load_x]
-    foreach net {sp sn outp outn} side {-1 1 -1 1} reach [list $strap_x $strap_x $load_x $load_x] inner [list $cell_end $cell_end [expr {$b_x + $cell_w / 2}] $cell_end] {
+    set loads [list [dict get $::floor load_inner_x] [dict get $::floor load_outer_x]]
+    foreach net {sp sn outp outn} side {-1 1 -1 1} reach [concat $strap_x $strap_x $loads] inner [list $cell_end $cell_end [expr {$b_x + $cell_w / 2}] $cell_end] {
         lassign [dict get $buses $net] y1 y2
         set far [expr {$side * ($reach + 0.4)}]
         rect m4 [expr {min($far, -$side * $inner)}] $y1 [expr {max($far, -$side * $inner)}] $y2
@@ -161,12 +161,13 @@ proc draw_tails {y} {
             }
         }
     }
+    set reach [expr {[dict get $::floor strap_x] + 0.4}]
     foreach net {sp sn} {
         lassign [dict get $bands $net] y1 y2
-        rect m3 -$row_half $y1 $row_half $y2
+        rect m3 -$reach $y1 $reach $y2
     }
 
-    # gate bar out to the nbias pin on the right, tie rail out to the vss pin on the left
+    # nbias pin right, vss pin left
     rect m1 -$row_half $bar_lo [expr {$row_half + 0.4}] $bar_hi
     rect m1 [expr {$row_half + 0.4}] [expr {$bar_lo - 0.17}] $::edge_x [expr {$bar_hi + 0.17}]
     label_pin nbias m1 [expr {$::edge_x - 1}] [expr {$bar_lo - 0.17}] $::edge_x [expr {$bar_hi + 0.17}]
@@ -177,19 +178,15 @@ proc draw_tails {y} {
     dict set ::floor tail_tie [expr {($tie_top + $tie_bottom) / 2}]
 }
 
-# degeneration: two mirrored halves in a row, joined in the middle; their outer ends take the
-# straps that join the pair's source bands to the tails' bands
+# degeneration: one strip across the middle; its ends take the straps that join the pair's source
+# buses to the tails' bands
 proc draw_degeneration {y} {
     global degeneration_w degeneration_l
-    set reach [expr {$degeneration_l / 2.0 + 0.2}]
     set strap_x [dict get $::floor strap_x]
-    set inner [expr {$strap_x - 2 * $reach}]
-    foreach side {-1 1} name {degeneration_left degeneration_right} net {sp sn} {
-        set x [expr {$side * ($strap_x - $reach)}]
-        device $name rsil $x $y [list w $degeneration_w l $degeneration_l bar 0 vias 0 guard 0] 90
-        head [expr {$side * $inner}] $y 1
-        head [expr {$side * $strap_x}] $y 1
+    device degeneration rsil 0 $y [list w $degeneration_w l $degeneration_l bar 0 vias 0 guard 0] 90
+    foreach side {-1 1} net {sp sn} {
         set sx [expr {$side * $strap_x}]
+        head $sx $y $degeneration_w
         rect m1 [expr {$sx - 0.41}] [expr {$y - 0.5}] [expr {$sx + 0.41}] [expr {$y + 0.5}]
         stack 1 4 $sx $y
         lassign [dict get [dict get $::floor buses] $net] band_lo band_hi
@@ -197,60 +194,65 @@ proc draw_degeneration {y} {
         rect m4 [expr {$sx - 0.4}] $tail_lo [expr {$sx + 0.4}] $band_hi
         via 3 [expr {$sx - 0.3}] [expr {$tail_lo + 0.1}] [expr {$sx + 0.3}] [expr {$tail_hi - 0.1}]
     }
-    rect m1 -$inner [expr {$y - 0.2}] $inner [expr {$y + 0.2}]
 }
 
-# loads: each in two halves on their sides, R1 from the upper left to the lower right and R2 mirrored,
-# so that each has its centroid in the middle; the halves join across the middle, R1 in metal1 and R2 in
-# metal2. The upper row's outer ends take vdd, the lower row's the outputs: outp left and outn right.
+# loads: four strips on their sides, R1 in the outer two and R2 in the inner two, so that both have
+# their centroid in the middle. R1 takes vdd at its left ends and outn at its right ends, R2 the mirror,
+# so that the outputs leave at opposite ends. At each end the outer strips join in metal2 outside the
+# inner ones' heads, and the inner ones in metal2 at their heads and metal3 past the outer ones.
 proc draw_loads {y} {
     global load_w load_l
     set reach [expr {$load_l / 2.0 + 0.2}]
-    set inner 0.6
-    set outer [expr {$inner + 2 * $reach}]
-    set pitch [expr {$load_w + 1.2}]
-    set low $y
-    set high [expr {$y + $pitch}]
-    set middle [expr {($low + $high) / 2}]
+    set pitch [expr {$load_w + 0.6}]
+    set outer_x [expr {$reach + 1.4}]
+    set top [expr {$y + 3 * $pitch}]
+    set rail [expr {$top + 1.6}]
     set params [list w $load_w l $load_l bar 0 vias 0 guard 0]
-    foreach side {-1 1} {
-        set x [expr {$side * ($inner + $reach)}]
-        device load_high_$side rsil $x $high $params 90
-        device load_low_$side rsil $x $low $params 90
-        foreach ry [list $low $high] {
-            head [expr {$side * $inner}] $ry $load_w
-            head [expr {$side * $outer}] $ry $load_w
+    foreach index {0 1 2 3} {
+        set ry [expr {$y + $index * $pitch}]
+        device load_$index rsil 0 $ry $params 90
+        foreach side {-1 1} {
+            set hx [expr {$side * $reach}]
+            head $hx $ry $load_w
+            if {$index == 0 || $index == 3} {
+                set ox [expr {$side * $outer_x}]
+                rect m1 [expr {min($hx, $ox)}] [expr {$ry - 0.2}] [expr {max($hx, $ox)}] [expr {$ry + 0.2}]
+                rect m1 [expr {$ox - 0.2}] [expr {$ry - 0.3}] [expr {$ox + 0.2}] [expr {$ry + 0.3}]
+                via1_at $ox $ry
+            } else {
+                via1_at $hx $ry
+            }
         }
     }
 
-    # R1 links the upper left to the lower right in metal1
-    rect m1 -0.8 $middle -0.4 $high
-    rect m1 -0.8 [expr {$middle - 0.15}] 0.8 [expr {$middle + 0.15}]
-    rect m1 0.4 $low 0.8 $middle
-
-    # R2 links the upper right to the lower left in metal2
-    via1_at $inner $high
-    via1_at -$inner $low
-    rect m2 0.4 $middle 0.8 [expr {$high + 0.2}]
-    rect m2 -0.8 [expr {$middle - 0.15}] 0.8 [expr {$middle + 0.15}]
-    rect m2 -0.8 [expr {$low - 0.2}] -0.4 $middle
-
-    # outputs down to their buses; vdd up to a metal5 rail
     set buses [dict get $::floor buses]
-    foreach net {outp outn} side {-1 1} {
-        set x [expr {$side * $outer}]
-        lassign [dict get $buses $net] y1 y2
-        stack 1 4 $x $low
-        rect m4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $low
-        label_pin $net m4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
+    set middle [expr {$y + 1.5 * $pitch}]
+    foreach side {-1 1} inner {outp vdd} outer {vdd outn} {
+        set hx [expr {$side * $reach}]
+        set ox [expr {$side * $outer_x}]
+        rect m2 [expr {$hx - 0.2}] [expr {$y + $pitch - 0.3}] [expr {$hx + 0.2}] [expr {$y + 2 * $pitch + 0.3}]
+        via 2 [expr {$hx - 0.1}] [expr {$middle - 0.1}] [expr {$hx + 0.1}] [expr {$middle + 0.1}]
+        if {$inner eq "outp"} {
+            lassign [dict get $buses outp] y1 y2
+            rect m3 [expr {$hx - 0.2}] $y1 [expr {$hx + 0.2}] [expr {$middle + 0.16}]
+            via 3 [expr {$hx - 0.1}] [expr {$y1 + 0.15}] [expr {$hx + 0.1}] [expr {$y2 - 0.15}]
+            label_pin outp m3 [expr {$hx - 0.2}] $y1 [expr {$hx + 0.2}] $y2
+        } else {
+            rect m3 [expr {$hx - 0.2}] [expr {$middle - 0.16}] [expr {$hx + 0.2}] $rail
+            stack 3 5 $hx $rail
+        }
+        if {$outer eq "outn"} {
+            lassign [dict get $buses outn] y1 y2
+            set band_y [expr {($y1 + $y2) / 2}]
+            rect m2 [expr {$ox - 0.2}] [expr {$band_y - 0.2}] [expr {$ox + 0.2}] [expr {$top + 0.3}]
+            stack 2 4 $ox $band_y
+            label_pin outn m4 [expr {$ox - 0.41}] $y1 [expr {$ox + 0.41}] $y2
+        } else {
+            rect m2 [expr {$ox - 0.2}] [expr {$y - 0.3}] [expr {$ox + 0.2}] $rail
+            stack 2 5 $ox $rail
+        }
     }
-    set rail [expr {$high + $load_w / 2.0 + 1.2}]
-    foreach side {-1 1} {
-        set x [expr {$side * $outer}]
-        stack 1 5 $x $high
-        rect m5 [expr {$x - 0.4}] $high [expr {$x + 0.4}] $rail
-    }
-    rect m5 [expr {-$outer - 0.4}] [expr {$rail - 0.4}] [expr {$outer + 0.4}] [expr {$rail + 0.4}]
+    rect m5 [expr {-$outer_x - 0.41}] [expr {$rail - 0.41}] [expr {$outer_x + 0.41}] [expr {$rail + 0.41}]
     dict set ::floor vdd_rail $rail
 }
 
@@ -261,9 +263,11 @@ proc draw_caps {} {
     global coupling_side gate_res_w gate_res_l bias_cap_side bias_res_l input_x caps_y
     set coupling_half [expr {$coupling_side / 2.0 + 0.6}]
     set bias_half [expr {$bias_cap_side / 2.0 + 0.6}]
-    set res_reach [expr {$gate_res_l / 2.0 + 0.28}]
+    set res_reach [expr {$bias_res_l / 2.0 + 0.28}]
     set low [expr {$caps_y - $res_reach}]
     set high [expr {$caps_y + $res_reach}]
+    set gate_y [expr {$low + $gate_res_l / 2.0 + 0.28}]
+    set gate_high [expr {$gate_y + $gate_res_l / 2.0 + 0.28}]
     set gate_x [dict get $::floor gate_x]
     set res_x [dict get $::floor res_x]
     set line_lo -2.6
@@ -274,8 +278,7 @@ proc draw_caps {} {
         set x [expr {$side * $input_x}]
         device coupling_$input cap_cmim $x $caps_y [list w $coupling_side l $coupling_side]
 
-        # input on the bottom plate: the pin in TopMetal2 down onto a TopMetal1 pad under the cap, and a
-        # metal5 tab up into the plate
+        # input pin down to the bottom plate
         set pad_y [expr {$caps_y - $coupling_half - 3.1}]
         rect m7 [expr {$x - 2}] [expr {$line_lo - 1}] [expr {$x + 2}] [expr {$pad_y + 1.2}]
         rect m6 [expr {$x - 1.4}] [expr {$pad_y - 1.4}] [expr {$x + 1.4}] [expr {$pad_y + 1.4}]
@@ -284,23 +287,23 @@ proc draw_caps {} {
         rect m5 [expr {$x - 0.5}] [expr {$pad_y - 0.41}] [expr {$x + 0.5}] [expr {$caps_y - $coupling_half + 0.5}]
         label_pin $input m7 [expr {$x - 2}] [expr {$line_lo - 1}] [expr {$x + 2}] $line_lo
 
-        # gate resistor halves: the inner one's low end up to the top plate, the outer one's on vcm
+        # gate resistor: low end up to the top plate, high end on a vcm column in metal3
         set inner [expr {$side * $res_x}]
         set outer [expr {$side * ($res_x + 1.2)}]
-        device gate_${gate}_inner rppd $inner $caps_y [list w $gate_res_w l $gate_res_l bar 0 vias 0 guard 0]
-        device gate_${gate}_outer rppd $outer $caps_y [list w $gate_res_w l $gate_res_l bar 0 vias 0 guard 0]
-        rect m1 [expr {min($inner, $outer) - 0.3}] [expr {$high - 0.23}] [expr {max($inner, $outer) + 0.3}] [expr {$high + 0.23}]
+        device gate_$gate rppd $inner $gate_y [list w $gate_res_w l $gate_res_l bar 0 vias 0 guard 0]
         rect m1 [expr {$inner - 0.41}] [expr {$low - 0.41}] [expr {$inner + 0.41}] [expr {$low + 0.41}]
         stack 1 5 $inner $low
         rect m5 [expr {$inner - 0.41}] $low [expr {$inner + 0.41}] $caps_y
         via 5 [expr {$inner - 0.31}] [expr {$caps_y - 0.31}] [expr {$inner + 0.31}] [expr {$caps_y + 0.31}]
         set plate [expr {$x + $side * ($coupling_side / 2.0 - 2)}]
         rect m6 [expr {min($inner, $plate) - 0.82}] [expr {$caps_y - 0.82}] [expr {max($inner, $plate) + 0.82}] [expr {$caps_y + 0.82}]
-        head $outer $low
-        via1_at $outer $low
-        rect m2 [expr {$outer - 0.25}] $line_lo [expr {$outer + 0.25}] [expr {$low + 0.26}]
+        rect m1 [expr {$inner - 0.41}] [expr {$gate_high - 0.41}] [expr {$inner + 0.41}] [expr {$gate_high + 0.41}]
+        stack 1 3 $inner $gate_high
+        rect m3 [expr {min($inner, $outer) - 0.2}] [expr {$gate_high - 0.2}] [expr {max($inner, $outer) + 0.2}] [expr {$gate_high + 0.2}]
+        rect m3 [expr {$outer - 0.2}] $line_y [expr {$outer + 0.2}] [expr {$gate_high + 0.2}]
+        stack 2 3 $outer $line_y
 
-        # gate column: TopMetal1 from the top plate's inner side, metal5 up to the pair's gate line
+        # gate column
         set column [expr {$side * $gate_x}]
         set plate [expr {$x - $side * ($coupling_side / 2.0 - 2)}]
         set tab_y [expr {$caps_y + $coupling_side / 2.0 - 2}]
@@ -311,7 +314,7 @@ proc draw_caps {} {
         stack 2 5 $column $top
     }
 
-    # vcm line along the bottom edge, and the bias cap's top plate down onto it
+    # vcm line and the bias cap
     set reach [expr {$res_x + 1.6}]
     rect m2 -$reach $line_lo $reach $line_hi
     label_pin vcm m2 -$reach $line_lo [expr {1 - $reach}] $line_hi
@@ -326,7 +329,7 @@ proc draw_caps {} {
     rect m1 -0.41 [expr {$tie_y - 0.41}] 0.41 [expr {$tie_y + 0.41}]
     stack 1 5 0 $tie_y
 
-    # feed resistor: vcm at its low end, vdd at its high end up to the loads' rail in metal5
+    # feed resistor up to the vdd rail
     set x -17.0
     device bias_res rppd $x $caps_y [list w 0.5 l $bias_res_l bar 0 vias 0 guard 0]
     head $x $low
@@ -378,7 +381,7 @@ proc draw_bias_stack {x line_lo} {
     rect m2 [expr {$drain - 0.15}] $line_lo [expr {$drain + 0.15}] [expr {$y - 0.4}]
     rect via1 [expr {$drain - 0.1}] [expr {$y - 1.2}] [expr {$drain + 0.1}] [expr {$y - 0.5}]
 
-    # M7: source to a tie under it, joined to the bias cap's bottom plate; gate to the en pin
+    # M7's source tie and the en pin
     set source [dict get $strips m7 source]
     set tie_top [expr {$bottom - 0.75}]
     tie [expr {$source - 0.4}] [expr {$tie_top - 0.3}] [expr {$source + 1.2}] $tie_top
@@ -398,26 +401,27 @@ proc draw_bias_stack {x line_lo} {
 proc draw_buffer {} {
     global tail_y caps_y
     load vco_buffer
-    set degeneration_y [expr {$tail_y + 4.6}]
-    set pair_y [expr {$degeneration_y + 4.4}]
-    dict set ::floor gate_x 12.5
+    set degeneration_y [expr {$tail_y + $::tail_finger_w / 2.0 + 3.5}]
+    set pair_y [expr {$degeneration_y + $::pair_finger_w / 2.0 + 3.3}]
+    dict set ::floor gate_x 14.5
     dict set ::floor res_x 34.0
-    dict set ::floor strap_x 15.0
-    dict set ::floor load_x [expr {0.6 + $::load_l + 0.4}]
+    dict set ::floor strap_x [expr {$::degeneration_l / 2.0 + 0.2}]
+    dict set ::floor load_inner_x [expr {$::load_l / 2.0 + 0.2}]
+    dict set ::floor load_outer_x [expr {$::load_l / 2.0 + 1.6}]
     dict set ::floor ring_link_x -29.0
-    dict set ::floor gate_y_gp [expr {$pair_y - 1.22}]
-    dict set ::floor gate_y_gn [expr {$pair_y + 1.22}]
+    dict set ::floor gate_y_gp [expr {$pair_y - $::pair_finger_w / 2.0 - 0.22}]
+    dict set ::floor gate_y_gn [expr {$pair_y + $::pair_finger_w / 2.0 + 0.22}]
     draw_tails $tail_y
     draw_pair $pair_y
     draw_degeneration $degeneration_y
-    draw_loads [expr {$pair_y + 6.3}]
+    draw_loads [expr {$pair_y + $::pair_finger_w / 2.0 + 5.3}]
     draw_caps
 
-    # the pair's tie ring down to the tails' tie rail, and vdd on the loads' rail
+    # ring link and vdd pin
     set x [dict get $::floor ring_link_x]
     rect m1 [expr {$x - 0.3}] [dict get $::floor tail_tie] [expr {$x + 0.3}] [dict get $::floor ring_link_y]
     set rail [dict get $::floor vdd_rail]
-    set end [expr {-[dict get $::floor load_x] - 0.4}]
+    set end [expr {-[dict get $::floor load_outer_x] - 0.41}]
     label_pin vdd m5 $end [expr {$rail - 0.4}] [expr {$end + 1}] [expr {$rail + 0.4}]
 }
 

@@ -660,12 +660,13 @@ def test_span_just_inside_window(span):
     choose_band(with_span(span, span))
 
 
+# amplitudes whose swing estimates through the nominal gain fall just outside 200 to 1500 mVpp
 @pytest.mark.parametrize(
-    "name, amplitude", [("amp_code4_mvpp", 118.0), ("amp_code12_mvpp", 905.0)]
+    "name, swing", [("amp_code4_mvpp", 196.0), ("amp_code12_mvpp", 1503.3)]
 )
-def test_swing_outside_window(name, amplitude):
+def test_swing_outside_window(name, swing):
     readings = Part().readings()
-    readings[name] = amplitude
+    readings[name] = NOMINAL_BUFFER_GAIN * swing
 
     with pytest.raises(TrimInputError, match="outside 200 to 1500 mVpp") as error:
         trim(readings)
@@ -674,8 +675,8 @@ def test_swing_outside_window(name, amplitude):
 
 def test_swing_window_after_buffer_gain():
     readings = Part().readings()
-    readings["amp_code4_mvpp"] = 122.0
-    readings["amp_code12_mvpp"] = 895.0
+    readings["amp_code4_mvpp"] = NOMINAL_BUFFER_GAIN * 202.7
+    readings["amp_code12_mvpp"] = NOMINAL_BUFFER_GAIN * 1486.7
     trim(readings)
 
     readings["amp_code4_mvpp"] = 118.0

@@ -167,3 +167,35 @@ def test_reading_without_an_operating_point_twice_fails(monkeypatch):
     monkeypatch.setattr(transient, "simulate_once", simulate_once)
     with pytest.raises(transient.OperatingPointError):
         transient.simulate(Reading("end", "frequency+tank", 1.32, -40, 5, 5, 0.2), TRIM_TIMING)
+
+
+RAMPED = """Warning: Dynamic gmin stepping failed
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+"""
+
+
+@pytest.mark.parametrize("tail, error", [
+    ("Error: measure  last  when(WHEN) : out of interval\n", "OperatingPointError"),
+    ("", None),
+])
+def test_measure_after_a_ramped_operating_point_is_an_operating_point_failure(monkeypatch, tmp_path, tail, error):
+    import subprocess
+
+    import benches.transient as transient
+
+    def run(command, cwd, capture_output, text):
+        return subprocess.CompletedProcess(command, 0, RAMPED + tail, "")
+
+    monkeypatch.setattr(transient.subprocess, "run", run)
+    deck = tmp_path / "run.sp"
+    deck.write_text("")
+    if error is None:
+        transient.ngspice(deck, "reading end", -40)
+    else:
+        with pytest.raises(getattr(transient, error), match="no operating point"):
+            transient.ngspice(deck, "reading end", -40)

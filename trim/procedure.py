@@ -15,7 +15,7 @@ SWING_WINDOW_MVPP = (200.0, 1500.0)
 VTUNE_TOLERANCE_V = 0.005
 
 # buffer gain from the buffer bench at tt and 27 C, extracted
-NOMINAL_BUFFER_GAIN = 0.598
+NOMINAL_BUFFER_GAIN = 0.610
 
 # Aim above 700 mVpp: after a trim at 27 C and 1.20 V the swing falls about 20 % at 1.08 V and 85 C and rises
 # about 7 % at 1.32 V and -40 C (trim bench, tt), so 735 mVpp centres that spread in 560 to 840 mVpp.

@@ -20,28 +20,28 @@ T {170 ohm load, w=2u for 0.75 mA/um} 40 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=R2 w=2e-6 l=48e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 400 -270 0 0 {name=l4 lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=gp}
 C {lab_pin.sym} 20 -120 0 0 {name=l7 lab=sp}
 C {lab_pin.sym} 20 -150 0 0 {name=l8 lab=vss}
-T {32u: gm for gain 0.6, low Vgs leaves the tail 0.14 V at ss} 60 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {32u: gm for gain 0.6, low Vgs leaves the tail 0.14 V at ss; 4u fingers, 8 devices as drawn} 60 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 380 -150 0 0 {name=l10 lab=gn}
 C {lab_pin.sym} 420 -120 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 420 -150 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rsil.sym} 200 -60 0 0 {name=R3 w=1e-6 l=24.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 -60 0 0 {name=R3 w=1e-6 l=27.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -90 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 -30 0 0 {name=l14 lab=sn}
-T {170 ohm degeneration: 0.60 gain at 10 GHz as drawn and extracted} 240 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M3 l=0.5u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {200 ohm degeneration: gain 0.6 at 10 GHz} 240 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M3 l=0.5u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} -20 50 0 0 {name=l16 lab=nbias}
 C {lab_pin.sym} 20 80 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 50 0 0 {name=l18 lab=vss}
-T {60u L=0.5u: 25 uA/um as the nbias diode; 1.3 mA at 0.23 V Vds} 60 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=M4 l=0.5u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {60u L=0.5u in 6u fingers: 1.5 mA at tt; 2u fingers as the nbias diode's gave 1.3 mA and 30 devices as drawn} 60 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=M4 l=0.5u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 20 0 0 {name=l19 lab=sn}
 C {lab_pin.sym} 380 50 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} 420 80 0 0 {name=l21 lab=vss}

@@ -12,16 +12,16 @@ mirror's diode directly, with a settling amplifier, while the filter cap charges
 drives the next stage. Band, amplitude and enable are static pins. A production trim at 27 C picks the band and
 amplitude codes from buffer readings.
 
-The core (pair, divider, varactors and bank) is drawn in Magic, and every bench simulates it extracted.
-The inductor, 0.435 nH with a Q of 15 at 10 GHz, is a model outside the drawn core, and its two terminals
-land on the core's TopMetal2 pins.
+The core (pair, divider, varactors and bank) and the buffer are drawn in Magic, and every bench simulates
+them extracted. The inductor, 0.435 nH with a Q of 15 at 10 GHz, is a model outside the drawn core, and its
+two terminals land on the core's TopMetal2 pins.
 
 ```
  iref  en  amp[3:0]              vdd (inductor centre tap)
   |    |     |                      |
  +-------------+  nbias, en  +--------------+        +-------------+
  |  vco_tail   |-----------> |  vco_buffer  |--outp->| next stage  |
- | mirror,trim |             | CML, rsil    |--outn->| (input pair)|
+ | mirror,trim |             | CML (drawn)  |--outn->| (input pair)|
  | filter,start|             +--------------+        +-------------+
  +-------------+               ^ inp inn   | vbank
    srcp  srcn                  |           v
@@ -88,26 +88,28 @@ open, with its reason, stands in `signoff/pending`, which CI prints.
 
 ```
 make test                                 # netlists from the xschem leaf cells, then pytest
-make layout                               # the drawn core's GDS and its schematic netlist, in build/
+make layout                               # the drawn core's and buffer's GDS and the core's netlist, in build/
 make rules                                # the project's own LU.b and wide-line spacing measurement
 signoff run signoff/vco_core.toml         # the drawn core: DRC, LVS, extraction and its capacitance balance
+signoff run signoff/vco_buffer.toml       # the drawn buffer: DRC, LVS, extraction and its gain
 signoff run signoff/portlotrim.toml       # every bench at every corner, judged against the limits
 ```
 
-`bash .ci/run` runs all that CI runs. `make sim` runs the osc bench at the typical corner alone,
-`make layout-png` redraws `doc/vco_core.png` from the GDS, `make plots` redraws the datasheet's plots from
-the run folders of a whole `signoff run signoff/portlotrim.toml`, `make crossings` runs each block's
-shortest bench at the crossings of the ranges, and `make trim-mismatch` runs the trim bench at 10 samples a
-corner; the last two run outside CI and their results are in the design notes. The tools are the IHP SG13G2
-kit under `PDK_ROOT`, xschem, Magic, KLayout with its Python module (`PYTHON_EXE`, by default
-/opt/eda/bin/python), ngspice, Python 3 with pytest, numpy and scipy (and matplotlib for the plots), and
-`signoff`, the project's sign-off command. Only a SIGNOFF PASS verdict is signed off.
+`bash .ci/run` runs all that CI runs. `make sim` runs the osc bench at the typical corner alone, `make
+layout-png` redraws `doc/vco_core.png` and `doc/vco_buffer.png` from the GDS, `make plots` redraws the
+datasheet's plots from the run folders of a whole `signoff run signoff/portlotrim.toml`, `make crossings`
+runs each block's shortest bench at the crossings of the ranges, and `make trim-mismatch` runs the trim
+bench at 10 samples a corner; the last two run outside CI and their results are in the design notes. The
+tools are the IHP SG13G2 kit under `PDK_ROOT`, xschem, Magic, KLayout with its Python module (`PYTHON_EXE`,
+by default /opt/eda/bin/python), ngspice, Python 3 with pytest, numpy and scipy (and matplotlib for the
+plots), and `signoff`, the project's sign-off command. Only a SIGNOFF PASS verdict is signed off.
 
 Leaf cells are xschem schematics in `xschem/`. `vco_bank.sch` and `vco_tail.sch` are written by the
 scripts beside them, because their units are many repeated instances; the other leaves' schematics are
 their own sources. The levels above are SPICE in `cells/`, the inductor model is in `models/`, and the
-benches are ngspice decks in `benches/`. The core's layout is drawn by `layout/vco_core.tcl` with the kit's
-device generators. The trim bench is a Python command (`benches/trim_bench.py`) that simulates the
+benches are ngspice decks in `benches/`. The core and the buffer are drawn by `layout/vco_core.tcl` and
+`layout/vco_buffer.tcl` with the kit's device generators; both source the painting helpers in
+`layout/paint.tcl`. The trim bench is a Python command (`benches/trim_bench.py`) that simulates the
 tester's readings and runs the trim procedure in `trim/`. The model bench (`benches/model_bench.py`) runs
 the block decks, the noise deck and the transients that fill the model in `model/`, trims the model's part
 and prints the phase-noise estimate and the model's frequency error.
