@@ -31,6 +31,7 @@ class Timing:
     method: str | None = None
     kick_mv: float = 20
     retry: "Timing | None" = None
+    pulse: bool = False
 
 
 MODEL_TIMING = Timing(MAX_STEP_PS, STOP_NS, WINDOW_NS, WINDOW_NS, PERIODS)
@@ -47,9 +48,17 @@ TRIM_TIMING = Timing(
     "trap",
     10,
     # Under the 10 mV kick the operating point failed at 1.32 V, -40 C and vtune 0.2 V in two of four samples at
-    # tt and ff, where the 20 mV kick's converged; such a reading runs again with 20 mV, past the swing's bump.
-    Timing(0.65, dict.fromkeys(("frequency", "tank", "out", "frequency+tank"), (3.5, 6)), 0.8, 0.5, 6, "trap", 20),
+    # tt and ff, and with the buffer drawn at 1.08 V, -40 C and vtune 0.88 V at tt, where a 20 mV kick's failed
+    # too. Such a reading runs again from the DC point without a kick, which ngspice finds there, with a
+    # current pulse that puts 60 mV across the tank; after a 20 mV pulse one such reading at ss moved 0.35 %
+    # from 5.5 to 6 ns.
+    Timing(0.65, dict.fromkeys(("frequency", "tank", "out", "frequency+tank"), (3.5, 6, 9)), 0.8, 0.5, 6, "trap",
+           60, pulse=True),
 )
+
+# differential tank capacitance that a kick's pulse charges, and the pulse's 0.5 ps edges and 1 ps top
+TANK_FF = 580
+PULSE_PS = 1.5
 
 
 class BenchError(Exception):
@@ -71,6 +80,14 @@ class Reading:
     vtune: float
 
 
+def kick(timing):
+    """The tank's differential kick: held apart at the DC point, or a current pulse from the symmetric one."""
+    if timing.pulse:
+        milliamps = TANK_FF * timing.kick_mv / PULSE_PS * 1e-3
+        return f"ikick xdut.tankn xdut.tankp pulse(0 {milliamps:g}m 0 0.5p 0.5p 1p 1)"
+    return f".ic v(xdut.tankp)={{vdd+{timing.kick_mv / 2000:g}}} v(xdut.tankn)={{vdd-{timing.kick_mv / 2000:g}}}"
+
+
 def deck(reading, stop_ns, timing=MODEL_TIMING):
     """One transient from the DC point with a differential kick on the tank."""
     stop = stop_ns * 1e-9
@@ -85,10 +102,13 @@ def deck(reading, stop_ns, timing=MODEL_TIMING):
         f".temp {reading.temp:g}",
         *([f".options method={timing.method}"] if timing.method else []),
         f".param band={reading.band} amp={reading.amp} vtune_level={reading.vtune:g}",
-        f".ic v(xdut.tankp)={{vdd+{timing.kick_mv / 2000:g}}} v(xdut.tankn)={{vdd-{timing.kick_mv / 2000:g}}}",
+        kick(timing),
         ".control",
         "set num_threads=1",
         "save vdd outp outn xdut.tankp xdut.tankn",
+        # A reading that can run again skips ngspice's 10 us ramp to an operating point, which ran for more than
+        # 15 minutes in one reading; such a reading then runs again.
+        *(["optran 1 1 1 1p 2p 0"] if timing.retry else []),
         f"tran 1p {stop:g} 0 {timing.step_ps:g}p",
         "let out = v(outp) - v(outn)",
         "let tank = v(xdut.tankp) - v(xdut.tankn)",
@@ -132,7 +152,7 @@ def deck(reading, stop_ns, timing=MODEL_TIMING):
     return "\n".join(lines)
 
 
-def ngspice(path, name, temp):
+def ngspice(path, name, temp, ramp_fails=False):
     """One batch run of a deck in its own folder: its log, and a failure for any error or another temperature."""
     done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     log = path.with_suffix(".log")
@@ -140,10 +160,11 @@ def ngspice(path, name, temp):
     errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
               if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small|aborted", line, re.I)]
     # Where gmin and source stepping both fail, ngspice starts from a ramped transient op, from which the tank
-    # may not have started by the run's end; a measure that then fails is the operating point's failure.
+    # may not have started by the run's end; a measure that then fails is the operating point's failure, and
+    # so is any run whose ramp was cut short (ramp_fails).
     ramped = re.search(r"source stepping failed", done.stdout + done.stderr, re.I)
     if any(re.search(r"transient op failed|operating point could not", line, re.I) for line in errors) or (
-            ramped and errors):
+            ramped and (errors or ramp_fails)):
         raise OperatingPointError(f"ngspice found no operating point for {name}; see {log}")
     if done.returncode or errors:
         raise BenchError(f"ngspice failed on {name}: {errors[0] if errors else f'exit {done.returncode}'}; see {log}")
@@ -156,9 +177,9 @@ def ngspice(path, name, temp):
 def simulate_once(reading, stop_ns, timing=MODEL_TIMING):
     folder = Path(os.environ["SIGNOFF_DIR"]) / reading.name
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"run_{stop_ns}ns{'' if timing.kick_mv == 20 else f'_{timing.kick_mv:g}mV'}.sp"
+    path = folder / f"run_{stop_ns}ns{'' if timing.kick_mv == 20 else f'_{timing.kick_mv:g}mV'}{'_pulse' if timing.pulse else ''}.sp"
     path.write_text(deck(reading, stop_ns, timing))
-    text, log, temp_c = ngspice(path, f"reading {reading.name}", reading.temp)
+    text, log, temp_c = ngspice(path, f"reading {reading.name}", reading.temp, ramp_fails=timing.retry is not None)
 
     values = {match[1]: float(match[2]) for match in re.finditer(r"^value (\w+) = (\S+)$", text, re.M)}
     wanted = ["supply_v", "frequency_ghz", "early_ghz", "late_ghz", "out_pp_mv", "tank_pp_mv"]
@@ -169,6 +190,7 @@ def simulate_once(reading, stop_ns, timing=MODEL_TIMING):
         raise BenchError(f"reading {reading.name} ran at {values['supply_v']:g} V, not {reading.vdd:g} V; see {log}")
     values["temp_c"] = temp_c
     values["kick_mv"] = timing.kick_mv
+    values["kick"] = f"{timing.kick_mv:g} mV {'pulse' if timing.pulse else 'kick'}"
     return values
 
 
@@ -216,6 +238,5 @@ def simulate_all(readings, workers, timing=MODEL_TIMING):
                 future.cancel()
             raise
     for reading, stop_ns, values in results:
-        print(f"run {reading.name}: {values['temp_c']:g} C, {values['supply_v']:g} V, {stop_ns} ns, "
-              f"{values['kick_mv']:g} mV kick")
+        print(f"run {reading.name}: {values['temp_c']:g} C, {values['supply_v']:g} V, {stop_ns} ns, {values['kick']}")
     return {reading.name: values for reading, _, values in results}

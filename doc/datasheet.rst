@@ -325,5 +325,5 @@ layout picture by ``make layout-png`` from the core's GDS.
 
 .. figure:: vco_buffer.png
 
-   The drawn buffer, 73 um by 48 um: the coupling caps under the inputs with the gate resistors outside
+   The drawn buffer, 73 um by 55 um: the coupling caps under the inputs with the gate resistors outside
    them and the common-mode bias between them, then the tails, the degeneration, the pair and the loads.

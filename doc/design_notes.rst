@@ -126,35 +126,36 @@ inductor is 0.435 nH. The table is from
 Drawn buffer
 ------------
 
-``layout/vco_buffer.tcl`` draws the buffer with the kit's generators in one cell of 73 um by 48 um, with
+``layout/vco_buffer.tcl`` draws the buffer with the kit's generators in one cell of 73 um by 55 um, with
 the inputs at x = -26 and 26 um on its lower edge. From the bottom up:
 
-- Caps row: the coupling caps, their gate resistors in two series halves outside them, and between them the
-  common-mode bias: its 20 um cap in the middle, the feed rppd on the left and the two diodes and the enable
-  switch on the right.
-- Tails: A B B A, 15 fingers a cell, drains on the strips that mirror the row about its middle, gates on
-  one metal1 bar out to nbias on the right, sources on a tie rail out to vss on the left.
-- Degeneration: two mirrored halves joined in the middle, whose outer ends carry the straps from the
-  pair's source buses to the tails' buses.
-- Pair: dummy A B B A dummy with a tie ring, 8 fingers a cell. The strips stay in metal1; a metal2 band
-  over each cell takes its drains and one its sources, and two metal3 risers a band reach the metal4
+- Caps row: the coupling caps, their gate resistors outside them, and between them the common-mode bias:
+  its 20 um cap in the middle, the feed rppd on the left and the two diodes and the enable switch on the
+  right.
+- Tails: A B B A, 5 fingers of 6 um a cell, drains on the strips that mirror the row about its middle,
+  gates on one metal1 bar out to nbias on the right, sources on a tie rail out to vss on the left.
+- Degeneration: one strip across the middle, whose ends carry the straps from the pair's source buses to
+  the tails' buses.
+- Pair: dummy A B B A dummy with a tie ring, 4 fingers of 4 um a cell. The strips stay in metal1; a metal2
+  band over each cell takes its drains and one its sources, and two metal3 risers a band reach the metal4
   buses.
-- Loads: each in two 24 um halves, R1 from the upper left to the lower right and R2 mirrored, so that both
-  have their centroid in the middle; the halves cross in the middle, R1 in metal1 and R2 in metal2. The
-  outputs leave the lower row's outer ends, outp on the left and outn on the right, and vdd the upper
-  row's ends, to a metal5 rail.
+- Loads: each two parallel 1 um strips on their sides, R1 the outer two and R2 the inner two, so that
+  both have their centroid in the middle. R1 takes vdd at its left ends and outn at its right ends, R2
+  the mirror, so that the outputs leave at opposite ends; vdd reaches a metal5 rail above.
 
 The caps have their bottom plates on the inputs, so that their substrate capacitance loads the tank
 rather than the gates. The gates reach the pair through TopMetal1 from the top plate's inner side and a
-metal5 column just outside the pair's tie ring.
+metal5 column just outside the degeneration's ends. No node lies between two resistors alone, and the
+buffer as drawn has 41 transistors.
 
 The first cut read a gain of 0.51 to 0.54 (``signoff run signoff/vco_buffer.toml`` on that cut, ff
 lowest) against 0.595 to 0.615 for the schematic without its wire estimates in the same bench. Its drain
 and source strips rose in metal2 and metal3 over every finger, its gate lines ran 34 um out to the gate
 resistors and down a 30 um metal4 column, its output buses ran side by side to pins on the right edge, and
-each load was two parallel 1 um strips. The extraction gave each drain 17 fF to its source, each gate
-10 fF to vss and 5.5 fF between the outputs. The schematic with those capacitances added, one kind at a
-time, gave these gains at tt (``signoff sim`` of the schematic in the gain bench, 0.615 without them):
+each load was two parallel 1 um strips with both outputs at the right end. The extraction gave each drain
+17 fF to its source, each gate 10 fF to vss and 5.5 fF between the outputs. The schematic with those
+capacitances added, one kind at a time, gave these gains at tt (``signoff sim`` of the schematic in the
+gain bench, 0.615 without them):
 
 .. list-table::
    :header-rows: 1
@@ -173,24 +174,49 @@ time, gave these gains at tt (``signoff sim`` of the schematic in the gain bench
      - 0.566
 
 The first cut's extracted devices alone, with every parasitic capacitance taken out, gave 0.595: the loads
-as parallel 1 um strips cost 1.2 % and the pair as 16 single fingers 1.1 %. The second cut has the bands
-and risers in the pair, the crossed 2 um loads, output buses that leave on opposite sides and a short gate
-column: 0.559 to 0.581. The caps turned over, bottom plates on the inputs, gave 0.561 to 0.583. The drawn
-gate still carries 7 fF to vss, mostly from the pair's gate poly and bars and the gate lines, so the
-degeneration went from 27.8 to 24.6 um, which sets the extracted gain at tt back near the schematic's
-0.602 that the trim was built on. With 24.8 um the gain bench read 0.599 (tt), 0.599 (ss) and 0.577 (ff),
-and with 25.8 um 0.593, 0.593 and 0.571.
+as parallel 1 um strips cost 1.2 % and the pair as 16 single fingers 1.1 %. The second cut had the bands
+and risers, output buses that leave on opposite sides, a short gate column and the caps turned over, and
+drew the loads, the degeneration and the gate resistors each in two series halves, the loads 2 um wide and
+crossed: 0.561 to 0.583. With the degeneration at 24.6 um it read 0.578 to 0.600.
+
+That cut failed in the clean-clone CI run of 15b809c. It used 182 CPU-minutes against the budget of 150,
+and the trim bench's ss sample 1 gave no value. Two things in the extracted netlist caused both:
+
+- The nodes between series halves had only resistors on them, and the DC matrix was singular at the first
+  step (ngspice names the load halves' joint). The osc deck's operating point took 5.4 s against 0.3 s with
+  the schematic buffer, and in that trim reading, at ss, 1.32 V and -40 C, gmin and source stepping both
+  failed. ngspice then started from a ramped transient operating point, the tank had not started by
+  2.8 ns, and the measure failed.
+- With 2 um fingers the buffer as drawn had 99 transistors against 7 in the schematic, and each transient
+  iteration took 29 % longer (osc deck at tt: 93 s against 63 s).
+
+The buffer now has the finger widths and one-piece resistors above, and its osc deck at tt takes 70 s.
+
+The clean-clone CI run of 231d1be, on this buffer, failed on one trim reading: at tt sample 2, 1.08 V,
+-40 C, band 3, code 5 and vtune 0.88 V, ngspice found no DC point with the tank held 10 mV or 20 mV
+apart, and its transient ramp to an operating point ran until the bench's 30 minutes were up; the run used
+172 CPU-minutes with that reading. Without the held kick the DC point converges at once there, and so
+does the same reading with the buffer as a schematic. The trim bench's first run of a reading now skips
+ngspice's 10 us ramp, and any such run whose DC point was not found counts as the operating point's
+failure. Such a reading runs again from the symmetric DC point with a current pulse across the tank. With
+a pulse that put 20 mV across the tank's 580 fF, that reading settled by 6 ns, but one at ss sample 1,
+1.32 V and -40 C still moved 0.35 % from 5.5 to 6 ns (``signoff sim signoff/portlotrim.toml trim --corner
+tt,ss``), so the pulse now puts 60 mV across the tank and the retry may run to 9 ns. A first version
+counted only a failed measure as the operating point's failure; at ff sample 2, 1.20 V and -40 C a reading
+from the cut ramp measured but moved 4 % across its window at 6 ns.
+The tails' 6 um fingers carry 3.0 mA at tt in the macro where the 2 um ones, like the nbias diode's,
+carried 2.6 mA (buffer bench). With 4 um pair fingers and less wiring the gain came back up, so the
+degeneration stays at 27.8 um: the gain bench reads 0.578 (ff) to 0.628 (ss) against 0.56 to 0.65, and
+with 28 and 29 um it read 0.610 and 0.605 at tt.
 
 The gain bench biases the buffer alone with 100 uA into a copy of the tail cell's 4 um / 0.5 um buffer
-diode, which gives it 2.73, 2.58 and 2.90 mA at tt, ss and ff (that bench with its current printed). In
-the macro the tail cell gives it 2.62, 2.23 and 3.00 mA (buffer bench), so at ss the buffer bench reads a
-lower gain than the gain bench.
+diode; the macro's buffer bench takes the bias from the tail cell itself, so the two differ at ss.
 
 The planted layout fault moves outp's bus to 0.3 um above outn's and runs both out to the left edge, side
-by side for about 40 um. That adds 7.4 fF between the outputs, and the gain at ff falls to 0.544 (faults
-check of ``signoff run signoff/vco_buffer.toml``).
+by side for about 40 um; the gain at ff falls to 0.546 (faults check of ``signoff run
+signoff/vco_buffer.toml``).
 
-The trim's nominal buffer gain follows the buffer bench at tt in the macro, now 0.598, and the known-answer
+The trim's nominal buffer gain follows the buffer bench at tt in the macro, now 0.610, and the known-answer
 cases were written again by their generator with it. They keep the model bench's parameters of revision
 5a59190. With this revision's parameters (``signoff sim signoff/portlotrim.toml model --corner tt``) the
 trim still picks each case's band and code, but its predicted margin falls up to 3.8 MHz under the model's

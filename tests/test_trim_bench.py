@@ -154,8 +154,8 @@ def test_reading_without_an_operating_point_runs_again_with_the_larger_kick(monk
     monkeypatch.setattr(transient, "simulate_once", simulate_once)
     reading = Reading("end", "frequency+tank", 1.32, -40, 5, 5, 0.2)
     _, stop_ns, values = transient.simulate(reading, TRIM_TIMING)
-    assert runs == [(2.8, 10), (3.5, 20)]
-    assert (stop_ns, values["kick_mv"]) == (3.5, 20)
+    assert runs == [(2.8, 10), (3.5, 60)]
+    assert (stop_ns, values["kick_mv"]) == (3.5, 60)
 
 
 def test_reading_without_an_operating_point_twice_fails(monkeypatch):
@@ -179,11 +179,13 @@ Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 """
 
 
-@pytest.mark.parametrize("tail, error", [
-    ("Error: measure  last  when(WHEN) : out of interval\n", "OperatingPointError"),
-    ("", None),
+@pytest.mark.parametrize("tail, ramp_fails, error", [
+    ("Error: measure  last  when(WHEN) : out of interval\n", False, "OperatingPointError"),
+    ("", False, None),
+    ("", True, "OperatingPointError"),
 ])
-def test_measure_after_a_ramped_operating_point_is_an_operating_point_failure(monkeypatch, tmp_path, tail, error):
+def test_measure_after_a_ramped_operating_point_is_an_operating_point_failure(monkeypatch, tmp_path, tail, ramp_fails,
+                                                                               error):
     import subprocess
 
     import benches.transient as transient
@@ -195,7 +197,24 @@ def test_measure_after_a_ramped_operating_point_is_an_operating_point_failure(mo
     deck = tmp_path / "run.sp"
     deck.write_text("")
     if error is None:
-        transient.ngspice(deck, "reading end", -40)
+        transient.ngspice(deck, "reading end", -40, ramp_fails)
     else:
         with pytest.raises(getattr(transient, error), match="no operating point"):
-            transient.ngspice(deck, "reading end", -40)
+            transient.ngspice(deck, "reading end", -40, ramp_fails)
+
+
+def test_retry_kicks_with_a_pulse_from_the_symmetric_dc_point(monkeypatch):
+    import benches.transient as transient
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    reading = Reading("end", "frequency+tank", 1.08, -40, 3, 5, 0.88)
+
+    first = transient.deck(reading, 2.8, TRIM_TIMING).splitlines()
+    assert ".ic v(xdut.tankp)={vdd+0.005} v(xdut.tankn)={vdd-0.005}" in first
+    assert "optran 1 1 1 1p 2p 0" in first
+
+    again = transient.deck(reading, 3.5, TRIM_TIMING.retry).splitlines()
+    assert not any(line.startswith(".ic") or line.startswith("optran") for line in again)
+    pulse = [line for line in again if line.startswith("ikick ")]
+    assert pulse == ["ikick xdut.tankn xdut.tankp pulse(0 23.2m 0 0.5p 0.5p 1p 1)"]
