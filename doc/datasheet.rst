@@ -123,11 +123,11 @@ Electrical characteristics
 Minimum and maximum are over the ss, tt and ff corners (ss at 1.08 V and -40 C, ff at 1.32 V and 85 C)
 and, where the figure says so, over supply, temperature and mismatch samples; typical is tt at 1.20 V and
 27 C. Every figure comes from the whole ``signoff run signoff/portlotrim.toml`` that ``.ci/run`` made on a
-clean clone of revision 3247825, from the bench named in the last column, except the estimate at ss,
+clean clone of revision 8a4b0fc, from the bench named in the last column, except the estimate at ss,
 1.08 V and 85 C, which comes from ``make crossings`` on the same design. Transistor figures simulate the
-core extracted from its layout (capacitance only) with the tail, buffer and gate bias as schematics;
-model figures come from the model, whose parameters come from block runs of that extracted core at each
-corner, and the phase noise and its figure of merit are estimates.
+core and the buffer extracted from their layouts (capacitance only) with the tail and gate bias as
+schematics; model figures come from the model, whose parameters come from block runs of that extracted
+core at each corner, and the phase noise and its figure of merit are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -140,21 +140,21 @@ corner, and the phase noise and its figure of merit are estimates.
      - Unit
      - Source
    * - Frequency, band 3, code 8, vtune vdd/2, untrimmed
-     - 9.933
-     - 10.009
-     - 10.071
+     - 9.923
+     - 9.996
+     - 10.056
      - GHz
      - osc bench, transistors
    * - Frequency range, band 0 at vtune 0.2 V to band 7 at vdd - 0.2 V, code 8
-     - 9.122
+     - 9.114
      -
-     - 10.896
+     - 10.876
      - GHz
      - model bench's transients, transistors
    * - Tuning gain at 10.0 GHz, part as trimmed
-     - -1.02
-     - -1.02
-     - -0.99
+     - -1.00
+     - -1.00
+     - -0.98
      - GHz/V
      - model bench, model
    * - Band step over the mean step, tt, 30 mismatch samples
@@ -164,39 +164,39 @@ corner, and the phase noise and its figure of merit are estimates.
      -
      - bandcap bench, transistors
    * - Buffer output swing, differential, band 3, code 8
-     - 384
-     - 452
-     - 483
+     - 402
+     - 459
+     - 480
      - mVpp
      - osc bench, transistors
    * - Least margin of 10.0 GHz from the window's ends after trim, 1.08 to 1.32 V, -40 to 85 C, 2 samples
-     - 216
-     - 219
+     - 227
+     - 232
      -
      - MHz
      - trim bench, transistors
    * - Tank swing after trim at the vtune that holds 10.0 GHz, 1.08 to 1.32 V, -40 to 85 C, 2 samples
-     - 606
+     - 583
      -
-     - 793
+     - 814
      - mVpp
      - trim bench, transistors
    * - Start-up to 90 % of the swing kept after the start window, code 0, bands 0 and 7, ss at -40 and 85 C
      -
      -
-     - 17.7
+     - 17.0
      - ns
      - startup bench, transistors
    * - Supply current, code 15, buffer on
      -
-     - 4.91
+     - 5.26
      -
      - mA
      - current bench, transistors
    * - Supply current with en low
      -
-     - 0.04
-     - 1.89
+     - 0.06
+     - 2.53
      - uA
      - idle bench, transistors
    * - Tail settling to 1 % after enable, code 15
@@ -213,31 +213,31 @@ corner, and the phase noise and its figure of merit are estimates.
      - tail bench, schematic
    * - Phase noise at 1 MHz from 10.0 GHz, part as trimmed, tt, ss, ff and ss at 1.08 V and 85 C, estimate
      -
-     - -104.07
-     - -103.51
+     - -104.20
+     - -103.44
      - dBc/Hz
      - model bench and crossings run, model
    * - Core power, the two tails at the trimmed code
-     - 1.49
+     - 1.46
      - 2.08
      - 2.74
      - mW
      - model bench, model
    * - Figure of merit from core power, estimate
-     - 179.1
-     - 180.9
-     - 183.3
+     - 179.2
+     - 181.0
+     - 183.2
      - dBc/Hz
      - model bench, model
    * - Model frequency against the transistors, largest error
      -
      - 0.13
-     - 0.26
+     - 0.27
      - %
      - model bench
    * - Frequency change with supply, fixed codes and vtune
      -
-     - 174.5
+     - 173.2
      -
      - MHz/V
      - pushing bench, transistors

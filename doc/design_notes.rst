@@ -558,11 +558,12 @@ timing and settling rules.
 Planted faults
 --------------
 
-Three faults are planted in copies of the project. The band bank's MSB built from two units is caught by
-band_step_min, and the asymmetric Cds in the core's layout script by corecap. The third draws the four
-varactor gate rppd 60 um long in place of 6 um, in the schematic and the layout script, which makes each
-about 15 kOhm; it moves the model's phase noise, but not past the limit, so it is not caught. The table is
-from the faults check of the same run (model bench on the patched copy).
+Four faults are planted in copies of the project. The band bank's MSB built from two units is caught by
+band_step_min, the asymmetric Cds in the core's layout script by corecap, and the buffer's output buses
+side by side by buffer_gain (see Drawn buffer). The fourth draws the four varactor gate rppd 60 um long in
+place of 6 um, in the schematic and the layout script, which makes each about 15 kOhm; it moves the
+model's phase noise, but not past the limit, so it is not caught. The table is from the faults check of
+the clean-clone CI run of 8a4b0fc (model bench on the patched copy).
 
 .. list-table:: Varactor gate rppd ten times too long, model bench
    :header-rows: 1
@@ -573,28 +574,25 @@ from the faults check of the same run (model bench on the patched copy).
      - ff
    * - Band, code
      - 3, 1
-     - 2, 0
-     - 5, 3
+     - untrimmed, code position -0.61
+     - 4, 2
    * - Gate resistor term (dBc/Hz)
      - -102.8
-     - -103.2
-     - -102.6
+     -
+     - -102.2
    * - Leeson white term (dBc/Hz)
-     - -107.0
-     - -107.6
-     - -106.4
+     - -107.1
+     -
+     - -105.9
    * - Phase noise at 1 MHz (dBc/Hz)
-     - -100.8
-     - -101.3
-     - -100.5
+     - -100.9
+     -
+     - -100.0
 
-The gate term rises about 9 dB, but the longer resistors also pass less of the tank's swing into their own
-loss, so the loaded Q rises from 10.3 to 11.8 at ff and the trim picks a code six lower; the white term
-improves by about 0.7 dB. With 1.5 kOhm the gate term sits 6 to 7 dB under the white term, so ten
-times its noise raises the sum by about 3 dB, less than the 3.5 dB of margin at ff. The sum stays 0.5 dB
-under the limit, and the fault stays in the configuration, listed as a miss in signoff/pending. In the
-clean-clone run before the base fell to 40 units, the patched part's code fell below the range at tt and
-ss (code positions -1.8 and -3.0), the model bench stopped there, and those rows gave no value.
+The longer resistors also pass less of the tank's swing into their own loss, so the loaded Q rises (13.0
+at tt against 11.4 clean) and the trim picks codes six and seven lower; at ss the part would need a code
+below 0, so the model bench stops there and the row gives no value. At ff the sum stays 0.02 dB under the
+limit. The fault stays in the configuration, listed as a miss in signoff/pending.
 
 Device stress
 -------------
@@ -616,10 +614,10 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench where the sign-off corners do not reach, from
 ``benches/crossings.toml``: tail, buffer, bandcap (the core extracted, with its bias) and osc (the whole
-macro, band 3, code 8), and the model bench at ss, 1.08 V and 85 C. The table is its run on this revision,
-which took 13.9 CPU-minutes. In that run the tail bench's start-window run at 100 ns steps stopped on
-'timestep too small' at the timer's edge at ff, 1.32 V, 85 C with wcs passives; the bench now takes 20 ns
-steps there, and its row below is from that bench run again at every crossing.
+macro, band 3, code 8), and the model bench at ss, 1.08 V and 85 C. The table is its run on 8a4b0fc, with
+the core and the buffer extracted. A run on an earlier revision had stopped on 'timestep too small' in the
+tail bench's start-window run at 100 ns steps at ff, 1.32 V, 85 C with wcs passives; the bench has taken
+20 ns steps there since.
 
 .. list-table::
    :header-rows: 1
@@ -635,65 +633,65 @@ steps there, and its row below is from that bench run again at every crossing.
      - 8.6, 9.5
      - 226
      - 9.1
-     - 0.629, 99
+     - 0.640, 72
      - 0.974, 1.009
-     - 9.909, 412
+     - 9.897, 418
    * - ff, 1.08 V, 85 C
      - 7.0, 5.9
      - 103
      - 9.6
-     - 0.587, 214
+     - 0.584, 201
      - 0.951, 1.014
-     - 10.180, 435
+     - 10.165, 433
    * - ff, 1.32 V, -40 C
      - 5.9, 5.6
      - 85
      - 9.2
-     - 0.546, 364
+     - 0.551, 344
      - 0.949, 1.014
-     - 10.039, 440
+     - 10.026, 448
    * - ss, -40 C, res and cap bcs
      - 8.1, 7.8
      - 149
      - 9.6
-     - 0.493, 159
+     - 0.512, 136
      - 0.954, 1.013
-     - 10.382, 348
+     - 10.366, 362
    * - ff, 1.32 V, 85 C, res and cap wcs
      - 4.4, 6.4
      - 140
      - 8.8
-     - 0.666, 257
+     - 0.669, 230
      - 0.967, 1.011
-     - 9.693, 514
+     - 9.683, 517
 
 Every block works at every crossing, and each figure that a sign-off row judges holds that row's limit
-there, the start window's end among them. The buffer's gain spans 0.49 to 0.67 across the crossings
-against the trim's nominal 0.602, which is the largest error the trim carries into the swing.
+there, the start window's end among them. The buffer's gain spans 0.51 to 0.67 across the crossings
+against the trim's nominal 0.610, which is the largest error the trim carries into the swing.
 
-The model's estimate at ss, 1.08 V and 85 C is -103.50 dBc/Hz, with the model's part trimmed to band 2,
-code 6. Rp is 290 Ohm, the loaded Q 10.6 and the noise factor 2.83 at 647 mVpp, and the model's largest
+The model's estimate at ss, 1.08 V and 85 C is -103.44 dBc/Hz, with the model's part trimmed to band 2,
+code 5. Rp is 289 Ohm, the loaded Q 10.5 and the noise factor 2.77 at 625 mVpp, and the model's largest
 frequency error there is 0.109 %.
 
-.. list-table:: Model bench at ss, 1.08 V, 85 C (crossings run), extracted core
+.. list-table:: Model bench at ss, 1.08 V, 85 C (crossings run), extracted core and buffer
    :header-rows: 1
 
    * - Term
      - dBc/Hz
    * - Leeson white term
-     - -104.60
+     - -104.36
    * - Varactor gate resistors
-     - -113.81
+     - -114.41
    * - Gate levels
-     - -124.88
+     - -125.48
    * - vtune through 1 kOhm
-     - -112.84
+     - -113.43
    * - Tail current
-     - -129.73
+     - -132.95
    * - nbias
-     - -126.84
+     - -128.53
    * - Phase noise at 1 MHz, estimate
-     - -103.50
+     - -103.44
 
 Trim over mismatch
 ------------------

@@ -38,29 +38,29 @@ two terminals land on the core's TopMetal2 pins.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a
-clean clone of revision 3247825, whose design and benches this revision keeps, from the bench named beside
-it, with the core extracted from its layout (capacitance only) and the tail, buffer and gate bias as
-schematics. The phase noise and model rows come from the model, whose parameters come from block runs of
+clean clone of revision 8a4b0fc, whose design and benches this revision keeps, from the bench named beside
+it, with the core and the buffer extracted from their layouts (capacitance only) and the tail and gate bias
+as schematics. The phase noise and model rows come from the model, whose parameters come from block runs of
 the extracted core at each corner; the phase noise is an estimate. The worst value over the corners,
 supplies, temperatures and samples that the row names is given. The datasheet gives the minimum, typical
 and maximum of each figure.
 
 | Row | Bench | Corners | Limit | Worst |
 |---|---|---|---|---|
-| osc_frequency | osc | tt | 9.7 to 10.3 GHz | 10.01 GHz |
-| osc_output | osc | tt, ss, ff | at least 300 mVpp | 384 mVpp (ss) |
-| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 216 MHz (ss) |
-| trimmed_swing | trim | as trim_margin, at the vtune that holds 10.0 GHz | 560 to 840 mVpp | 606 to 793 mVpp |
-| startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 17.7 ns (85 C, band 7) |
+| osc_frequency | osc | tt | 9.7 to 10.3 GHz | 10.00 GHz |
+| osc_output | osc | tt, ss, ff | at least 300 mVpp | 402 mVpp (ss) |
+| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 227 MHz (ss) |
+| trimmed_swing | trim | as trim_margin, at the vtune that holds 10.0 GHz | 560 to 840 mVpp | 583 to 814 mVpp |
+| startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 17.0 ns (85 C, band 7) |
 | band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.955 |
 | band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.017 |
-| supply_current | current | tt | at most 12 mA | 4.91 mA |
-| phase_noise | model | tt, ss, ff | at most -100 dBc/Hz | -103.5 dBc/Hz (ff), estimate |
-| model_frequency | model | tt, ss, ff | at most 0.5 % | 0.26 % (ff) |
-| phase_noise_typical (stretch) | model | tt | at most -104 dBc/Hz | -104.07 dBc/Hz, estimate |
-| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 174.5 MHz/V, missed |
-| idle_current (own) | idle | tt, ss, ff | at most 10 uA | 1.89 uA (ff) |
-| buffer_headroom (own) | buffer | tt, ss, ff, in and after the start window | at least 50 mV | 120 mV (ss) |
+| supply_current | current | tt | at most 12 mA | 5.26 mA |
+| phase_noise | model | tt, ss, ff | at most -100 dBc/Hz | -103.6 dBc/Hz (ff), estimate |
+| model_frequency | model | tt, ss, ff | at most 0.5 % | 0.27 % (ff) |
+| phase_noise_typical (stretch) | model | tt | at most -104 dBc/Hz | -104.20 dBc/Hz, estimate |
+| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 173.2 MHz/V, missed |
+| idle_current (own) | idle | tt, ss, ff | at most 10 uA | 2.53 uA (ff) |
+| buffer_headroom (own) | buffer | tt, ss, ff, in and after the start window | at least 50 mV | 87 mV (ss) |
 | tail_source_range (own) | tail | tt, ss, ff | at most 12 % | 9.5 % (ff) |
 | tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 8.4 ns (ss) |
 | buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 8.2 ns (ss) |
@@ -71,16 +71,23 @@ and maximum of each figure.
 | amplifier_phase_margin (own) | loop_gain | tt, ss, ff, codes 0 and 15 | at least 45 degrees | 51.4 degrees (ss) |
 
 The startup bench judges t90 and its 400 mVpp floor against the swing that the part keeps after the start
-window, 426 mVpp at the slowest point. The model's estimate at ss, 1.08 V and 85 C, which no sign-off
-corner reaches, is -103.50 dBc/Hz (`make crossings` on this design).
+window, 422 mVpp at the slowest point. The model's estimate at ss, 1.08 V and 85 C, which no sign-off
+corner reaches, is -103.44 dBc/Hz (`make crossings` on this design).
 
 `signoff run signoff/vco_core.toml` judges the drawn core alone: DRC clean, LVS matched, and its tank
 capacitance imbalance at bands 0 and 7 at most 0.099 % against 1 % (ss), with the planted asymmetric Cds
 caught. The core measures 65 um by 176 um; `doc/vco_core.png` shows it.
 
-Two of the three planted faults are caught: the band bank's MSB built from two units (band_step_min) and
-the asymmetric Cds (corecap). The varactor gate rppd drawn ten times too long moves the model's phase noise
-by about 3 dB but leaves it under the limit, so it is not caught and is listed as a miss.
+`signoff run signoff/vco_buffer.toml` judges the drawn buffer alone: DRC clean, LVS matched, and its gain
+at 10.0 GHz into the next stage's input from 0.578 (ff) to 0.629 (ss) against 0.56 to 0.65, with the
+planted fault, output buses side by side, caught at 0.546 (ff); it ends SIGNOFF PASS. The buffer measures
+73 um by 55 um; `doc/vco_buffer.png` shows it. In the macro, with its bias from the tail cell, the buffer
+bench reads a gain of 0.610 at tt, which is the trim's nominal gain.
+
+Three of the four planted faults are caught: the band bank's MSB built from two units (band_step_min), the
+asymmetric Cds (corecap) and the buffer's side-by-side output buses (buffer_gain). The varactor gate rppd
+drawn ten times too long is not caught and is listed as a miss: the model bench on the patched copy leaves
+its part untrimmed at ss (code position -0.61), so the row gives no value there.
 The verdict of the whole macro is SIGNOFF OPEN. Only a SIGNOFF PASS verdict is signed off. What is still
 open, with its reason, stands in `signoff/pending`, which CI prints.
 
@@ -116,34 +123,35 @@ and prints the phase-noise estimate and the model's frequency error.
 
 ### CPU budget
 
-The clean-clone CI run of revision 3247825, with an empty HOME on 8 cores, used 127.7 CPU-minutes (user
-plus system time of `/usr/bin/time -v bash .ci/run`) in 19 minutes of wall time: 15.5 minutes in the
-benches of `signoff run signoff/portlotrim.toml`, 3.3 minutes in its planted faults, and under a minute
-for the installs, the build, the tests and the drawn core's own run. The budget is 150 CPU-minutes, so that
-the run also fits a 2-core machine within CI's 120 minutes. The table sums the wall time of each ngspice
-run in the macro's benches, from its deck's and log's times, with up to about twenty runs sharing the 8
-cores, so it adds up to more than the CPU time; every ngspice run uses one thread.
+The budget is 150 CPU-minutes, so that the run also fits a 2-core machine within CI's 120 minutes. The
+clean-clone CI run of revision 8a4b0fc, with an empty HOME on 8 cores, used 163.3 CPU-minutes (user plus
+system time of `/usr/bin/time -v bash .ci/run`) in 24 minutes of wall time, over the budget; it stands in
+`signoff/pending`. The run of 3247825, before the buffer was drawn, used 127.7. The table sums the wall
+time of each ngspice run in the macro's benches and planted faults, from its deck's and log's times, with
+up to about twenty runs sharing the 8 cores, so it adds up to more than the CPU time; every ngspice run uses
+one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 159 readings | 89.1 | 57 |
-| model | 3 corners, 66 runs | 34.7 | 72 |
-| model under the varactor-gate fault | 3 corners, 71 runs | 29.2 | 64 |
-| startup | 4 | 14.6 | 229 |
-| waits | 3 | 12.3 | 263 |
-| bandcap, and under the band bank fault | 60 | 9.4 | 30 |
-| tail | 3 | 5.9 | 124 |
-| osc | 3 | 4.2 | 91 |
-| pushing | 1 | 3.1 | 185 |
-| current | 1 | 2.1 | 123 |
-| stress | 1 | 2.0 | 122 |
-| buffer, idle, loop_gain | 12 | 1.6 | 26 |
+| trim | 6 samples, 160 runs | 112.8 | 83 |
+| model | 3 corners, 65 runs | 42.9 | 116 |
+| model under the varactor-gate fault | 3 corners, 68 runs | 40.2 | 120 |
+| startup | 4 | 18.1 | 296 |
+| waits | 3 | 14.5 | 307 |
+| bandcap, and under the band bank fault | 60 | 17.1 | 63 |
+| tail | 3 | 7.5 | 173 |
+| osc | 3 | 5.1 | 116 |
+| pushing | 1 | 4.3 | 257 |
+| current | 1 | 2.5 | 149 |
+| stress | 1 | 2.4 | 146 |
+| buffer, idle, loop_gain | 12 | 2.0 | 32 |
 
-The trim samples bound the run: each takes about 25 readings of 2.4 to 2.8 ns at 0.65 ps steps in
-trapezoidal integration on two workers, and the slower ss readings run again for 3.5 ns. The model bench
-starts when the trim samples and start-up runs free their places, and its planted fault runs it again at
-all three corners. The previous revision's run, before the trim and model benches' readings were cut, used
-188 CPU-minutes.
+Against the run of 3247825 the benches ran 18 to 39 % longer, the tail bench 27 % although its deck holds
+no buffer, and bandcap with its planted fault 82 %. Run one after the other on this machine, the osc deck at tt took 64.1 s of CPU with the buffer
+extracted and 63.9 s with it as a schematic. The buffer as first drawn, with 99 transistors and nodes
+between resistors alone, took 93 s there, and its clean-clone run used 182 CPU-minutes (design notes,
+Drawn buffer). Each trim sample takes about 26 readings of 2.4 to 2.8 ns at 0.65 ps steps in trapezoidal
+integration on two workers; a reading whose DC point is not found runs again for 3.5 to 9 ns.
 
 ## Pins and use
 
