@@ -177,7 +177,8 @@ def ngspice(path, name, temp, ramp_fails=False):
 def simulate_once(reading, stop_ns, timing=MODEL_TIMING):
     folder = Path(os.environ["SIGNOFF_DIR"]) / reading.name
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"run_{stop_ns}ns{'' if timing.kick_mv == 20 else f'_{timing.kick_mv:g}mV'}{'_pulse' if timing.pulse else ''}.sp"
+    kick_name = ('' if timing.kick_mv == 20 else f'_{timing.kick_mv:g}mV') + ('_pulse' if timing.pulse else '')
+    path = folder / f"run_{stop_ns}ns{kick_name}.sp"
     path.write_text(deck(reading, stop_ns, timing))
     text, log, temp_c = ngspice(path, f"reading {reading.name}", reading.temp, ramp_fails=timing.retry is not None)
 
