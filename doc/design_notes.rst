@@ -696,8 +696,9 @@ frequency error there is 0.109 %.
 Trim over mismatch
 ------------------
 
-``make trim-mismatch`` was not run on this revision, whose tail trims every corner about three codes lower
-than before (the trim bench's two samples a corner: tt 4 and 5, ss 3 and 4, ff 6 and 7). It last ran the
+``make trim-mismatch`` was not run on this revision. The trim bench's two samples a
+corner trim to codes 4 and 5 at tt, 2 and 3 at ss and 6 and 8 at ff (clean-clone run of 8a4b0fc). It last
+ran the
 trim bench at 10 fixed-seed samples at each of tt, ss and ff (extracted core), on revision 73dca20, before the varactor's gate resistors were moved in the layout (0.5 fF more on each tank
 node), the tail's settling amplifier and the shorter first readings; it took about 115 minutes on 8 cores that
 it shared with a whole sign-off run and the CI run. Each sample was trimmed once at 27 C and 1.20 V and

@@ -125,12 +125,12 @@ and prints the phase-noise estimate and the model's frequency error.
 
 The budget is 150 CPU-minutes, so that the run also fits a 2-core machine within CI's 120 minutes. The
 clean-clone CI run of revision 8a4b0fc, with an empty HOME on 8 cores, used 163.3 CPU-minutes (user plus
-system time of `/usr/bin/time -v bash .ci/run`) in 24 minutes of wall time, and the same run of f46a057,
-whose design and benches are the same, 154.5 CPU-minutes in 23 minutes; both are over the budget, which
-stands in `signoff/pending`. The run of 3247825, before the buffer was drawn, used 127.7. The table, from
-the run of 8a4b0fc, sums the wall time of each ngspice run in the macro's benches and planted faults, from
-its deck's and log's times, with up to about twenty runs sharing the 8 cores, so it adds up to more than the
-CPU time; every ngspice run uses one thread.
+system time of `/usr/bin/time -v bash .ci/run`) in 24 minutes of wall time, and the same run of f46a057 and
+of 9b4e243, whose design and benches are the same, 154.5 and 158.4 CPU-minutes in 23 and 24 minutes; all
+three are over the budget, which stands in `signoff/pending`. The run of 3247825, before the buffer was
+drawn, used 127.7. The table, from the run of 8a4b0fc, sums the wall time of each ngspice run in the macro's
+benches and planted faults, from its deck's and log's times, with up to about twenty runs sharing the 8
+cores, so it adds up to more than the CPU time; every ngspice run uses one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
