@@ -399,7 +399,7 @@ proc draw_bias_stack {x line_lo} {
 }
 
 proc draw_buffer {} {
-    global tail_y caps_y
+    global tail_y
     load vco_buffer
     set degeneration_y [expr {$tail_y + $::tail_finger_w / 2.0 + 3.5}]
     set pair_y [expr {$degeneration_y + $::pair_finger_w / 2.0 + 3.3}]
