@@ -31,7 +31,7 @@ build/netlist/vco_core.spice: build/netlist/vco_pair.spice build/netlist/vco_var
 # Magic reads a stale .mag of a former run in place of the cell it is told to draw, so each cell's folder
 # starts empty; Magic writes rppd without EXTBlock, which the second step adds
 DRAWN := vco_core vco_buffer
-layout: $(DRAWN:%=build/layout/%.gds) build/netlist/vco_core.spice
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/merged/%.spice) build/netlist/vco_core.spice
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rppd_extblock.py
 	rm -rf build/layout/$*
@@ -39,6 +39,11 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rppd_extblock.py
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
 	@test -s build/layout/$*/$*_magic.gds || { tail build/layout/$*/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/rppd_extblock.py build/layout/$*/$*_magic.gds $@
+
+# the macro's benches run each drawn cell's extraction with its parallel fingers folded into one device
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 layout-png: doc/vco_core.png doc/vco_buffer.png
 

@@ -39,6 +39,8 @@ hsense tailsensed 0 vsense 1
 * nbias drives gates only: a diode load fought the filtered line, and operating points fell back to
 * source stepping
 xcopytailload vdd copytailnbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+* KLU's noise analysis returns no values (ngspice 45), so the noise run takes the sparse solver
+.options sparse
 * end of copies
 
 iprobe xdut.tankp xdut.tankn dc 0 ac 1

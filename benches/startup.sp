@@ -2,6 +2,9 @@ startup: enable edge at the smallest amplitude code, from noise, against the swi
 .include macro.spice
 .param band=3 amp=0 enable_delay=0 noise_scale=1 noise_sigma=0 kick_charge=0
 
+* KLU's noise analysis returns no values (ngspice 45), so this deck takes the sparse solver
+.options sparse
+
 * differential noise of the tank, seeded, and a 2 fC imbalance as the tails turn on
 itanknoise xdut.tankp xdut.tankn dc 0 trrandom(2 10p 0 {noise_sigma*noise_scale} 0)
 iimbalance xdut.tankp xdut.tankn pwl(0 0 3n 0 3.01n 20u 3.11n 20u 3.12n 0)
