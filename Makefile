@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LEAVES := vco_pair vco_varactor vco_bank vco_tail vco_buffer vco_gatebias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test clean layout layout-png plots
+.PHONY: all netlist sim test clean layout merged layout-png plots
 
 all: netlist
 
@@ -31,7 +31,7 @@ build/netlist/vco_core.spice: build/netlist/vco_pair.spice build/netlist/vco_var
 # Magic reads a stale .mag of a former run in place of the cell it is told to draw, so each cell's folder
 # starts empty; Magic writes rppd without EXTBlock, which the second step adds
 DRAWN := vco_core vco_buffer
-layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/merged/%.spice) build/netlist/vco_core.spice
+layout: $(DRAWN:%=build/layout/%.gds) build/netlist/vco_core.spice
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rppd_extblock.py
 	rm -rf build/layout/$*
@@ -40,7 +40,11 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rppd_extblock.py
 	@test -s build/layout/$*/$*_magic.gds || { tail build/layout/$*/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/rppd_extblock.py build/layout/$*/$*_magic.gds $@
 
-# the macro's benches run each drawn cell's extraction with its parallel fingers folded into one device
+# The macro's benches run each drawn cell's extraction with its parallel fingers folded into one device.
+# signoff extract refuses a layout that does not match its schematic, so this target is apart from layout,
+# which a planted layout fault on the cell alone must still build.
+merged: $(DRAWN:%=build/merged/%.spice)
+
 build/merged/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
@@ -58,7 +62,7 @@ RUN ?= build/signoff/portlotrim
 plots: doc/vco_core.png doc/vco_buffer.png
 	python3 doc/plots.py $(RUN)
 
-sim: netlist
+sim: netlist layout merged
 	signoff sim signoff/portlotrim.toml osc --corner tt
 
 test: netlist
@@ -74,7 +78,7 @@ rules:
 
 # Four runs of two ngspice workers each fill eight cores.
 .PHONY: trim-mismatch
-trim-mismatch: netlist
+trim-mismatch: netlist layout merged
 	@status=0; \
 	TRIM_WORKERS=2 signoff sim signoff/portlotrim.toml trim --corner tt,ss,ff --samples 10 -j 4 \
 	  --out build/trim_mismatch || status=1; \
@@ -84,7 +88,7 @@ trim-mismatch: netlist
 # Each block's shortest bench at the crossings of the supply, temperature and passive corners, and the model
 # bench at ss, 1.08 V and 85 C, where the phase noise is worst.
 .PHONY: crossings
-crossings: netlist layout
+crossings: netlist layout merged
 	@status=0; \
 	signoff sim benches/crossings.toml tail buffer bandcap osc --samples 0 -j 4 --out build/crossings || status=1; \
 	signoff sim benches/crossings.toml model --corner ss_hot --samples 0 --out build/crossings_model || status=1; \

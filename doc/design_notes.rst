@@ -912,6 +912,58 @@ The CPU fell by 43 %, with every tester reading, grid point, sample and corner k
 4.1 to 4.5 MHz, since the former bench read every frequency about 5 MHz low and each point's margin lies at
 the high end of its window.
 
+Folded fingers and the KLU solver
+---------------------------------
+
+Magic extracts each finger of a drawn transistor as a device of its own, so the extracted core had 212
+transistors and the buffer 41, where the schematics have one multi-finger device for each. The macro's
+benches now simulate the drawn cells with their parallel fingers folded. ``layout/merge_fingers.py``
+takes the netlist that ``signoff extract`` writes for each drawn cell and makes one device of each group of
+fingers that shares its four nets, model, width and length, with m the finger count and, on each net, the
+fingers' mean diffusion area and perimeter. The kit's model computes both areas of a finger whose source
+area is zero, so such fingers fold only among themselves and keep the zero. The core's fingers become 44
+devices and the buffer's 9; capacitors and resistors stay as extracted. Signoff matches each folded netlist
+against its schematic before the benches run it.
+
+Without mismatch the folded netlists simulate as the fingers do. The osc bench at tt gives 9.99584 GHz,
+459.472 mVpp and 4.9929 mA with either, and the model bench at tt prints the same lines. A pytest case
+folds a small netlist and compares operating point and 10 GHz response in ngspice. With mismatch the kit
+draws one width and one length offset for each device and scales the threshold and mobility spread with
+its whole area, so a folded device varies as the schematic's multi-finger device does. Each sample then
+draws other values than it did on the single fingers, and the trim and bandcap figures moved with them.
+
+Transients run on ngspice's KLU solver. It gave the same printed figures as the sparse solver in a trim
+reading (21.0 s of CPU against 24.9 s, run side by side) and in the osc deck at tt (60 s against 65 s). In
+the model bench the tail slope, a difference of two transients, moved from -0.0318 to -0.0312 GHz/mA.
+KLU's noise analysis returns no values in ngspice 45, so the noise deck's noise run and the startup deck,
+which starts from a noise analysis, keep the sparse solver.
+
+``signoff sim signoff/portlotrim.toml BENCH --corner tt`` took this much CPU (user time) with both
+changes, each bench on its own copy of the tree. The second column is the same run with the fingers as
+extracted and KLU; the waits figure there comes from its tt deck run by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Fingers as extracted (s)
+     - Folded (s)
+   * - osc
+     - 64.3
+     - 27.9
+   * - model
+     - 273.8
+     - 117.1
+   * - trim, 2 samples
+     - 1155.0
+     - 490.7
+   * - startup
+     - 628.5
+     - 298.0
+   * - waits
+     - 274.5
+     - 132.4
+
 Capacitance per tank node
 -------------------------
 
