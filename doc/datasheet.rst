@@ -123,10 +123,10 @@ Electrical characteristics
 Minimum and maximum are over the ss, tt and ff corners (ss at 1.08 V and -40 C, ff at 1.32 V and 85 C)
 and, where the figure says so, over supply, temperature and mismatch samples; typical is tt at 1.20 V and
 27 C. Every figure comes from the whole ``signoff run signoff/portlotrim.toml`` that ``.ci/run`` made on a
-clean clone of revision 8a4b0fc, from the bench named in the last column, except the estimate at ss,
+clean clone of revision 272260f, from the bench named in the last column, except the estimate at ss,
 1.08 V and 85 C, which comes from ``make crossings`` on the same design. Transistor figures simulate the
-core and the buffer extracted from their layouts (capacitance only) with the tail and gate bias as
-schematics; model figures come from the model, whose parameters come from block runs of that extracted
+core and the buffer extracted from their layouts (capacitance only, parallel fingers folded) with the tail
+and gate bias as schematics; model figures come from the model, whose parameters come from block runs of that extracted
 core at each corner, and the phase noise and its figure of merit are estimates.
 
 .. list-table::
@@ -158,9 +158,9 @@ core at each corner, and the phase noise and its figure of merit are estimates.
      - GHz/V
      - model bench, model
    * - Band step over the mean step, tt, 30 mismatch samples
-     - 0.955
+     - 0.958
      -
-     - 1.017
+     - 1.020
      -
      - bandcap bench, transistors
    * - Buffer output swing, differential, band 3, code 8
@@ -170,15 +170,15 @@ core at each corner, and the phase noise and its figure of merit are estimates.
      - mVpp
      - osc bench, transistors
    * - Least margin of 10.0 GHz from the window's ends after trim, 1.08 to 1.32 V, -40 to 85 C, 2 samples
-     - 227
-     - 232
+     - 229
+     - 234
      -
      - MHz
      - trim bench, transistors
    * - Tank swing after trim at the vtune that holds 10.0 GHz, 1.08 to 1.32 V, -40 to 85 C, 2 samples
-     - 583
+     - 614
      -
-     - 814
+     - 822
      - mVpp
      - trim bench, transistors
    * - Start-up to 90 % of the swing kept after the start window, code 0, bands 0 and 7, ss at -40 and 85 C
@@ -264,7 +264,7 @@ follows the waits of the table above, after enable and after every band, code or
 3. In that band, with vtune at 0.54 V, read the buffer's differential peak-to-peak amplitude at amplitude
    codes 4 and 12, in mVpp, and add them as ``amp_code4_mvpp`` and ``amp_code12_mvpp``.
 4. Run ``python3 -m trim READINGS.json``. It maps each amplitude to a tank swing through the nominal buffer
-   gain of 0.598, fits the affine swing law through the two codes and picks the code nearest 735 mVpp,
+   gain of 0.610, fits the affine swing law through the two codes and picks the code nearest 735 mVpp,
    where the swing's drift over supply and temperature is centred.
 
 .. list-table::

@@ -563,7 +563,8 @@ band_step_min, the asymmetric Cds in the core's layout script by corecap, and th
 side by side by buffer_gain (see Drawn buffer). The fourth draws the four varactor gate rppd 60 um long in
 place of 6 um, in the schematic and the layout script, which makes each about 15 kOhm; it moves the
 model's phase noise, but not past the limit, so it is not caught. The table is from the faults check of
-the clean-clone CI run of 8a4b0fc (model bench on the patched copy).
+the clean-clone CI run of 272260f (model bench on the patched copy), which gave the same figures as that of
+8a4b0fc before the fingers were folded.
 
 .. list-table:: Varactor gate rppd ten times too long, model bench
    :header-rows: 1
@@ -615,7 +616,9 @@ Crossings
 ``make crossings`` runs each block's shortest bench where the sign-off corners do not reach, from
 ``benches/crossings.toml``: tail, buffer, bandcap (the core extracted, with its bias) and osc (the whole
 macro, band 3, code 8), and the model bench at ss, 1.08 V and 85 C. The table is its run on 8a4b0fc, with
-the core and the buffer extracted. A run on an earlier revision had stopped on 'timestep too small' in the
+the core and the buffer extracted. Its model bench alone, run again with the fingers folded and the KLU
+solver (``signoff sim benches/crossings.toml model --corner ss_hot --samples 0``), gave the same phase noise,
+-103.44 dBc/Hz, in 201 s of CPU. A run on an earlier revision had stopped on 'timestep too small' in the
 tail bench's start-window run at 100 ns steps at ff, 1.32 V, 85 C with wcs passives; the bench has taken
 20 ns steps there since.
 
@@ -696,14 +699,15 @@ frequency error there is 0.109 %.
 Trim over mismatch
 ------------------
 
-``make trim-mismatch`` was not run on this revision. The trim bench's two samples a
-corner trim to codes 4 and 5 at tt, 2 and 3 at ss and 6 and 8 at ff (clean-clone run of 8a4b0fc). It last
-ran the
-trim bench at 10 fixed-seed samples at each of tt, ss and ff (extracted core), on revision 73dca20, before the varactor's gate resistors were moved in the layout (0.5 fF more on each tank
-node), the tail's settling amplifier and the shorter first readings; it took about 115 minutes on 8 cores that
-it shared with a whole sign-off run and the CI run. Each sample was trimmed once at 27 C and 1.20 V and
-checked at every pair of 1.08, 1.20, 1.32 V and -40, 27, 85 C. No sample was missed by the trim, and every
-margin and swing held its row.
+``make trim-mismatch`` was not run on this revision. The trim bench's two samples a corner trim to codes 6 and
+8 at tt, 4 and 6 at ss and 8 and 11 at ff (clean-clone run of 272260f); with the fingers as extracted they
+trimmed to 4 and 5, 2 and 3, and 6 and 8 (run of 8a4b0fc), since each sample draws other values on the folded
+netlists (Folded fingers and the KLU solver). It last ran the trim bench at 10 fixed-seed samples at each of
+tt, ss and ff (extracted core), on revision 73dca20, before the varactor's gate resistors were moved in the
+layout (0.5 fF more on each tank node), the tail's settling amplifier and the shorter first readings; it took
+about 115 minutes on 8 cores that it shared with a whole sign-off run and the CI run. Each sample was trimmed
+once at 27 C and 1.20 V and checked at every pair of 1.08, 1.20, 1.32 V and -40, 27, 85 C. No sample was
+missed by the trim, and every margin and swing held its row.
 
 .. list-table::
    :header-rows: 1
@@ -963,6 +967,12 @@ extracted and KLU; the waits figure there comes from its tt deck run by hand.
    * - waits
      - 274.5
      - 132.4
+
+The whole clean-clone CI run of 272260f then used 75.2 CPU-minutes against 154.5 to 163.3 before (README,
+CPU budget). The first such run, of c41d5e3, failed: its layout target also built the folded netlists, and
+``signoff extract`` refuses a layout that does not match its schematic, so the build of the core's planted
+asymmetric-Cds fault stopped. The folded netlists now have a target of their own, ``make merged``, which
+CI and the macro's fault builds run and a drawn cell's own faults do not.
 
 Capacitance per tank node
 -------------------------

@@ -13,7 +13,7 @@ drives the next stage. Band, amplitude and enable are static pins. A production 
 amplitude codes from buffer readings.
 
 The core (pair, divider, varactors and bank) and the buffer are drawn in Magic, and every bench simulates
-them extracted. The inductor, 0.435 nH with a Q of 15 at 10 GHz, is a model outside the drawn core, and its
+them extracted, with each group of parallel fingers folded into one device. The inductor, 0.435 nH with a Q of 15 at 10 GHz, is a model outside the drawn core, and its
 two terminals land on the core's TopMetal2 pins.
 
 ```
@@ -38,9 +38,9 @@ two terminals land on the core's TopMetal2 pins.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a
-clean clone of revision 8a4b0fc, whose design and benches this revision keeps, from the bench named beside
-it, with the core and the buffer extracted from their layouts (capacitance only) and the tail and gate bias
-as schematics. The phase noise and model rows come from the model, whose parameters come from block runs of
+clean clone of revision 272260f, whose design and benches this revision keeps, from the bench named beside
+it, with the core and the buffer extracted from their layouts (capacitance only, parallel fingers folded)
+and the tail and gate bias as schematics. The phase noise and model rows come from the model, whose parameters come from block runs of
 the extracted core at each corner; the phase noise is an estimate. The worst value over the corners,
 supplies, temperatures and samples that the row names is given. The datasheet gives the minimum, typical
 and maximum of each figure.
@@ -49,11 +49,11 @@ and maximum of each figure.
 |---|---|---|---|---|
 | osc_frequency | osc | tt | 9.7 to 10.3 GHz | 10.00 GHz |
 | osc_output | osc | tt, ss, ff | at least 300 mVpp | 402 mVpp (ss) |
-| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 227 MHz (ss) |
-| trimmed_swing | trim | as trim_margin, at the vtune that holds 10.0 GHz | 560 to 840 mVpp | 583 to 814 mVpp |
+| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 229 MHz (ss) |
+| trimmed_swing | trim | as trim_margin, at the vtune that holds 10.0 GHz | 560 to 840 mVpp | 614 to 822 mVpp |
 | startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 17.0 ns (85 C, band 7) |
-| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.955 |
-| band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.017 |
+| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.958 |
+| band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.020 |
 | supply_current | current | tt | at most 12 mA | 5.26 mA |
 | phase_noise | model | tt, ss, ff | at most -100 dBc/Hz | -103.6 dBc/Hz (ff), estimate |
 | model_frequency | model | tt, ss, ff | at most 0.5 % | 0.27 % (ff) |
@@ -96,6 +96,7 @@ open, with its reason, stands in `signoff/pending`, which CI prints.
 ```
 make test                                 # netlists from the xschem leaf cells, then pytest
 make layout                               # the drawn core's and buffer's GDS and the core's netlist, in build/
+make merged                               # their extracted netlists with parallel fingers folded, for the macro
 make rules                                # the project's own LU.b and wide-line spacing measurement
 signoff run signoff/vco_core.toml         # the drawn core: DRC, LVS, extraction and its capacitance balance
 signoff run signoff/vco_buffer.toml       # the drawn buffer: DRC, LVS, extraction and its gain
@@ -116,7 +117,9 @@ scripts beside them, because their units are many repeated instances; the other 
 their own sources. The levels above are SPICE in `cells/`, the inductor model is in `models/`, and the
 benches are ngspice decks in `benches/`. The core and the buffer are drawn by `layout/vco_core.tcl` and
 `layout/vco_buffer.tcl` with the kit's device generators; both source the painting helpers in
-`layout/paint.tcl`. The trim bench is a Python command (`benches/trim_bench.py`) that simulates the
+`layout/paint.tcl`. `layout/merge_fingers.py` folds the parallel fingers of the netlist that `signoff
+extract` writes for each drawn cell into one device with m fingers, and the macro's benches run that
+netlist, which signoff matches against the schematic. The trim bench is a Python command (`benches/trim_bench.py`) that simulates the
 tester's readings and runs the trim procedure in `trim/`. The model bench (`benches/model_bench.py`) runs
 the block decks, the noise deck and the transients that fill the model in `model/`, trims the model's part
 and prints the phase-noise estimate and the model's frequency error.
@@ -124,35 +127,36 @@ and prints the phase-noise estimate and the model's frequency error.
 ### CPU budget
 
 The budget is 150 CPU-minutes, so that the run also fits a 2-core machine within CI's 120 minutes. The
-clean-clone CI run of revision 8a4b0fc, with an empty HOME on 8 cores, used 163.3 CPU-minutes (user plus
-system time of `/usr/bin/time -v bash .ci/run`) in 24 minutes of wall time, and the same run of f46a057 and
-of 9b4e243, whose design and benches are the same, 154.5 and 158.4 CPU-minutes in 23 and 24 minutes; all
-three are over the budget, which stands in `signoff/pending`. The run of 3247825, before the buffer was
-drawn, used 127.7. The table, from the run of 8a4b0fc, sums the wall time of each ngspice run in the macro's
-benches and planted faults, from its deck's and log's times, with up to about twenty runs sharing the 8
-cores, so it adds up to more than the CPU time; every ngspice run uses one thread.
+clean-clone CI run of revision 272260f, with an empty HOME on 8 cores, used 75.2 CPU-minutes (user plus system
+time of `/usr/bin/time -v bash .ci/run`) in 12 minutes of wall time, while other simulations shared the
+machine. Four runs of the same design before, from 8a4b0fc to 131704c, used 154.5 to 163.3 CPU-minutes, over
+the budget. Two changes to how the macro's benches take their readings made the difference, with every row,
+corner, sample and fault kept: the drawn cells' fingers folded into multi-finger devices (212 transistors of
+the core in 44 devices, 41 of the buffer in 9), and transients on ngspice's KLU solver (design notes, Folded
+fingers and the KLU solver).
+
+The table, from the run of 272260f, sums the wall time of each ngspice run in the macro's benches and
+planted faults, from its deck's and log's times, with up to about twenty runs sharing the 8 cores, so it
+adds up to more than the CPU time; every ngspice run uses one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 160 runs | 112.8 | 83 |
-| model | 3 corners, 65 runs | 42.9 | 116 |
-| model under the varactor-gate fault | 3 corners, 68 runs | 40.2 | 120 |
-| startup | 4 | 18.1 | 296 |
-| waits | 3 | 14.5 | 307 |
-| bandcap, and under the band bank fault | 60 | 17.1 | 63 |
-| tail | 3 | 7.5 | 173 |
-| osc | 3 | 5.1 | 116 |
-| pushing | 1 | 4.3 | 257 |
-| current | 1 | 2.5 | 149 |
-| stress | 1 | 2.4 | 146 |
-| buffer, idle, loop_gain | 12 | 2.0 | 32 |
+| trim | 6 samples, 161 runs | 50.5 | 35 |
+| model | 3 corners, 65 runs | 18.6 | 32 |
+| model under the varactor-gate fault | 3 corners, 68 runs | 16.8 | 32 |
+| startup | 4 | 8.8 | 142 |
+| waits | 3 | 7.0 | 150 |
+| bandcap, and under the band bank fault | 60 | 5.1 | 15 |
+| tail | 3 | 5.1 | 103 |
+| osc | 3 | 2.4 | 53 |
+| pushing | 1 | 1.9 | 115 |
+| current | 1 | 1.1 | 68 |
+| stress | 1 | 1.1 | 66 |
+| buffer, idle, loop_gain | 12 | 1.5 | 28 |
 
-Against the run of 3247825 the benches ran 18 to 39 % longer, the tail bench 27 % although its deck holds
-no buffer, and bandcap with its planted fault 82 %. Run one after the other on this machine, the osc deck at tt took 64.1 s of CPU with the buffer
-extracted and 63.9 s with it as a schematic. The buffer as first drawn, with 99 transistors and nodes
-between resistors alone, took 93 s there, and its clean-clone run used 182 CPU-minutes (design notes,
-Drawn buffer). Each trim sample takes about 26 readings of 2.4 to 2.8 ns at 0.65 ps steps in trapezoidal
-integration on two workers; a reading whose DC point is not found runs again for 3.5 to 9 ns.
+Each trim sample takes about 26 readings of 2.4 to 2.8 ns at 0.65 ps steps in trapezoidal integration on
+two workers; a reading whose DC point is not found runs again for 3.5 to 9 ns, which five readings did in
+this run.
 
 ## Pins and use
 
