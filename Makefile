@@ -4,8 +4,8 @@ PYTHON_EXE ?= /opt/eda/bin/python
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LEAVES := vco_pair vco_varactor vco_bank vco_tail vco_buffer vco_gatebias
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LEAVES := vco_pair vco_varactor vco_bank vco_tail vco_buffer vco_gatebias div2_latch div2_clock div2_bias
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/div2.spice
 
 .PHONY: all netlist sim test clean layout merged layout-png plots
 
@@ -27,6 +27,11 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/vco_core.spice: build/netlist/vco_pair.spice build/netlist/vco_varactor.spice build/netlist/vco_bank.spice cells/vco_core.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/%,$^) > $@
 	cat cells/vco_core.spice >> $@
+
+# the divider's schematic: its leaves the same way, and the hand-written level above them
+build/netlist/div2.spice: build/netlist/div2_latch.spice build/netlist/div2_clock.spice build/netlist/div2_bias.spice cells/div2.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/%,$^) > $@
+	cat cells/div2.spice >> $@
 
 # Magic reads a stale .mag of a former run in place of the cell it is told to draw, so each cell's folder
 # starts empty; Magic writes rppd without EXTBlock, which the second step adds
