@@ -30,7 +30,7 @@ build/netlist/vco_core.spice: build/netlist/vco_pair.spice build/netlist/vco_var
 
 # Magic reads a stale .mag of a former run in place of the cell it is told to draw, so each cell's folder
 # starts empty; Magic writes rppd without EXTBlock, which the second step adds
-DRAWN := vco_core vco_buffer
+DRAWN := vco_core vco_buffer div2
 layout: $(DRAWN:%=build/layout/%.gds) build/netlist/vco_core.spice
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rppd_extblock.py
@@ -49,13 +49,16 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fing
 	signoff extract signoff/$*.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
-layout-png: doc/vco_core.png doc/vco_buffer.png
+layout-png: doc/vco_core.png doc/vco_buffer.png doc/div2.png
 
 doc/vco_core.png: build/layout/vco_core.gds layout/layout_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd width=700 -rd height=1700 -r layout/layout_png.py
 
 doc/vco_buffer.png: build/layout/vco_buffer.gds layout/layout_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd width=1000 -rd height=720 -r layout/layout_png.py
+
+doc/div2.png: build/layout/div2.gds layout/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=1600 -rd height=500 -r layout/layout_png.py
 
 # The datasheet's plots, from the run folders of a whole signoff run of the macro (RUN) and the drawn core.
 RUN ?= build/signoff/portlotrim
@@ -75,6 +78,7 @@ clean:
 rules:
 	$(PYTHON_EXE) layout/rules.py build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/vco_buffer.gds --no-well
+	$(PYTHON_EXE) layout/rules.py build/layout/div2.gds --no-top-metal
 
 # Four runs of two ngspice workers each fill eight cores.
 .PHONY: trim-mismatch

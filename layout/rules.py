@@ -38,7 +38,8 @@ LAYERS = {
 
 # GatPoly and the block layers may be absent. NWell may not: without it the P+ of every PMOS
 # would count as a substrate tie. A cell with no PMOS is checked with --no-well, which asks instead that
-# it has no NWell and no gate over P+.
+# it has no NWell and no gate over P+. A cell with no TopMetal2 is checked with --no-top-metal, which asks
+# that it has none, so that TM2.bR holds.
 LATCHUP_LAYERS = ["Activ", "pSD", "Cont", "NWell"]
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -138,10 +139,12 @@ def measure(rule, needed, missing, check):
 
 def main():
     arguments = sys.argv[1:]
+    flags = {"--no-well", "--no-top-metal"}
     no_well = "--no-well" in arguments
-    paths = [argument for argument in arguments if argument != "--no-well"]
-    if len(paths) != 1 or len(arguments) != len(paths) + no_well:
-        sys.exit("usage: rules.py GDS [--no-well]")
+    no_top_metal = "--no-top-metal" in arguments
+    paths = [argument for argument in arguments if argument not in flags]
+    if len(paths) != 1 or len(arguments) != len(paths) + no_well + no_top_metal:
+        sys.exit("usage: rules.py GDS [--no-well] [--no-top-metal]")
     layout, top = read_layout(paths[0])
     dbu = layout.dbu
     layers = {}
@@ -159,9 +162,14 @@ def main():
             center = pmos.bbox().center()
             fail(f"--no-well was given, but a gate crosses P+ Activ at ({center.x * dbu:.3f}, {center.y * dbu:.3f}) um")
         needed = [name for name in LATCHUP_LAYERS if name != "NWell"]
+    if no_top_metal and "TopMetal2" not in missing:
+        fail("--no-top-metal was given, but the layout has TopMetal2 (134/0)")
 
     passed = measure("LU.b", needed, missing, lambda: latchup(layers, dbu))
     for rule, metal, wide, run, space in SPACINGS:
+        if metal == "TopMetal2" and no_top_metal:
+            print(f"{rule}: 0 violations")
+            continue
         # Lines under IND are not taken as wide, as in the kit's deck
         candidates = layers[metal] - layers["IND"] if metal == "TopMetal2" else layers[metal]
         passed &= measure(rule, [metal], missing,

@@ -180,3 +180,25 @@ def test_no_well_refused(python, tmp_path, case, message):
     assert run.returncode != 0
     assert message in run.stderr
     assert run.stdout.splitlines()[-1] == "layout rules: FAIL"
+
+
+def test_no_top_metal(python, tmp_path):
+    path = tmp_path / "no_top_metal.gds"
+    subprocess.run([python, str(CASES), "without_TopMetal2", str(path)], check=True, timeout=60)
+    run = subprocess.run([python, str(SCRIPT), str(path), "--no-top-metal"], capture_output=True, text=True,
+                         timeout=120)
+    lines = run.stdout.splitlines()
+    assert [LINE.match(line).group(1) for line in lines[:-1]] == RULES
+    assert all(LINE.match(line).group(2) == "0" for line in lines[:-1])
+    assert lines[-1] == "layout rules: PASS"
+    assert run.returncode == 0
+
+
+def test_no_top_metal_refused(python, tmp_path):
+    path = tmp_path / "clean.gds"
+    subprocess.run([python, str(CASES), "clean", str(path)], check=True, timeout=60)
+    run = subprocess.run([python, str(SCRIPT), str(path), "--no-top-metal"], capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode != 0
+    assert "the layout has TopMetal2" in run.stderr
+    assert run.stdout.splitlines()[-1] == "layout rules: FAIL"
