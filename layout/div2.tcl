@@ -1,10 +1,10 @@
-# div2: static CML divide-by-two, master and slave latches mirrored about the clock pins, a buffer outside each
+# div2: static CML divide-by-two, master and slave latches mirrored about the clock buffer between them
 
 # latch pairs: two cells of nf fingers a side, dummy A B B A dummy
 set clock_finger_w 2
 set clock_l 0.13
 set clock_nf 2
-set track_finger_w 2
+set track_finger_w 3
 set track_l 0.13
 set track_nf 2
 set hold_finger_w 2
@@ -13,49 +13,42 @@ set hold_nf 2
 set dummy_nf 1
 
 # latch tail: two cells of tail_nf fingers
-set tail_finger_w 4
-set tail_l 0.5
-set tail_nf 2
+set tail_finger_w 5
+set tail_l 0.13
+set tail_nf 4
 
-# latch loads: each as two parallel strips of half the width
-set load_w 1
-set load_l 40
+# latch loads, one strip each
+set load_w 0.5
+set load_l 50
 
-# buffers: pair as the latch's, tail and loads likewise
+# clock buffer: pair as the latch's, tail, loads one strip each
 set buffer_finger_w 2
 set buffer_l 0.13
 set buffer_nf 2
-set buffer_tail_finger_w 4
-set buffer_tail_l 0.5
+set buffer_tail_finger_w 7
+set buffer_tail_l 0.13
 set buffer_tail_nf 2
-set buffer_load_w 1
-set buffer_load_l 30
+set buffer_load_w 0.5
+set buffer_load_l 43
 
-# bias: enable inverter, switch from iref_div, diode, pull-down
-set inverter_p_w 1
-set inverter_n_w 0.5
-set inverter_l 0.13
-set switch_w 2
-set switch_l 0.13
-set diode_w 4
-set diode_l 0.5
-set pulldown_w 1
-set pulldown_l 0.13
-set bias_devices [list \
-    inverter_n sg13_lv_nmos $inverter_n_w $inverter_l enb vss en_div \
-    pulldown sg13_lv_nmos $pulldown_w $pulldown_l nbias vss enb \
-    diode sg13_lv_nmos $diode_w $diode_l nbias vss nbias \
-    switch sg13_lv_nmos $switch_w $switch_l iref_div nbias en_div \
-    inverter_p sg13_lv_pmos $inverter_p_w $inverter_l enb vdd en_div]
-set bias_tracks {enb en_div nbias iref_div vss vdd}
+# bias row: name, generator, w, l, drain, source, gate; PMOS last, in one well
+set bias_devices {
+    inverter_n sg13_lv_nmos 0.5 0.13 enb vss en
+    pulldown sg13_lv_nmos 0.5 0.13 nbias vss enb
+    diode sg13_lv_nmos 2 0.13 nbias vss nbias
+    switch_n sg13_lv_nmos 2 0.13 iref nbias en
+    switch_p_left sg13_lv_pmos 2 0.13 iref nbias enb
+    switch_p_right sg13_lv_pmos 2 0.13 iref nbias enb
+    inverter_p sg13_lv_pmos 1 0.13 enb vdd en
+}
+set bias_tracks {enb en nbias iref vss vdd}
 
-# floorplan: channel between the latches, gap between a latch and its buffer
-set channel_half 3.0
+# floorplan: gaps between the clock buffer and the latches, where the clock lines turn
 set gap 3.0
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# Every cell is drawn about its own centre with x growing outwards, away from the clock pins; the left
+# Every cell is drawn about its own centre with x growing outwards, away from the middle; the left
 # half is placed mirrored.
 
 # gate bar and band offsets of a row of finger width w
@@ -131,92 +124,61 @@ proc draw_row {name y w l nf risers drain_a drain_b source ring_out {flip 0}} {
     return $row_half
 }
 
-# tail: two cells about the middle, gates on a metal1 bar that runs to the cell's edges as nbias, drains up
-# in metal2 to a metal3 band band_half either side, sources down to the tie rail that runs to the edges as
-# vss; gives the band
-proc draw_tail {w l nf edge band_half} {
+# tail: two cells about the middle, gates on a metal1 bar that runs from left to right as nbias, drains up
+# in metal2 from their strips' upper ends to a metal3 band band_half either side (metal2 down the whole
+# strip had given the node 10 fF to vss), sources down to the tie rail that runs from left to right as vss;
+# gives the band, the bar and the rail
+proc draw_tail {w l nf left right band_half} {
     set pitch [expr {$l + 0.38}]
     set gap 0.5
     set cell_w [expr {$nf * $pitch + 0.3}]
     set strip_h [expr {$w / 2.0 - 0.07}]
-    set bar_lo [expr {$w / 2.0 + 0.14}]
-    set bar_hi [expr {$bar_lo + 0.16}]
-    set tie_top [expr {-$w / 2.0 - 0.5}]
-    set tie_bottom [expr {$tie_top - 0.3}]
-    set band [list [expr {$bar_hi + 1.1}] [expr {$bar_hi + 1.6}] m3]
+    lassign [tail_rails] bar tie_rail band
+    lassign $bar bar_lo bar_hi
+    lassign $tie_rail tie_bottom tie_top
     lassign $band y1 y2
+    set y [expr {$bar_lo - 0.14 - $w / 2.0}]
     foreach cell {tail_left tail_right} side {-1 1} {
         set x [expr {$side * ($gap / 2 + $cell_w / 2)}]
-        device $cell sg13_lv_nmos $x 0.095 [list w $w l $l nf $nf conn_gates 1 viagate 0 topc 1 botc 0 viasrc 0 viadrn 0]
+        device $cell sg13_lv_nmos $x [expr {$y + 0.095}] [list w $w l $l nf $nf conn_gates 1 viagate 0 topc 1 botc 0 viasrc 0 viadrn 0]
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [strip_x $x $nf $pitch $k]
             if {($k % 2) == ($side < 0)} {
-                rect m2 [expr {$sx - 0.15}] [expr {-$strip_h + 0.1}] [expr {$sx + 0.15}] $y2
-                rect via1 [expr {$sx - 0.1}] [expr {-$strip_h + 0.2}] [expr {$sx + 0.1}] [expr {$strip_h - 0.2}]
+                set low [expr {$y + max(-$strip_h + 0.1, $strip_h - 1.0)}]
+                rect m2 [expr {$sx - 0.15}] $low [expr {$sx + 0.15}] $y2
+                rect via1 [expr {$sx - 0.1}] [expr {$low + 0.1}] [expr {$sx + 0.1}] [expr {$y + $strip_h - 0.2}]
                 rect via2 [expr {$sx - 0.1}] [expr {$y1 + 0.1}] [expr {$sx + 0.1}] [expr {$y2 - 0.1}]
             } else {
-                rect m1 [expr {$sx - 0.13}] $tie_bottom [expr {$sx + 0.13}] [expr {-$strip_h + 0.1}]
+                rect m1 [expr {$sx - 0.13}] $tie_bottom [expr {$sx + 0.13}] [expr {$y - $strip_h + 0.1}]
             }
         }
     }
     rect m3 -$band_half $y1 $band_half $y2
-    rect m1 -$edge $bar_lo $edge $bar_hi
-    tie -$edge $tie_bottom $edge $tie_top
-    return [list $band [list $bar_lo $bar_hi] [list $tie_bottom $tie_top]]
+    rect m1 $left $bar_lo $right $bar_hi
+    tie $left $tie_bottom $right $tie_top
+    return [list $band $bar $tie_rail]
 }
 
-# loads: four strips on their sides from y up, R_a in the outer two and R_b in the inner two. R_a takes its
-# output at the outer ends (+x) and vdd at the inner ones, R_b the mirror. Each output drops in metal3 or
-# metal2 onto its bus; vdd rises to a metal5 rail across the cell at rail.
-proc draw_loads {y w l bus_a bus_b edge rail} {
-    set strip_w [expr {$w / 2.0}]
+# loads: two strips on their sides at their buses' heights, from x outwards: outputs at the inner ends,
+# straight down onto the buses, vdd at the outer ends, joined and up to the rail
+proc draw_loads {x w l bus_a bus_b rail} {
     set reach [expr {$l / 2.0 + 0.2}]
-    set pitch [expr {$strip_w + 0.6}]
-    set outer_x [expr {$reach + 1.4}]
-    set top [expr {$y + 3 * $pitch}]
-    set params [list w $strip_w l $l bar 0 vias 0 guard 0]
-    foreach index {0 1 2 3} {
-        set ry [expr {$y + $index * $pitch}]
-        device load_$index rsil 0 $ry $params 90
-        foreach side {-1 1} {
-            set hx [expr {$side * $reach}]
-            rect m1 [expr {$hx - 0.2}] [expr {$ry - $strip_w / 2 + 0.05}] [expr {$hx + 0.2}] [expr {$ry + $strip_w / 2 - 0.05}]
-            if {$index == 0 || $index == 3} {
-                set ox [expr {$side * $outer_x}]
-                rect m1 [expr {min($hx, $ox)}] [expr {$ry - 0.2}] [expr {max($hx, $ox)}] [expr {$ry + 0.2}]
-                rect m1 [expr {$ox - 0.2}] [expr {$ry - 0.3}] [expr {$ox + 0.2}] [expr {$ry + 0.3}]
-                via 1 [expr {$ox - 0.1}] [expr {$ry - 0.1}] [expr {$ox + 0.1}] [expr {$ry + 0.1}]
-            } else {
-                via 1 [expr {$hx - 0.1}] [expr {$ry - 0.1}] [expr {$hx + 0.1}] [expr {$ry + 0.1}]
-            }
+    set far [expr {$x + 2 * $reach}]
+    set params [list w $w l $l bar 0 vias 0 guard 0]
+    foreach name {load_a load_b} band [list $bus_a $bus_b] {
+        set y [mid $band]
+        device $name rsil [expr {$x + $reach}] $y $params 90
+        foreach hx [list $x $far] {
+            rect m1 [expr {$hx - 0.2}] [expr {$y - $w / 2.0 + 0.05}] [expr {$hx + 0.2}] [expr {$y + $w / 2.0 - 0.05}]
+        }
+        foreach level {1 2 3} {
+            rect m[expr {$level + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            via $level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         }
     }
-
-    set middle [expr {$y + 1.5 * $pitch}]
-    foreach side {-1 1} inner {out vdd} outer {vdd out} {
-        set hx [expr {$side * $reach}]
-        set ox [expr {$side * $outer_x}]
-        rect m2 [expr {$hx - 0.2}] [expr {$y + $pitch - 0.3}] [expr {$hx + 0.2}] [expr {$y + 2 * $pitch + 0.3}]
-        via 2 [expr {$hx - 0.1}] [expr {$middle - 0.1}] [expr {$hx + 0.1}] [expr {$middle + 0.1}]
-        if {$inner eq "out"} {
-            lassign $bus_b y1 y2
-            rect m3 [expr {$hx - 0.2}] $y1 [expr {$hx + 0.2}] [expr {$middle + 0.16}]
-            via 3 [expr {$hx - 0.1}] [expr {$y1 + 0.15}] [expr {$hx + 0.1}] [expr {$y2 - 0.15}]
-        } else {
-            rect m3 [expr {$hx - 0.2}] [expr {$middle - 0.16}] [expr {$hx + 0.2}] $rail
-            stack 3 5 $hx $rail
-        }
-        if {$outer eq "out"} {
-            lassign $bus_a y1 y2
-            set band_y [expr {($y1 + $y2) / 2}]
-            rect m2 [expr {$ox - 0.2}] [expr {$band_y - 0.2}] [expr {$ox + 0.2}] [expr {$top + 0.3}]
-            stack 2 4 $ox $band_y
-        } else {
-            rect m2 [expr {$ox - 0.2}] [expr {$y - 0.3}] [expr {$ox + 0.2}] $rail
-            stack 2 5 $ox $rail
-        }
-    }
-    rect m5 -$edge [expr {$rail - 0.41}] $edge [expr {$rail + 0.41}]
+    set low [expr {[mid $bus_a] - 0.2}]
+    rect m1 [expr {$far - 0.2}] $low [expr {$far + 0.2}] $rail
+    stack 1 5 $far $rail
 }
 
 # tie strip across a ring, y1 to y2
@@ -233,15 +195,15 @@ proc mid {band} {
     return [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
 }
 
-# row heights and bus bands of a latch, shared with the buffer and the top cell
+# row heights and bus bands of a latch, shared with the top cell
 proc latch_plan {} {
-    global clock_finger_w track_finger_w hold_finger_w tail_finger_w
-    set tail_band_top [expr {$tail_finger_w / 2.0 + 0.3 + 1.6}]
+    global clock_finger_w track_finger_w hold_finger_w
+    set tail_band_top [lindex [tail_rails] 2 1]
     set y_clock [expr {$tail_band_top + $clock_finger_w / 2.0 + 0.9}]
     set clock_top [expr {$y_clock + $clock_finger_w / 2.0}]
     set y_track [expr {$clock_top + $track_finger_w / 2.0 + 2.5}]
     set track_top [expr {$y_track + $track_finger_w / 2.0}]
-    set y_hold [expr {$track_top + $hold_finger_w / 2.0 + 4.5}]
+    set y_hold [expr {$track_top + $hold_finger_w / 2.0 + 5.0}]
     set hold_top [expr {$y_hold + $hold_finger_w / 2.0}]
     dict set plan y_clock $y_clock
     dict set plan y_track $y_track
@@ -249,15 +211,15 @@ proc latch_plan {} {
     dict set plan st [list [expr {$clock_top + 1.0}] [expr {$clock_top + 1.5}]]
     dict set plan sh_low [list [expr {$clock_top + 2.0}] [expr {$clock_top + 2.5}]]
     dict set plan track_qn [list [expr {$track_top + 1.0}] [expr {$track_top + 1.5}]]
-    dict set plan track_qp [list [expr {$track_top + 2.0}] [expr {$track_top + 2.5}]]
-    dict set plan sh_high [list [expr {$track_top + 3.0}] [expr {$track_top + 3.5}]]
+    dict set plan track_qp [list [expr {$track_top + 2.5}] [expr {$track_top + 3.0}]]
+    dict set plan sh_high [list [expr {$track_top + 3.5}] [expr {$track_top + 4.0}]]
     dict set plan qn [list [expr {$hold_top + 1.0}] [expr {$hold_top + 1.5}]]
-    dict set plan qp [list [expr {$hold_top + 2.0}] [expr {$hold_top + 2.5}]]
+    dict set plan qp [list [expr {$hold_top + 2.5}] [expr {$hold_top + 3.0}]]
     dict set plan clock_below [gate_line_y $y_clock $clock_finger_w 1]
     dict set plan clock_above [gate_line_y $y_clock $clock_finger_w 0]
     dict set plan track_below [gate_line_y $y_track $track_finger_w 1]
     dict set plan track_above [gate_line_y $y_track $track_finger_w 0]
-    dict set plan loads_y [expr {$hold_top + 4.0}]
+    dict set plan rail [expr {$hold_top + 4.5}]
     return $plan
 }
 
@@ -270,30 +232,40 @@ proc latch_ring_in {} {
     return [expr {$half + 0.5}]
 }
 
-proc latch_edge {} {
-    return [expr {$::load_l / 2.0 + 2.4}]
+# a latch's straps, the loads' inner ends and its edges, from its rows' middle
+proc latch_x {} {
+    set ring_out [expr {[latch_ring_in] + 0.3}]
+    dict set x strap [expr {$ring_out + 1.0}]
+    dict set x sh_strap [expr {$ring_out + 2.2}]
+    dict set x loads [expr {$ring_out + 3.4}]
+    dict set x inner [expr {$ring_out + 2.0}]
+    dict set x outer [expr {$ring_out + 3.4 + $::load_l + 0.4 + 1.0}]
+    return $x
 }
 
-proc buffer_edge {} {
-    return [expr {$::buffer_load_l / 2.0 + 2.4}]
+proc rail_y {} {
+    return [dict get [latch_plan] rail]
 }
 
 # latch: tail, clock row (A track, B hold), track row (A gate dp drain qn, B gate dn drain qp), hold row
 # (A gate qp drain qn, B gate qn drain qp), loads. One tie ring holds the three rows. Straps in metal5
 # beside the rows: qp inward, qn and the hold sources outward. The slave's clock row has its bars the
-# other way up, so that clkp runs below both clock rows and clkn above them.
+# other way up, so that ckp runs below both clock rows and ckn above them.
 proc draw_latch {cell flip} {
     global clock_finger_w clock_l clock_nf track_finger_w track_l track_nf hold_finger_w hold_l hold_nf
-    global tail_finger_w tail_l tail_nf load_w load_l dummy_nf
+    global tail_finger_w tail_l tail_nf load_w load_l
     load $cell
     set plan [latch_plan]
-    set edge [latch_edge]
     set ring_in [latch_ring_in]
     set ring_out [expr {$ring_in + 0.3}]
-    set strap [expr {$ring_out + 1.0}]
-    set sh_strap [expr {$strap + 1.2}]
+    set xs [latch_x]
+    set strap [dict get $xs strap]
+    set sh_strap [dict get $xs sh_strap]
+    set inner [dict get $xs inner]
+    set outer [dict get $xs outer]
+    set loads [dict get $xs loads]
 
-    lassign [draw_tail $tail_finger_w $tail_l $tail_nf $edge $ring_out] t_band bar tie_rail
+    lassign [draw_tail $tail_finger_w $tail_l $tail_nf -$inner $outer $ring_out] t_band bar tie_rail
     set y_clock [dict get $plan y_clock]
     set y_track [dict get $plan y_track]
     set y_hold [dict get $plan y_hold]
@@ -310,91 +282,59 @@ proc draw_latch {cell flip} {
     ring_tie $ring_out $bottom [expr {$bottom + 0.3}]
     set y [expr {$y_clock + $clock_finger_w / 2.0 + 1.1}]
     ring_tie $ring_out $y [expr {$y + 0.3}]
-    set y [expr {$y_track + $track_finger_w / 2.0 + 2.6}]
+    set y [expr {$y_track + $track_finger_w / 2.0 + 3.1}]
     ring_tie $ring_out $y [expr {$y + 0.3}]
     ring_tie $ring_out [expr {$top - 0.3}] $top
     tie -$ring_out $bottom -$ring_in $top
     tie $ring_in $bottom $ring_out $top
+    ring_links $ring_in $tie_rail $bottom
 
-    # ring down to the tie rail in metal2, across the nbias bar
-    foreach side {-1 1} {
-        set x [expr {$side * ($ring_in + 0.15)}]
-        set y1 [mid $tie_rail]
-        set y2 [expr {$bottom + 0.15}]
-        rect m2 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
-        rect m1 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [lindex $tie_rail 1]
-        foreach vy [list $y1 $y2] {
-            rect via1 [expr {$x - 0.1}] [expr {$vy - 0.1}] [expr {$x + 0.1}] [expr {$vy + 0.1}]
-        }
-    }
-
-    # buses: tracking sources, hold sources, outputs; outputs run to both edges
-    set reach [expr {$ring_out}]
-    bus -$reach $reach [dict get $plan st]
-    bus -$reach $sh_strap [dict get $plan sh_low]
-    bus -$reach $sh_strap [dict get $plan sh_high]
-    bus -$edge $strap [dict get $plan track_qn]
-    bus -$edge $reach [dict get $plan track_qp]
-    bus -$edge $edge [dict get $plan qn]
-    bus -$edge $edge [dict get $plan qp]
-    set strap_top [expr {[lindex [dict get $plan qp] 1]}]
-    foreach net {sh_low sh_high} {
-        set y [mid [dict get $plan $net]]
-        via 4 [expr {$sh_strap - 0.35}] [expr {$y - 0.15}] [expr {$sh_strap + 0.35}] [expr {$y + 0.15}]
-    }
-    rect m5 [expr {$sh_strap - 0.41}] [lindex [dict get $plan sh_low] 0] [expr {$sh_strap + 0.41}] [lindex [dict get $plan sh_high] 1]
-    foreach net {track_qn qn} {
-        set y [mid [dict get $plan $net]]
-        via 4 [expr {$strap - 0.35}] [expr {$y - 0.15}] [expr {$strap + 0.35}] [expr {$y + 0.15}]
-    }
-    rect m5 [expr {$strap - 0.41}] [lindex [dict get $plan track_qn] 0] [expr {$strap + 0.41}] [lindex [dict get $plan qn] 1]
-    foreach net {track_qp qp} {
-        set y [mid [dict get $plan $net]]
-        via 4 [expr {-$strap - 0.35}] [expr {$y - 0.15}] [expr {-$strap + 0.35}] [expr {$y + 0.15}]
-    }
-    rect m5 [expr {-$strap - 0.41}] [lindex [dict get $plan track_qp] 0] [expr {-$strap + 0.41}] [lindex [dict get $plan qp] 1]
+    # buses: tracking sources, hold sources, outputs out to the loads
+    set inward [expr {$strap + 0.41}]
+    bus -$ring_out $ring_out [dict get $plan st]
+    bus -$ring_out [expr {$sh_strap + 0.41}] [dict get $plan sh_low]
+    bus -$ring_out [expr {$sh_strap + 0.41}] [dict get $plan sh_high]
+    bus -$ring_out $inward [dict get $plan track_qn]
+    bus -$inward $ring_out [dict get $plan track_qp]
+    bus -$ring_out [expr {$loads + 0.2}] [dict get $plan qn]
+    bus -$inward [expr {$loads + 0.2}] [dict get $plan qp]
+    strap $sh_strap [dict get $plan sh_low] [dict get $plan sh_high]
+    strap $strap [dict get $plan track_qn] [dict get $plan qn]
+    strap -$strap [dict get $plan track_qp] [dict get $plan qp]
 
     # hold gates: qp below the row to the inner strap, qn above it to the outer one
     set below [gate_line_y $y_hold $hold_finger_w 1]
     set above [gate_line_y $y_hold $hold_finger_w 0]
     lassign [bars $hold_finger_w] lo hi
-    rect m2 [expr {-$strap - 0.41}] [expr {$y_hold - $hi}] -$reach [expr {$y_hold - $lo}]
+    rect m2 [expr {-$strap - 0.41}] [expr {$y_hold - $hi}] -$ring_out [expr {$y_hold - $lo}]
     stack 2 5 -$strap $below
-    rect m2 $reach [expr {$y_hold + $lo}] [expr {$strap + 0.41}] [expr {$y_hold + $hi}]
-    stack 2 5 $strap $above
     rect m5 [expr {-$strap - 0.41}] [expr {$below - 0.41}] [expr {-$strap + 0.41}] [lindex [dict get $plan track_qp] 1]
+    rect m2 $ring_out [expr {$y_hold + $lo}] [expr {$strap + 0.41}] [expr {$y_hold + $hi}]
+    stack 2 5 $strap $above
 
     # clock and track gate lines out to the inner edge
     foreach {y_row w} [list $y_clock $clock_finger_w $y_track $track_finger_w] {
         lassign [bars $w] lo hi
-        rect m2 -$edge [expr {$y_row - $hi}] -$reach [expr {$y_row - $lo}]
-        rect m2 -$edge [expr {$y_row + $lo}] -$reach [expr {$y_row + $hi}]
+        rect m2 -$inner [expr {$y_row - $hi}] -$ring_out [expr {$y_row - $lo}]
+        rect m2 -$inner [expr {$y_row + $lo}] -$ring_out [expr {$y_row + $hi}]
     }
 
-    draw_loads [dict get $plan loads_y] $load_w $load_l [dict get $plan qn] [dict get $plan qp] $edge [rail_y]
+    draw_loads $loads $load_w $load_l [dict get $plan qn] [dict get $plan qp] [rail_y]
+    set rail [rail_y]
+    rect m5 -$inner [expr {$rail - 0.41}] $outer [expr {$rail + 0.41}]
 }
 
-# buffer: tail, pair at the hold row's height (A gate inp drain outn, B gate inn drain outp) in its own
-# tie ring, loads. The sources drop in metal3 straight onto the tail's band; the gate lines run to the
-# inner edge, the output buses to both edges.
-proc draw_buffer {cell} {
-    global buffer_finger_w buffer_l buffer_nf buffer_tail_finger_w buffer_tail_l buffer_tail_nf
-    global buffer_load_w buffer_load_l dummy_nf
-    load $cell
-    set plan [latch_plan]
-    set edge [buffer_edge]
-    set y [dict get $plan y_hold]
-    set w $buffer_finger_w
-    lassign [pair_row $buffer_l $buffer_nf $dummy_nf] pitch cell_w b_x a_x dummy_x row_half
-    set ring_out [expr {$row_half + 0.8}]
-    lassign [draw_tail $buffer_tail_finger_w $buffer_tail_l $buffer_tail_nf $edge $ring_out] t_band bar tie_rail
-    set outn [dict get $plan qn]
-    set outp [dict get $plan qp]
-    draw_row pair $y $w $buffer_l $buffer_nf {0 1} $outn $outp $t_band $ring_out
-    lassign [dummies_and_ring_ties $y $w $row_half] ring_in bottom
-    bus -$edge $edge $outn
-    bus -$edge $edge $outp
+# metal5 strap at x between two metal4 buses
+proc strap {x from to} {
+    foreach band [list $from $to] {
+        set y [mid $band]
+        via 4 [expr {$x - 0.35}] [expr {$y - 0.15}] [expr {$x + 0.35}] [expr {$y + 0.15}]
+    }
+    rect m5 [expr {$x - 0.41}] [lindex $from 0] [expr {$x + 0.41}] [lindex $to 1]
+}
 
+# a ring's sides down to the tie rail in metal2, across the nbias bar
+proc ring_links {ring_in tie_rail bottom} {
     foreach side {-1 1} {
         set x [expr {$side * ($ring_in + 0.15)}]
         set y1 [mid $tie_rail]
@@ -405,16 +345,10 @@ proc draw_buffer {cell} {
             rect via1 [expr {$x - 0.1}] [expr {$vy - 0.1}] [expr {$x + 0.1}] [expr {$vy + 0.1}]
         }
     }
-
-    lassign [bars $w] lo hi
-    rect m2 -$edge [expr {$y - $hi}] -$ring_out [expr {$y - $lo}]
-    rect m2 -$edge [expr {$y + $lo}] -$ring_out [expr {$y + $hi}]
-
-    draw_loads [dict get $plan loads_y] $buffer_load_w $buffer_load_l $outn $outp $edge [rail_y]
 }
 
 # tie ring of one row; gives the ring's inner offset and its bottom
-proc dummies_and_ring_ties {y w row_half} {
+proc ring_around {y w row_half} {
     set tie_in [expr {$w / 2.0 + 0.915}]
     set tie_out [expr {$tie_in + 0.3}]
     set ring_in [expr {$row_half + 0.5}]
@@ -426,11 +360,88 @@ proc dummies_and_ring_ties {y w row_half} {
     return [list $ring_in [expr {$y - $tie_out}]]
 }
 
-# bias: one row of single-finger devices under the tie rail, strip 0 of each its drain, gate bars on top.
-# Every net has a metal2 track under the row; strips drop onto theirs in metal1 and gates in metal3 from
-# their bars. The PMOS sits in its own well at the right end beside its tap. Gives the tracks' centres.
+# clock buffer's row and bus heights
+proc clock_plan {} {
+    global buffer_finger_w
+    set tail_band_top [lindex [tail_rails] 2 1]
+    set y [expr {$tail_band_top + $buffer_finger_w / 2.0 + 0.9}]
+    set top [expr {$y + $buffer_finger_w / 2.0}]
+    dict set plan y $y
+    dict set plan outn [list [expr {$top + 1.0}] [expr {$top + 1.5}]]
+    dict set plan outp [list [expr {$top + 2.5}] [expr {$top + 3.0}]]
+    dict set plan below [gate_line_y $y $buffer_finger_w 1]
+    dict set plan above [gate_line_y $y $buffer_finger_w 0]
+    return $plan
+}
+
+proc clock_ring_out {} {
+    return [expr {[lindex [pair_row $::buffer_l $::buffer_nf $::dummy_nf] end] + 0.8}]
+}
+
+# clock pin columns just outside the ring, and the loads' inner ends beyond them
+proc clock_pin_x {} {
+    return [expr {[clock_ring_out] + 0.7}]
+}
+
+proc clock_load_x {} {
+    return [expr {[clock_pin_x] + 1.3}]
+}
+
+proc clock_edge {} {
+    return [expr {[clock_load_x] + 0.8}]
+}
+
+# clock buffer: tail, pair (A gate inp drain outn, B gate inn drain outp) in its own tie ring, output buses
+# across the cell. The loads lie under the tie rail, each from the middle outwards, with their outputs at
+# the inner ends, which rise in metal3 beside the ring to the buses; their outer ends drop in metal1 to the
+# lower vdd rail at low_rail.
+proc draw_clock {cell low_rail} {
+    global buffer_finger_w buffer_l buffer_nf buffer_tail_finger_w buffer_tail_l buffer_tail_nf
+    global buffer_load_w buffer_load_l dummy_nf
+    load $cell
+    set plan [clock_plan]
+    set edge [clock_edge]
+    set y [dict get $plan y]
+    set ring_out [clock_ring_out]
+    lassign [pair_row $buffer_l $buffer_nf $dummy_nf] pitch cell_w b_x a_x dummy_x row_half
+    lassign [draw_tail $buffer_tail_finger_w $buffer_tail_l $buffer_tail_nf -$edge $edge $ring_out] t_band bar tie_rail
+    draw_row pair $y $buffer_finger_w $buffer_l $buffer_nf {0 1} [dict get $plan outn] [dict get $plan outp] $t_band $ring_out
+    lassign [ring_around $y $buffer_finger_w $row_half] ring_in bottom
+    ring_links $ring_in $tie_rail $bottom
+    bus -$edge $edge [dict get $plan outn]
+    bus -$edge $edge [dict get $plan outp]
+
+    set load_y [clock_load_y]
+    set inner [clock_load_x]
+    set reach [expr {$buffer_load_l / 2.0 + 0.2}]
+    set outer [expr {$inner + 2 * $reach}]
+    foreach side {-1 1} name {load_p load_n} net {outp outn} {
+        set cx [expr {$side * ($inner + $reach)}]
+        device $name rsil $cx $load_y [list w $buffer_load_w l $buffer_load_l bar 0 vias 0 guard 0] 90
+        foreach hx [list [expr {$side * $inner}] [expr {$side * $outer}]] {
+            rect m1 [expr {$hx - 0.2}] [expr {$load_y - 0.3}] [expr {$hx + 0.2}] [expr {$load_y + 0.3}]
+        }
+        set x [expr {$side * $inner}]
+        set band [dict get $plan $net]
+        rect m2 [expr {$x - 0.2}] [expr {$load_y - 0.2}] [expr {$x + 0.2}] [expr {$load_y + 0.2}]
+        via 1 [expr {$x - 0.1}] [expr {$load_y - 0.1}] [expr {$x + 0.1}] [expr {$load_y + 0.1}]
+        via 2 [expr {$x - 0.1}] [expr {$load_y - 0.1}] [expr {$x + 0.1}] [expr {$load_y + 0.1}]
+        rect m3 [expr {$x - 0.2}] [expr {$load_y - 0.2}] [expr {$x + 0.2}] [lindex $band 1]
+        via 3 [expr {$x - 0.1}] [expr {[lindex $band 0] + 0.15}] [expr {$x + 0.1}] [expr {[lindex $band 1] - 0.15}]
+        set x [expr {$side * $outer}]
+        rect m1 [expr {$x - 0.41}] [expr {$low_rail - 0.41}] [expr {$x + 0.41}] [expr {$load_y + 0.2}]
+        stack 1 5 $x $low_rail
+    }
+}
+
+proc clock_load_y {} {
+    return [expr {[lindex [tail_rails] 1 0] - 1.5}]
+}
+
+# bias: one row of single-finger devices, strip 0 of each its drain, gate bars on top. Every net has a
+# metal2 track under the row; strips drop onto theirs in metal1 and gates in metal3 from their bars. The
+# PMOS share one well with its tap at the right end. Gives the tracks' centres and the row's right end.
 proc draw_bias {x0 y devices tracks} {
-    set track_y [dict create]
     set w_max 0
     foreach {name generator w l drain source gate} $devices {
         set w_max [expr {max($w_max, $w)}]
@@ -441,12 +452,13 @@ proc draw_bias {x0 y devices tracks} {
         dict set track_y $net [expr {$first - $index * 0.7}]
         incr index
     }
-    set low [expr {[dict get $track_y [lindex $tracks end]] - 0.3}]
     set x $x0
+    set well_left ""
     foreach {name generator w l drain source gate} $devices {
         set pitch [expr {$l + 0.38}]
-        if {$generator eq "sg13_lv_pmos"} {
-            set x [expr {$x + 1.6}]
+        if {$generator eq "sg13_lv_pmos" && $well_left eq ""} {
+            set x [expr {$x + 1.0}]
+            set well_left [expr {$x - $pitch / 2 - 0.6}]
         }
         device $name $generator $x [expr {$y + 0.095}] [list w $w l $l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
         foreach net [list $drain $source] sx [list [expr {$x - $pitch / 2}] [expr {$x + $pitch / 2}]] {
@@ -455,7 +467,7 @@ proc draw_bias {x0 y devices tracks} {
             via 1 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
         }
         set bar_lo [expr {$y + $w / 2.0 + 0.14}]
-        set gate_half [expr {$l / 2 + 0.1}]
+        set gate_half [expr {$l / 2.0 + 0.1}]
         rect m1 [expr {$x - $gate_half}] $bar_lo [expr {$x + $gate_half}] [expr {$bar_lo + 0.45}]
         set gy [expr {$bar_lo + 0.25}]
         rect m2 [expr {$x - 0.2}] [expr {$gy - 0.2}] [expr {$x + 0.2}] [expr {$gy + 0.2}]
@@ -464,16 +476,16 @@ proc draw_bias {x0 y devices tracks} {
         set ty [dict get $track_y $gate]
         rect m3 [expr {$x - 0.16}] $ty [expr {$x + 0.16}] $gy
         via 2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
-        if {$generator eq "sg13_lv_pmos"} {
-            set tap_x [expr {$x + $pitch / 2 + 1.0}]
-            ntap [expr {$tap_x - 0.15}] [expr {$y - $w / 2.0}] [expr {$tap_x + 0.15}] [expr {$y + $w / 2.0}]
-            set ty [dict get $track_y $source]
-            rect m1 [expr {$tap_x - 0.15}] [expr {$ty - 0.2}] [expr {$tap_x + 0.15}] [expr {$y - $w / 2.0}]
-            via 1 [expr {$tap_x - 0.1}] [expr {$ty - 0.1}] [expr {$tap_x + 0.1}] [expr {$ty + 0.1}]
-            rect nwell [expr {$x - $pitch / 2 - 0.6}] [expr {$y - $w / 2.0 - 0.4}] [expr {$tap_x + 0.6}] [expr {$bar_lo + 0.6}]
-            set x $tap_x
-        }
         set x [expr {$x + $pitch + 1.4}]
+    }
+    if {$well_left ne ""} {
+        set tap_x [expr {$x - 0.8}]
+        ntap [expr {$tap_x - 0.15}] [expr {$y - $w_max / 2.0}] [expr {$tap_x + 0.15}] [expr {$y + $w_max / 2.0}]
+        set ty [dict get $track_y vdd]
+        rect m1 [expr {$tap_x - 0.15}] [expr {$ty - 0.2}] [expr {$tap_x + 0.15}] [expr {$y - $w_max / 2.0}]
+        via 1 [expr {$tap_x - 0.1}] [expr {$ty - 0.1}] [expr {$tap_x + 0.1}] [expr {$ty + 0.1}]
+        rect nwell $well_left [expr {$y - $w_max / 2.0 - 0.4}] [expr {$tap_x + 0.6}] [expr {$y + $w_max / 2.0 + 1.2}]
+        set x [expr {$tap_x + 0.6}]
     }
     foreach net $tracks {
         set ty [dict get $track_y $net]
@@ -483,153 +495,22 @@ proc draw_bias {x0 y devices tracks} {
     return $track_y
 }
 
-proc place {cell x mirrored} {
-    box values $x 0 $x 0
-    if {$mirrored} {
-        getcell $cell h child 0 0 parent $x 0
-    } else {
-        getcell $cell child 0 0 parent $x 0
-    }
-    identify ${cell}_[expr {$mirrored ? "left" : "right"}]
-}
-
-proc draw_div2 {} {
-    global channel_half gap
-    draw_latch div2_master 0
-    draw_latch div2_slave 1
-    draw_buffer div2_buffer
-    load div2
-    set plan [latch_plan]
-    set latch_edge [latch_edge]
-    set buffer_edge [buffer_edge]
-    set latch_x [expr {$channel_half + $latch_edge}]
-    set buffer_x [expr {$latch_x + $latch_edge + $gap + $buffer_edge}]
-    set edge [expr {$buffer_x + $buffer_edge}]
-    box values -$latch_x 0 -$latch_x 0
-    getcell div2_master h child 0 0 parent -$latch_x 0
-    identify master
-    box values $latch_x 0 $latch_x 0
-    getcell div2_slave child 0 0 parent $latch_x 0
-    identify slave
-    box values -$buffer_x 0 -$buffer_x 0
-    getcell div2_buffer h child 0 0 parent -$buffer_x 0
-    identify buffer_i
-    box values $buffer_x 0 $buffer_x 0
-    getcell div2_buffer child 0 0 parent $buffer_x 0
-    identify buffer_q
-
-    # nbias bar, tie rail and vdd rail across the gaps
-    lassign [tail_rails $::tail_finger_w] bar tie_rail
-    rect m1 -$edge [lindex $bar 0] $edge [lindex $bar 1]
-    rect m1 -$edge [lindex $tie_rail 0] $edge [lindex $tie_rail 1]
-    set rail [rail_y]
-    rect m5 -$edge [expr {$rail - 0.41}] $edge [expr {$rail + 0.41}]
-
-    # clock lines straight across both clock rows, clkp below and clkn above; their pins below the
-    # middle, clkp in metal3 and clkn in metal5
-    set bottom [expr {[lindex $tie_rail 0] - 10.0}]
-    set y_clock [dict get $plan y_clock]
-    lassign [bars $::clock_finger_w] lo hi
-    rect m2 -$channel_half [expr {$y_clock - $hi}] $channel_half [expr {$y_clock - $lo}]
-    rect m2 -$channel_half [expr {$y_clock + $lo}] $channel_half [expr {$y_clock + $hi}]
-    set below [dict get $plan clock_below]
-    set above [dict get $plan clock_above]
-    rect m3 -0.2 $bottom 0.2 [expr {$below + 0.16}]
-    via 2 -0.1 [expr {$below - 0.1}] 0.1 [expr {$below + 0.1}]
-    rect m5 -0.41 $bottom 0.41 $above
-    stack 2 5 0 $above
-    label_pin clkp m3 -0.2 $bottom 0.2 [expr {$bottom + 0.6}]
-    label_pin clkn m5 -0.41 [expr {$bottom + 0.8}] 0.41 [expr {$bottom + 1.6}]
-
-    # Cross-coupling in the channel: each latch's outputs reach the other's tracking gates on metal5
-    # straps beside the receiving latch. Track level: master qn and slave qp; hold level: master qp and
-    # slave qn.
-    set track_below [dict get $plan track_below]
-    set track_above [dict get $plan track_above]
-    set y_track [dict get $plan y_track]
-    lassign [bars $::track_finger_w] lo hi
-    foreach side {1 -1} bus {track_qn track_qp} x {0.9 0.9} gate_y [list $track_above $track_above] {
-        cross $side $bus $x $gate_y $y_track $lo $hi 0
-    }
-    foreach side {1 -1} bus {qp qn} x {2.0 2.0} gate_y [list $track_below $track_below] {
-        cross $side $bus $x $gate_y $y_track $lo $hi 1
-    }
-
-    # Each latch's outputs to its buffer's gates in the gap: qn onto the upper gate line, qp onto the
-    # lower one, in metal3
-    set y_hold [dict get $plan y_hold]
-    lassign [bars $::buffer_finger_w] lo hi
-    set inner [expr {$latch_x + $latch_edge}]
-    foreach side {-1 1} {
-        foreach net {qn qp} dx {1.0 2.0} {
-            set band [dict get $plan $net]
-            set x [expr {$side * ($inner + $dx)}]
-            set gate_y [gate_line_y $y_hold $::buffer_finger_w [expr {$net eq "qp"}]]
-            set far [expr {$side * ($inner + $gap)}]
-            rect m4 [expr {min($side * $inner, $x + 0.2 * $side)}] [lindex $band 0] [expr {max($side * $inner, $x + 0.2 * $side)}] [lindex $band 1]
-            via 3 [expr {$x - 0.1}] [expr {[mid $band] - 0.1}] [expr {$x + 0.1}] [expr {[mid $band] + 0.1}]
-            rect m3 [expr {$x - 0.2}] [expr {$gate_y - 0.2}] [expr {$x + 0.2}] [expr {[mid $band] + 0.2}]
-            via 2 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
-            if {$net eq "qp"} {
-                set y1 [expr {$y_hold - $hi}]
-                set y2 [expr {$y_hold - $lo}]
-            } else {
-                set y1 [expr {$y_hold + $lo}]
-                set y2 [expr {$y_hold + $hi}]
-            }
-            rect m2 [expr {min($x - 0.2 * $side, $far)}] $y1 [expr {max($x - 0.2 * $side, $far)}] $y2
-        }
-    }
-
-    # bias under the slave's outer half, vdd down to it in the gap beside the buffer
-    set x0 [expr {$latch_x - [latch_ring_in] + 1.9}]
-    set bias [draw_bias $x0 [expr {[lindex $tie_rail 0] - 3.0}] $::bias_devices $::bias_tracks]
-    set right [dict get $bias right]
-    set y [dict get $bias nbias]
-    set x 1.5
-    rect m2 $x [expr {$y - 0.2}] $x0 [expr {$y + 0.2}]
-    via 2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    set bar_y [mid $bar]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $bar_y
-    stack 1 3 $x $bar_y
-    set y [dict get $bias vss]
-    set x [expr {$x0 - 0.6}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [mid $tie_rail]
-    via 2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    stack 1 3 $x [mid $tie_rail]
-    set y [dict get $bias vdd]
-    set x [expr {$inner + 2.8}]
-    rect m2 $right [expr {$y - 0.2}] $x [expr {$y + 0.2}]
-    stack 2 5 $x $y
-    rect m5 [expr {$x - 0.41}] $y [expr {$x + 0.41}] $rail
-    foreach net {en_div iref_div} {
-        set y [dict get $bias $net]
-        label_pin $net m2 [expr {$right - 1}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
-    }
-
-    # pins
-    foreach side {-1 1} names {{in ip} {qn qp}} {
-        foreach net {qn qp} name $names {
-            lassign [dict get $plan $net] y1 y2
-            set x [expr {$side * $edge}]
-            label_pin $name m4 [expr {min($x, $x - $side)}] $y1 [expr {max($x, $x - $side)}] $y2
-        }
-    }
-    label_pin vdd m5 -$edge [expr {$rail - 0.41}] [expr {1 - $edge}] [expr {$rail + 0.41}]
-    label_pin vss m1 -$edge [lindex $tie_rail 0] [expr {1 - $edge}] [lindex $tie_rail 1]
-}
-
-# one output from the latch on side -side into the tracking gate line of the latch on side: along its
-# bus into the channel up to x from the middle, down a metal5 strap, and along the gate line
-proc cross {side bus x gate_y y_row lo hi below} {
+# one output of the latch on side -side into a tracking gate line of the latch on side: along its bus into
+# the middle up to x from it, down a metal5 strap to no lower than floor, in metal3 on to the gate line, and
+# along it
+proc cross {side bus x gate_y y_row w below floor} {
     set band [dict get [latch_plan] $bus]
     set sx [expr {$side * $x}]
-    set from [expr {-$side * $::channel_half}]
+    set from [expr {-$side * ($::latch_center - $::latch_ring_out)}]
     rect m4 [expr {min($from, $sx)}] [lindex $band 0] [expr {max($from, $sx)}] [lindex $band 1]
     via 4 [expr {$sx - 0.35}] [expr {[mid $band] - 0.15}] [expr {$sx + 0.35}] [expr {[mid $band] + 0.15}]
-    rect m5 [expr {$sx - 0.41}] [expr {$gate_y - 0.41}] [expr {$sx + 0.41}] [expr {[mid $band] + 0.21}]
-    stack 2 5 $sx $gate_y
-    set to [expr {$side * $::channel_half}]
+    set land [expr {max($gate_y, $floor)}]
+    rect m5 [expr {$sx - 0.41}] [expr {$land - 0.41}] [expr {$sx + 0.41}] [expr {[mid $band] + 0.21}]
+    stack 3 5 $sx $land
+    rect m3 [expr {$sx - 0.2}] [expr {$gate_y - 0.2}] [expr {$sx + 0.2}] $land
+    rect m2 [expr {$sx - 0.2}] [expr {$gate_y - 0.2}] [expr {$sx + 0.2}] [expr {$gate_y + 0.2}]
+    via 2 [expr {$sx - 0.1}] [expr {$gate_y - 0.1}] [expr {$sx + 0.1}] [expr {$gate_y + 0.1}]
+    lassign [bars $w] lo hi
     if {$below} {
         set y1 [expr {$y_row - $hi}]
         set y2 [expr {$y_row - $lo}]
@@ -637,18 +518,152 @@ proc cross {side bus x gate_y y_row lo hi below} {
         set y1 [expr {$y_row + $lo}]
         set y2 [expr {$y_row + $hi}]
     }
+    set to [expr {$side * $::latch_inner}]
     rect m2 [expr {min($sx, $to)}] $y1 [expr {max($sx, $to)}] $y2
 }
 
-proc tail_rails {w} {
+# Every tail has the top of its fingers at the widest one's, so that the nbias bars line up, and its
+# sources down to the tie rail under the widest one; gives the bar, the rail and the drains' band.
+proc tail_rails {} {
+    set w [expr {max($::tail_finger_w, $::buffer_tail_finger_w)}]
     set bar_lo [expr {$w / 2.0 + 0.14}]
+    set bar_hi [expr {$bar_lo + 0.16}]
     set tie_top [expr {-$w / 2.0 - 0.5}]
-    return [list [list $bar_lo [expr {$bar_lo + 0.16}]] [list [expr {$tie_top - 0.3}] $tie_top]]
+    return [list [list $bar_lo $bar_hi] [list [expr {$tie_top - 0.3}] $tie_top] \
+        [list [expr {$bar_hi + 1.1}] [expr {$bar_hi + 1.6}] m3]]
 }
 
-proc rail_y {} {
-    set y [dict get [latch_plan] loads_y]
-    return [expr {$y + 3 * (max($::load_w, $::buffer_load_w) / 2.0 + 0.6) + 1.6}]
+proc draw_div2 {} {
+    global gap clock_finger_w
+    draw_latch div2_master 0
+    draw_latch div2_slave 1
+    set low_rail [expr {[clock_load_y] - 1.6}]
+    draw_clock div2_clock $low_rail
+    load div2
+    set plan [latch_plan]
+    set clocks [clock_plan]
+    set xs [latch_x]
+    set clock_edge [clock_edge]
+    set ::latch_inner [expr {$clock_edge + $gap}]
+    set latch_x [expr {$::latch_inner + [dict get $xs inner]}]
+    set ::latch_center $latch_x
+    set ::latch_ring_out [expr {[latch_ring_in] + 0.3}]
+    set edge [expr {$latch_x + [dict get $xs outer]}]
+    box values 0 0 0 0
+    getcell div2_clock child 0 0 parent 0 0
+    identify clock
+    box values -$latch_x 0 -$latch_x 0
+    getcell div2_master h child 0 0 parent -$latch_x 0
+    identify master
+    box values $latch_x 0 $latch_x 0
+    getcell div2_slave child 0 0 parent $latch_x 0
+    identify slave
+
+    # nbias bar, tie rail and vdd rail across the gaps
+    lassign [tail_rails] bar tie_rail
+    rect m1 -$edge [lindex $bar 0] $edge [lindex $bar 1]
+    rect m1 -$edge [lindex $tie_rail 0] $edge [lindex $tie_rail 1]
+    set rail [rail_y]
+    set column [expr {$edge + 0.6}]
+    rect m5 [expr {-$column - 0.41}] [expr {$rail - 0.41}] [expr {$column + 0.41}] [expr {$rail + 0.41}]
+
+    # Clock lines: ckp below both clock rows, ckn above them, each reached from the clock buffer's bus by
+    # a metal3 jog in the gap, the same on both sides
+    set y_clock [dict get $plan y_clock]
+    lassign [bars $clock_finger_w] lo hi
+    foreach side {-1 1} {
+        foreach net {outn outp} dx {0.8 1.8} line [list [dict get $plan clock_above] [dict get $plan clock_below]] {
+            set x [expr {$side * ($clock_edge + $dx)}]
+            set band [dict get $clocks $net]
+            set by [mid $band]
+            rect m4 [expr {min($side * $clock_edge, $x)}] [lindex $band 0] [expr {max($side * $clock_edge, $x + 0.2 * $side)}] [lindex $band 1]
+            rect m3 [expr {$x - 0.2}] [expr {min($by, $line) - 0.2}] [expr {$x + 0.2}] [expr {max($by, $line) + 0.2}]
+            via 3 [expr {$x - 0.1}] [expr {$by - 0.1}] [expr {$x + 0.1}] [expr {$by + 0.1}]
+            via 2 [expr {$x - 0.1}] [expr {$line - 0.1}] [expr {$x + 0.1}] [expr {$line + 0.1}]
+            if {$net eq "outp"} {
+                set y1 [expr {$y_clock - $hi}]
+                set y2 [expr {$y_clock - $lo}]
+            } else {
+                set y1 [expr {$y_clock + $lo}]
+                set y2 [expr {$y_clock + $hi}]
+            }
+            set far [expr {$side * $::latch_inner}]
+            rect m2 [expr {min($x - 0.2 * $side, $far)}] $y1 [expr {max($x - 0.2 * $side, $far)}] $y2
+        }
+    }
+
+    # Cross-coupling over the clock buffer: each latch's outputs reach the other's tracking gates on
+    # metal5 straps near the receiving latch. Upper gate lines from the track row's buses, lower ones from
+    # the hold row's.
+    set y_track [dict get $plan y_track]
+    set floor [expr {[lindex [dict get $clocks outp] 1] + 0.62}]
+    foreach side {1 -1} bus {track_qn track_qp} {
+        cross $side $bus 0.9 [dict get $plan track_above] $y_track $::track_finger_w 0 $floor
+    }
+    foreach side {1 -1} bus {qp qn} {
+        cross $side $bus 2.0 [dict get $plan track_below] $y_track $::track_finger_w 1 $floor
+    }
+
+    # clock pins: metal5 columns down either side of the buffer's ring from its gate lines
+    set bias_y [expr {$low_rail - 2.9}]
+    set bottom [expr {$bias_y - 7.5}]
+    set pin_x [clock_pin_x]
+    set ring_out [clock_ring_out]
+    set y [dict get $clocks y]
+    lassign [bars $::buffer_finger_w] lo hi
+    foreach name {clkp clkn} side {-1 1} line [list [dict get $clocks below] [dict get $clocks above]] {
+        set x [expr {$side * $pin_x}]
+        rect m5 [expr {$x - 0.41}] $bottom [expr {$x + 0.41}] $line
+        stack 2 5 $x $line
+        set y1 [expr {$name eq "clkp" ? $y - $hi : $y + $lo}]
+        set y2 [expr {$name eq "clkp" ? $y - $lo : $y + $hi}]
+        rect m2 [expr {min($x, $side * $ring_out)}] $y1 [expr {max($x, $side * $ring_out)}] $y2
+        label_pin $name m5 [expr {$x - 0.41}] $bottom [expr {$x + 0.41}] [expr {$bottom + 1}]
+    }
+
+    # vdd down the outer edges to a lower rail in two halves, clear of the clock pins
+    set split [expr {$pin_x + 0.8}]
+    foreach side {-1 1} {
+        set x [expr {$side * $column}]
+        rect m5 [expr {$x - 0.41}] [expr {$low_rail - 0.41}] [expr {$x + 0.41}] [expr {$rail + 0.41}]
+        rect m5 [expr {min($x, $side * $split)}] [expr {$low_rail - 0.41}] [expr {max($x, $side * $split)}] [expr {$low_rail + 0.41}]
+    }
+
+    # bias under the lower rail right of the clock pins; vdd up to the rail, nbias and vss up to the tails
+    # past the loads' outer ends
+    set outer [expr {[clock_load_x] + $::buffer_load_l + 0.4}]
+    set x0 [expr {$split + 2.5}]
+    set bias [draw_bias $x0 $bias_y $::bias_devices $::bias_tracks]
+    set right [dict get $bias right]
+    set y [dict get $bias vdd]
+    set x [expr {$x0 - 1.8}]
+    rect m2 [expr {$x - 0.41}] [expr {$y - 0.2}] $x0 [expr {$y + 0.2}]
+    stack 2 5 $x $y
+    rect m5 [expr {$x - 0.41}] $y [expr {$x + 0.41}] $low_rail
+    foreach net {nbias vss} x [list [expr {$outer + 1.3}] [expr {$outer + 2.3}]] target [list [mid $bar] [mid $tie_rail]] {
+        set y [dict get $bias $net]
+        rect m2 $right [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        via 2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $target
+        stack 1 3 $x $target
+    }
+    foreach net {en iref} name {en_div iref_div} {
+        set y [dict get $bias $net]
+        label_pin $name m2 [expr {$right - 1}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+    }
+
+    # output pins on the buses beside the loads' inner ends
+    set loads [dict get $xs loads]
+    foreach side {-1 1} names {{in ip} {qn qp}} {
+        foreach net {qn qp} name $names {
+            lassign [dict get $plan $net] y1 y2
+            set x1 [expr {$side * ($latch_x + $loads - 0.6)}]
+            set x2 [expr {$side * ($latch_x + $loads + 0.2)}]
+            label_pin $name m4 [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
+        }
+    }
+    label_pin vdd m5 -$edge [expr {$rail - 0.41}] [expr {1 - $edge}] [expr {$rail + 0.41}]
+    label_pin vss m1 -$edge [lindex $tie_rail 0] [expr {1 - $edge}] [lindex $tie_rail 1]
 }
 
 draw_div2
