@@ -52,9 +52,15 @@ meas tran first when vi=0 rise=1 td=8n
 meas tran last when vi=0 rise=5 td=8n
 let period = (last - first) / cycles
 
-* the fundamentals' phase difference from the mean delay: 90 or 270 degrees in quadrature
-let phase = 360 * mean(delays) / period
-let error = min(abs(phase - 90), abs(phase - 270))
+* each crossing's phase from 90 or 270 degrees, the largest
+let phase = 360 * delays / period
+let error = 0
+let k = 0
+while k lt 2 * cycles
+  let distance = min(abs(phase[k] - 90), abs(phase[k] - 270))
+  let error = max(error, distance)
+  let k = k + 1
+end
 if abs(period - 200p) lt 2p
   echo "quadrature_deg = $&error"
 end
