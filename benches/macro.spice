@@ -33,4 +33,17 @@ vamp0 amp0_drive 0 {vdd*amp0}
 ramp0 amp0_drive amp0 1k
 
 xdut vdd 0 iref en vtune band2 band1 band0 amp3 amp2 amp1 amp0 outp outn portlotrim
+* The next stage on outp and outn, or with use_divider the prescaler, whose clock inputs are that load
+* with its wire; each of the prescaler's output pairs drives a next stage. The prescaler runs from the
+* host's supply with a reference of its own, so i(vdd) stays the macro's.
+.param use_divider=0
+.if (use_divider == 1)
+xdividerwirep outp 0 cparasitic c=10f
+xdividerwiren outn 0 cparasitic c=10f
+xreferencedivider iref_div host 0 reference
+xdivider host 0 outp outn host iref_div ip in qp qn div2
+xnexti ip in host 0 next_stage
+xnextq qp qn host 0 next_stage
+.else
 xnext outp outn host 0 next_stage
+.endif
