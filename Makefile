@@ -90,6 +90,13 @@ trim-mismatch: netlist layout merged
 	python3 benches/trim_spread.py build/trim_mismatch || status=1; \
 	exit $$status
 
+# The prescaler's smallest input swing from 4 to 16 GHz and its self-oscillation frequency, and their plot.
+.PHONY: prescaler-curve
+prescaler-curve: netlist
+	signoff sim benches/prescaler_curve.toml prescaler_curve --corner tt,ss,ff --samples 0 -j 3 \
+	  --out build/prescaler_curve
+	python3 doc/prescaler_curve.py build/prescaler_curve
+
 # Each block's shortest bench at the crossings of the supply, temperature and passive corners, and the model
 # bench at ss, 1.08 V and 85 C, where the phase noise is worst.
 .PHONY: crossings

@@ -25,6 +25,10 @@ SENSITIVITY_GHZ = (8.5, 11.5)
 SENSITIVITY_TOP_MVPP = 400
 SENSITIVITY_STEPS = 6
 
+# the curve of `make prescaler-curve`, outside CI
+CURVE_GHZ = tuple(range(4, 17))
+CURVE_TOP_MVPP = 800
+
 # Divides correctly: over the window, each output pair has exactly one rising crossing for every two input
 # cycles, each crossing two input periods after the one before within 5 % of a period, and at least half
 # of the 400 mVpp floor of swing.
@@ -143,16 +147,17 @@ def divides(time, clock, outputs, ghz, start_ns):
 
 
 def stop_ns(ghz):
-    return ENABLE_NS + WAIT_NS + WINDOW_CYCLES / ghz + 0.05
+    # on a 10 ps grid, so that the deck's stop time is written whole
+    return round(ENABLE_NS + WAIT_NS + WINDOW_CYCLES / ghz + 0.05, 2)
 
 
-def sensitivity(ghz):
+def sensitivity(ghz, top_mvpp=SENSITIVITY_TOP_MVPP):
     """Bisection on the open-circuit swing from a top that must divide, a fixed number of steps.
 
     It takes division, once it holds, to hold at every larger swing.
     """
     tag = f"{ghz:g}".replace(".", "g")
-    passing, failing = SENSITIVITY_TOP_MVPP, 0.0
+    passing, failing = top_mvpp, 0.0
     for step in range(SENSITIVITY_STEPS + 1):
         mvpp = passing if step == 0 else (passing + failing) / 2
         time, clock, i, q, _, _ = simulate(f"sensitivity_{tag}_{step}", ghz, mvpp, stop_ns(ghz))
@@ -229,6 +234,31 @@ def nominal():
     return figures
 
 
+def self_oscillation():
+    """The outputs' frequency with no clock swing, in input GHz, over the last eight output cycles."""
+    stop = ENABLE_NS + WAIT_NS + 4
+    time, _, i, _, _, _ = simulate("self_oscillation", NOMINAL_GHZ, 0, stop)
+    rises = crossings(time, i)
+    rises = rises[rises > (ENABLE_NS + WAIT_NS) * 1e-9]
+    if len(rises) < 9:
+        raise BenchError(f"the divider does not oscillate on its own: {len(rises)} rising crossings of ip/in "
+                         f"after {ENABLE_NS + WAIT_NS:g} ns")
+    return 2 * 8 / (rises[-1] - rises[-9]) / 1e9
+
+
+def curve():
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = {ghz: pool.submit(sensitivity, ghz, CURVE_TOP_MVPP) for ghz in CURVE_GHZ}
+        oscillation = pool.submit(self_oscillation).result()
+        found = {ghz: future.result() for ghz, future in found.items()}
+    print(f"self_oscillation_ghz = {oscillation:.4g}")
+    for ghz, mvpp in found.items():
+        if mvpp is None:
+            print(f"no division at {ghz:g} GHz with {CURVE_TOP_MVPP} mVpp")
+        else:
+            print(f"sensitivity_{ghz:g}_mvpp = {mvpp:.6g}")
+
+
 def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         found = {ghz: pool.submit(sensitivity, ghz) for ghz in SENSITIVITY_GHZ}
@@ -247,7 +277,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        curve() if sys.argv[1:] == ["--curve"] else main()
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
