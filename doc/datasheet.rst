@@ -33,6 +33,13 @@ Block diagram
     +--------------------------------------------------+   | L, Q=15 model |
          tankp / tankn              vtune    band[2:0]      +---------------+
 
+     outp outn  en_div iref_div
+       |    |     |      |
+     +-----------------------+ --ip, in--> next stage
+     | div2: clock buffer,   |
+     | master, slave latches | --qp, qn--> next stage
+     +-----------------------+
+
 Pins
 ----
 
@@ -63,6 +70,19 @@ Pins
    * - outp, outn
      - output
      - CML outputs, each for one 8 um / 0.13 um input gate and 10 fF of wire
+   * - clkp, clkn
+     - input
+     - div2's clock, from outp and outn; one 8 um / 0.13 um gate each
+   * - en_div
+     - input
+     - high runs div2, low leaves only leakage; independent of en
+   * - iref_div
+     - input
+     - div2's 50 uA from the host, as for iref
+   * - ip, in, qp, qn
+     - output
+     - div2's 5 GHz outputs, I from the master latch and Q from the slave, each for one 8 um / 0.13 um gate
+       and 10 fF
 
 Digital pins swing rail to rail and are static in use.
 
@@ -89,6 +109,8 @@ and ff (waits bench).
      - 50 us
    * - a vtune change across the window
      - 300 us
+   * - en_div rising, before div2's outputs are used
+     - 10 ns
 
 Operating conditions
 --------------------

@@ -1129,6 +1129,95 @@ loading, with the core, buffer and gate bias in place.
 The code moves the margin by less than 0.1 degree, since every unit's gate stays on the line. With the
 amplifier's earlier 2 um / 8 um mirror the margin was 55.5 to 61.9 degrees.
 
+Prescaler, first cut
+--------------------
+
+div2 is a static CML divide-by-two beside the macro, on its outp and outn. A clock buffer, one differential
+pair whose 8 um / 0.13 um gates are the load of one next stage, drives the clock pairs of two CML latches,
+master and slave, in a loop; ip and in come from the master, qp and qn from the slave, each into one next
+stage. The latch and clock-buffer tails mirror the host's 50 uA on iref_div, and en_div cuts that path
+and grounds the tails' gate line, as en does in the tail cell. All lengths are 0.13 um.
+
+.. list-table:: Sizes
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - Latch loads
+     - rsil 0.5 um by 50 um, about 700 Ohm
+     - 460 mVpp out at 10 GHz; a quarter of a 1 um strip's capacitance
+   * - Latch tracking pair
+     - 12 um, 4 fingers
+     - tracks in half a 10 GHz period into a next stage and 10 fF
+   * - Latch hold pair
+     - 8 um, 4 fingers
+     - holds against the tracking pair's leftover current; 7 um lost 8.5 GHz
+   * - Latch clock pair
+     - 8 um, 4 fingers
+     - steers the tail on 0.38 Vpp; wider gates load the clock buffer
+   * - Latch tail
+     - 40 um, 8 fingers
+     - 20 times the diode, wide for the 0.17 V left on its drain at tt
+   * - Clock buffer loads
+     - rsil 0.5 um by 43 um, about 600 Ohm
+     - clock gates near 0.97 V at tt, 0.38 Vpp at 10 GHz from 0.43 Vpp at the pins
+   * - Clock buffer pair and tail
+     - 8 um; 28 um
+     - the one input gate a side that the next stage's load allows; 0.7 mA
+   * - Bias
+     - diode 2 um, switches 2 um and 4 um, inverter and pull-down 0.5 um
+     - 50 uA at the tails' current density; a few mV across the switches
+
+The prescaler bench (``benches/prescaler.py``) drives the divider from an open-circuit sinusoid behind the
+macro buffer's 2 um by 48 um rsil loads carrying 1.5 mA a side, with 10 fF of wire on each clock input,
+starts with en_div low and judges the outputs 10 ns after en_div rises. The divider divides when, over 16
+input cycles, each output pair has one rising crossing for every two input cycles, each two input periods
+after the last within 5 % of a period, and swings at least 200 mVpp. A 1 uA pull on ip for 2 ns after
+en_div rises stands in for the mismatch that starts a real divider; without it the simulated one stays
+balanced. The sensitivity is a six-step bisection below 400 mVpp at 8.5 and at 11.5 GHz. At 10 GHz and
+459 mVpp the divider divides with 90 % of its swing 3.8 ns (tt), 5.6 ns (ss) and 3.7 ns (ff) after en_div
+(``signoff sim signoff/portlotrim.toml prescaler --corner C`` on e7727e7, schematic), so the tester waits
+10 ns. The prescaler_macro bench runs the macro at band 3, code 8 and vtune at half supply with the divider
+as its buffer's load and counts twenty buffer cycles in ten of ip/in.
+
+The first cut misses three of the prescaler's rows. It does not divide 11.5 GHz at 400 mVpp at any
+corner, its output swing at ss is about half the 400 mVpp floor, and drawn and extracted it does not lock
+to a 10 GHz clock at all. Its attempts:
+
+1. The latches' 4 um clock devices driven straight from the macro's buffer need about 0.79 V of gate
+   voltage for 0.3 mA at tt; at the buffer's common mode (0.94 V at tt, 0.85 V at ss) the tails kept
+   0.15 V at tt and 0.03 to 0.06 V at ss, each latch ran on 0.25 to 0.4 mA, and nothing divided. The clock
+   buffer now takes the one allowed gate and drives wider clock pairs.
+2. Clock pairs as the tails, AC-coupled through MIM caps and biased through rppd from nbias, saved a level
+   of the stack for ss, but without a common tail the tracking pair kept about 21 % of the current while
+   holding, and the gate nodes charged for about 13 ns after enable. Dropped.
+3. 1 um rsil loads put about 10 fF more on each node: the clock buffer's bandwidth fell to 4 to 5 GHz,
+   and latches behind output buffers ran free at 2 to 3 GHz. The loads are 0.5 um wide.
+4. A cut with 6 um hold pairs, 14 um clock pairs, 900 Ohm loads and a 0.5 mA clock buffer (2.15 mA in
+   all) ran free near 5.2 to 5.9 GHz and locked only from 9.25 to 10.75 GHz, 7 ns after en_div. With 8 um
+   hold and clock pairs and a 0.7 mA clock buffer it divides 8.5 and 10 GHz at tt.
+5. 11.5 GHz: with ideal 1.0 Vpp clocks on the 8 um clock pairs, latches near 1.7 mA divide both 8.5 and
+   11.5 GHz, but the clock buffer would then need a gain near 2.3 at 11.5 GHz into about 25 fF, about
+   1 mA over the 2.5 mA budget. At ss the latch tails keep 0.08 V.
+6. Drawn (``layout/div2.tcl``, 155.9 um by 43.5 um, DRC and LVS clean), the extracted divider runs free at
+   284 ps (tt) and 278 ps (ff) output periods and does not oscillate at ss; it does not lock to 10 GHz. Kept
+   one class of extracted capacitance at a time at tt, the clock nets' 14 fF alone still lock, the output
+   nets' 19 to 21 fF alone give 275 to 287 ps and the latch-internal nodes' 15 to 17 fF alone 214 to 237 ps
+   (quadrature bench, ``signoff run signoff/div2.toml`` on 9721a2c). Moving the latch loads beside their
+   rows took the output nets from 34 to 20 fF. The latch needs bandwidth for its wiring, which this
+   topology does not give within the current budget.
+
+The layout puts the clock buffer in the middle with the master latch on its left drawn as a mirror of the
+slave on its right. Each latch is a tail under three rows in one tie ring, the clock pair, the tracking
+pair and the hold pair, each dummy A B B A dummy about a common centroid. The slave's clock-pair gate bars
+are turned over, so that ckp runs straight under both clock rows and ckn over them from jogs placed alike
+on both sides of the buffer. The cross-coupling runs on metal5 above the clock buffer; each latch's load
+strips lie beside its rows and run outwards to a metal5 vdd rail on top; the clock buffer's loads and the
+bias row lie below. The planted layout fault sends the slave's ckn about 30 um round over its hold buses.
+``layout/rules.py`` takes ``--no-top-metal`` for this cell, which has no TopMetal2: it then fails on any
+TopMetal2 and counts TM2.bR as held.
+
 Failures and fixes
 ------------------
 

@@ -13,8 +13,16 @@ drives the next stage. Band, amplitude and enable are static pins. A production 
 amplitude codes from buffer readings.
 
 The core (pair, divider, varactors and bank) and the buffer are drawn in Magic, and every bench simulates
-them extracted, with each group of parallel fingers folded into one device. The inductor, 0.435 nH with a Q of 15 at 10 GHz, is a model outside the drawn core, and its
-two terminals land on the core's TopMetal2 pins.
+them extracted, with each group of parallel fingers folded into one device. The inductor, 0.435 nH with a
+Q of 15 at 10 GHz, is a model outside the drawn core, and its two terminals land on the core's TopMetal2
+pins.
+
+Beside the macro, div2 divides its output by two for the transceiver's PLL: a CML clock buffer, whose
+inputs are the load of one next stage, drives a master and a slave CML latch in a loop, which give ip/in
+and qp/qn at 5 GHz in quadrature. It has an enable of its own, en_div, and its own 50 uA reference on
+iref_div. This is a first cut, not signed off: it misses three of its rows (below and in
+`signoff/pending`), and the macro's benches run its schematic, since the drawn divider does not yet
+lock.
 
 ```
  iref  en  amp[3:0]              vdd (inductor centre tap)
@@ -33,6 +41,13 @@ two terminals land on the core's TopMetal2 pins.
  | vco_pair: M1/M2, Cds, Cs | vco_varactor | vco_bank|---| tank_inductor |
  +--------------------------------------------------+   | L, Q=15 model |
       tankp / tankn              vtune    band[2:0]      +---------------+
+
+ outp outn  en_div iref_div
+   |    |     |      |
+ +-----------------------+ --ip, in--> next stage
+ | div2: clock buffer,   |
+ | master, slave latches | --qp, qn--> next stage
+ +-----------------------+
 ```
 
 ## Results
@@ -169,6 +184,10 @@ this run.
 | band2, band1, band0 | input | band code, 0 is the highest frequency |
 | amp3, amp2, amp1, amp0 | input | tail current code, 0 is the smallest |
 | outp, outn | output | CML outputs, each for one 8 um / 0.13 um input gate and 10 fF of wire |
+| clkp, clkn | input | div2's clock, from outp and outn; one 8 um / 0.13 um gate each |
+| en_div | input | high runs div2, low leaves only leakage; independent of en |
+| iref_div | input | div2's 50 uA from the host, as for iref |
+| ip, in, qp, qn | output | div2's 5 GHz outputs, I from the master latch and Q from the slave, each for one 8 um / 0.13 um gate and 10 fF |
 
 Digital pins swing rail to rail. After power-up, the host sets en high and writes the band and amplitude
 codes found by the trim. The oscillator reaches 90 % of its swing within tens of nanoseconds. For a start
@@ -181,6 +200,7 @@ lock wait as the table gives (waits bench, wait_tail and wait_levels rows).
 | en rising | 600 us |
 | a band or amplitude code change | 50 us |
 | a vtune change across the window | 300 us |
+| en_div rising, before div2's outputs are used | 10 ns |
 
 The tester trims at 27 C and 1.20 V with `python3 -m trim READINGS.json`. The readings are the buffer
 frequency at bands 0 and 7 with vtune at 0.2 V and 0.88 V, then the buffer amplitude at codes 4 and 12 in the
