@@ -1,6 +1,15 @@
 prescaler_macro: the macro at band 3, code 8, vtune at half supply, with the prescaler as its load
-.include macro.spice
-.param band=3 amp=8 use_divider=1
+.include macro_pins.spice
+.param band=3 amp=8
+
+* the prescaler in the next stage's place, its clock inputs with that stage's wire, on the host's supply
+* with a reference of its own, so that i(vdd) stays the macro's
+xdividerwirep outp 0 cparasitic c=10f
+xdividerwiren outn 0 cparasitic c=10f
+xreferencedivider iref_div host 0 reference
+xdivider host 0 outp outn host iref_div ip in qp qn div2
+xnexti ip in host 0 next_stage
+xnextq qp qn host 0 next_stage
 
 * differential kick as in the osc bench, and a 1 uA pull on ip for 2 ns, which a real divider's mismatch
 * gives and an exactly balanced simulated one lacks
