@@ -145,7 +145,7 @@ Electrical characteristics
 Minimum and maximum are over the ss, tt and ff corners (ss at 1.08 V and -40 C, ff at 1.32 V and 85 C)
 and, where the figure says so, over supply, temperature and mismatch samples; typical is tt at 1.20 V and
 27 C. Every figure comes from the whole ``signoff run signoff/portlotrim.toml`` that ``.ci/run`` made on a
-clean clone of revision 272260f, from the bench named in the last column, except the estimate at ss,
+clean clone of revision 759e71c, from the bench named in the last column, except the estimate at ss,
 1.08 V and 85 C, which comes from ``make crossings`` on the same design. Transistor figures simulate the
 core and the buffer extracted from their layouts (capacitance only, parallel fingers folded) with the tail
 and gate bias as schematics; model figures come from the model, whose parameters come from block runs of that extracted
@@ -264,6 +264,78 @@ core at each corner, and the phase noise and its figure of merit are estimates.
      - MHz/V
      - pushing bench, transistors
 
+Prescaler, first cut
+--------------------
+
+div2 sits beside the macro on outp and outn and divides by two into ip/in and qp/qn in quadrature. It is
+a first cut and is not signed off: it does not divide 11.5 GHz, its swing at ss is under its floor, and
+drawn and extracted it does not lock to a 10 GHz clock, so the figures below come from its schematic. They
+come from the prescaler bench of the same CI run (the divider alone from en_div low, an open-circuit
+sinusoid behind the macro buffer's loads, a next stage on each output pair) and from its prescaler_macro
+bench (the macro at band 3, code 8 and vtune at half supply driving it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 9 9 9 8 25
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Smallest input swing that divides, 8.5 GHz
+     - 112.5
+     - 112.5
+     - 306.3
+     - mVpp
+     - prescaler bench, schematic
+   * - Smallest input swing that divides, 11.5 GHz
+     -
+     -
+     - over 400
+     - mVpp
+     - prescaler bench, schematic
+   * - Output swing, differential, each pair, 10 GHz input at 459 mVpp
+     - 229
+     - 460
+     - 569
+     - mVpp
+     - prescaler bench, schematic
+   * - Quadrature error
+     -
+     - 0.000
+     - 0.000
+     - degrees
+     - prescaler bench, schematic
+   * - Supply current, bias included
+     -
+     - 2.42
+     -
+     - mA
+     - prescaler bench, schematic
+   * - Supply and reference current with en_div low
+     -
+     - 0.01
+     - 0.44
+     - uA
+     - prescaler bench, schematic
+   * - Division and 90 % of the swing after en_div rises, 10 GHz at 459 mVpp
+     - 3.7
+     - 3.8
+     - 5.6
+     - ns
+     - prescaler bench, schematic
+   * - Buffer output swing with the divider as its load, band 3, code 8
+     -
+     - 453
+     -
+     - mVpp
+     - prescaler_macro bench, schematic divider
+
+The quadrature error of the schematic is that of a perfectly matched circuit; mismatch and layout are not
+in it. No phase-noise estimate of the divider has been made.
+
 Trim procedure
 --------------
 
@@ -316,8 +388,8 @@ The 205 MHz acceptance holds 80 MHz of margin at -40, 27 and 85 C without retrim
 Plots
 -----
 
-The plots are made by ``make plots`` (``doc/plots.py``) from the run folders of the same run, and the
-layout picture by ``make layout-png`` from the core's GDS.
+The plots are made by ``make plots`` (``doc/plots.py``) from the run folders of the same run, the
+prescaler's curve by ``make prescaler-curve``, and the layout pictures by ``make layout-png`` from the GDS.
 
 .. figure:: frequency_vtune.png
 
@@ -349,3 +421,13 @@ layout picture by ``make layout-png`` from the core's GDS.
 
    The drawn buffer, 73 um by 55 um: the coupling caps under the inputs with the gate resistors outside
    them and the common-mode bias between them, then the tails, the degeneration, the pair and the loads.
+
+.. figure:: prescaler_sensitivity.png
+
+   The divider's smallest open-circuit input swing that divides, from 4 to 16 GHz at tt, ss and ff, with
+   its self-oscillation frequency dashed (``make prescaler-curve`` on the first cut's schematic).
+
+.. figure:: div2.png
+
+   The drawn divider, 155.9 um by 43.5 um: the clock buffer in the middle between the mirrored master and
+   slave latches, their loads beside them, and the bias row below.

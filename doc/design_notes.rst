@@ -1208,6 +1208,12 @@ to a 10 GHz clock at all. Its attempts:
    rows took the output nets from 34 to 20 fF. The latch needs bandwidth for its wiring, which this
    topology does not give within the current budget.
 
+``make prescaler-curve`` on the first cut's schematic bisects the open-circuit input swing from 800 mVpp
+at each whole GHz from 4 to 16. Up to 800 mVpp the divider divides from 6 to 11 GHz at tt and ff and from 7
+to 10 GHz at ss; its smallest swing, 62.5 mVpp (ff) to 237.5 mVpp (tt), lies near 9 GHz, and with no clock
+swing it runs free at 9.1 (tt), 9.5 (ss) and 9.3 GHz (ff) in input terms. So it works as a divider locked
+by injection about its free-running frequency, not as a static one, and 11.5 GHz lies beyond its range.
+
 The layout puts the clock buffer in the middle with the master latch on its left drawn as a mirror of the
 slave on its right. Each latch is a tail under three rows in one tie ring, the clock pair, the tracking
 pair and the hold pair, each dummy A B B A dummy about a common centroid. The slave's clock-pair gate bars
@@ -1471,6 +1477,13 @@ Buffer bias filter switch too small
 Leakage through the buffer bias filter
    The window diode's source switch leaked through the diode and pulled nbias 25 mV down at ff and 85 C, and
    a floating mirror drain pulled it 35 mV up; the dump diode and the lifted source hold both off.
+
+Divider named in benches that lack it
+   macro.spice first chose between the next stage and the divider with ngspice's .if on a parameter.
+   ngspice still looked up the divider's subcircuit in the branch not taken, so the trim and model benches,
+   whose netlists hold no divider, stopped on 'unknown subckt' (clean-clone CI run of 0b29820). The pins
+   and surroundings now sit in macro_pins.spice, macro.spice adds the next stage, and the prescaler_macro
+   bench adds the divider in its place.
 
 Copies loaded nbias with a diode
    The noise and blocks decks' tail copies carried an NMOS diode on nbias, which fought the filtered line, and

@@ -53,7 +53,7 @@ lock.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a
-clean clone of revision 272260f, whose design and benches this revision keeps, from the bench named beside
+clean clone of revision 759e71c, whose design and benches this revision keeps, from the bench named beside
 it, with the core and the buffer extracted from their layouts (capacitance only, parallel fingers folded)
 and the tail and gate bias as schematics. The phase noise and model rows come from the model, whose parameters come from block runs of
 the extracted core at each corner; the phase noise is an estimate. The worst value over the corners,
@@ -84,6 +84,13 @@ and maximum of each figure.
 | wait_tail (own) | waits | tt, ss, ff | at most 0.2 % | 0.016 % (ss) |
 | wait_levels (own) | waits | tt, ss, ff | at most 1 mV | 0.22 mV (ss) |
 | amplifier_phase_margin (own) | loop_gain | tt, ss, ff, codes 0 and 15 | at least 45 degrees | 51.4 degrees (ss) |
+| prescaler_sensitivity (own) | prescaler | tt, ss, ff, 8.5 and 11.5 GHz | at most 200 mVpp | no value: 11.5 GHz does not divide at 400 mVpp; 8.5 GHz from 113 (tt), 306 (ss) and 156 mVpp (ff); missed |
+| prescaler_swing (own) | prescaler | tt, ss, ff, 10 GHz at 459 mVpp | at least 400 mVpp | 229 mVpp (ss), missed |
+| prescaler_quadrature (own) | prescaler | tt, ss, ff | at most 2 degrees | under 0.001 degrees |
+| prescaler_current (own) | prescaler | tt | at most 2.5 mA | 2.42 mA |
+| prescaler_idle (own) | prescaler | tt, ss, ff | at most 1 uA | 0.44 uA (ff) |
+| prescaler_macro_cycles (own) | prescaler_macro | tt | no cycle off | 20 buffer cycles in 10 of ip/in |
+| osc_output_divider (own) | prescaler_macro | tt | at least 300 mVpp | 453 mVpp |
 
 The startup bench judges t90 and its 400 mVpp floor against the swing that the part keeps after the start
 window, 422 mVpp at the slowest point. The model's estimate at ss, 1.08 V and 85 C, which no sign-off
@@ -99,10 +106,17 @@ planted fault, output buses side by side, caught at 0.546 (ff); it ends SIGNOFF 
 73 um by 55 um; `doc/vco_buffer.png` shows it. In the macro, with its bias from the tail cell, the buffer
 bench reads a gain of 0.610 at tt, which is the trim's nominal gain.
 
-Three of the four planted faults are caught: the band bank's MSB built from two units (band_step_min), the
+`signoff run signoff/div2.toml` judges the drawn divider alone: DRC clean and LVS matched, but its
+quadrature row gives no value, since the extracted divider does not lock to the 10 GHz clock, so it ends
+SIGNOFF OPEN. The divider measures 155.9 um by 43.5 um; `doc/div2.png` shows it. The prescaler rows above
+come from its schematic; its sensitivity from 4 to 16 GHz is in the datasheet (`make prescaler-curve`).
+
+Three of the six planted faults are caught: the band bank's MSB built from two units (band_step_min), the
 asymmetric Cds (corecap) and the buffer's side-by-side output buses (buffer_gain). The varactor gate rppd
 drawn ten times too long is not caught and is listed as a miss: the model bench on the patched copy leaves
-its part untrimmed at ss (code position -0.61), so the row gives no value there.
+its part untrimmed at ss (code position -0.61), so the row gives no value there. The divider's two, one
+latch's tail halved (prescaler_sensitivity) and a clock line drawn 30 um longer (div2_quadrature), cannot
+be caught while their rows give no value on the clean divider.
 The verdict of the whole macro is SIGNOFF OPEN. Only a SIGNOFF PASS verdict is signed off. What is still
 open, with its reason, stands in `signoff/pending`, which CI prints.
 
@@ -110,68 +124,70 @@ open, with its reason, stands in `signoff/pending`, which CI prints.
 
 ```
 make test                                 # netlists from the xschem leaf cells, then pytest
-make layout                               # the drawn core's and buffer's GDS and the core's netlist, in build/
+make layout                               # the drawn core's, buffer's and divider's GDS, in build/
 make merged                               # their extracted netlists with parallel fingers folded, for the macro
 make rules                                # the project's own LU.b and wide-line spacing measurement
 signoff run signoff/vco_core.toml         # the drawn core: DRC, LVS, extraction and its capacitance balance
 signoff run signoff/vco_buffer.toml       # the drawn buffer: DRC, LVS, extraction and its gain
+signoff run signoff/div2.toml             # the drawn divider: DRC, LVS, extraction and its quadrature
 signoff run signoff/portlotrim.toml       # every bench at every corner, judged against the limits
 ```
 
 `bash .ci/run` runs all that CI runs. `make sim` runs the osc bench at the typical corner alone, `make
-layout-png` redraws `doc/vco_core.png` and `doc/vco_buffer.png` from the GDS, `make plots` redraws the
+layout-png` redraws `doc/vco_core.png`, `doc/vco_buffer.png` and `doc/div2.png` from the GDS, `make plots` redraws the
 datasheet's plots from the run folders of a whole `signoff run signoff/portlotrim.toml`, `make crossings`
-runs each block's shortest bench at the crossings of the ranges, and `make trim-mismatch` runs the trim
-bench at 10 samples a corner; the last two run outside CI and their results are in the design notes. The
+runs each block's shortest bench at the crossings of the ranges, `make trim-mismatch` runs the trim bench
+at 10 samples a corner, and `make prescaler-curve` the divider's sensitivity from 4 to 16 GHz; the last
+three run outside CI, and their results are in the design notes and the datasheet. The
 tools are the IHP SG13G2 kit under `PDK_ROOT`, xschem, Magic, KLayout with its Python module (`PYTHON_EXE`,
 by default /opt/eda/bin/python), ngspice, Python 3 with pytest, numpy and scipy (and matplotlib for the
 plots), and `signoff`, the project's sign-off command. Only a SIGNOFF PASS verdict is signed off.
 
-Leaf cells are xschem schematics in `xschem/`. `vco_bank.sch` and `vco_tail.sch` are written by the
-scripts beside them, because their units are many repeated instances; the other leaves' schematics are
-their own sources. The levels above are SPICE in `cells/`, the inductor model is in `models/`, and the
-benches are ngspice decks in `benches/`. The core and the buffer are drawn by `layout/vco_core.tcl` and
-`layout/vco_buffer.tcl` with the kit's device generators; both source the painting helpers in
-`layout/paint.tcl`. `layout/merge_fingers.py` folds the parallel fingers of the netlist that `signoff
-extract` writes for each drawn cell into one device with m fingers, and the macro's benches run that
-netlist, which signoff matches against the schematic. The trim bench is a Python command (`benches/trim_bench.py`) that simulates the
-tester's readings and runs the trim procedure in `trim/`. The model bench (`benches/model_bench.py`) runs
-the block decks, the noise deck and the transients that fill the model in `model/`, trims the model's part
-and prints the phase-noise estimate and the model's frequency error.
+Leaf cells are xschem schematics in `xschem/`. `vco_bank.sch` and `vco_tail.sch` are written by the scripts
+beside them, because their units are many repeated instances; the other leaves' schematics are their own
+sources. The levels above are SPICE in `cells/`, the inductor model is in `models/`, and the benches are
+ngspice decks in `benches/`. The core, the buffer and the divider are drawn by `layout/vco_core.tcl`,
+`layout/vco_buffer.tcl` and `layout/div2.tcl` with the kit's device generators; each sources the painting
+helpers in `layout/paint.tcl`. `layout/merge_fingers.py` folds the parallel fingers of the netlist that
+`signoff extract` writes for each drawn cell into one device with m fingers, and the macro's benches run that
+netlist, which signoff matches against the schematic. The trim bench is a Python command
+(`benches/trim_bench.py`) that simulates the tester's readings and runs the trim procedure in `trim/`. The
+model bench (`benches/model_bench.py`) runs the block decks, the noise deck and the transients that fill the
+model in `model/`, trims the model's part and prints the phase-noise estimate and the model's frequency error.
+The prescaler bench (`benches/prescaler.py`) drives the divider alone from en_div low and bisects its input
+swing.
 
 ### CPU budget
 
 The budget is 150 CPU-minutes, so that the run also fits a 2-core machine within CI's 120 minutes. The
-clean-clone CI run of revision 272260f, with an empty HOME on 8 cores, used 75.2 CPU-minutes (user plus system
-time of `/usr/bin/time -v bash .ci/run`) in 12 minutes of wall time, while other simulations shared the
-machine. Four runs of the same design before, from 8a4b0fc to 131704c, used 154.5 to 163.3 CPU-minutes, over
-the budget. Two changes to how the macro's benches take their readings made the difference, with every row,
+clean-clone CI run of revision 759e71c, with an empty HOME on 8 cores, used 79.1 CPU-minutes (user plus system
+time of `/usr/bin/time -v bash .ci/run`) in 12 minutes of wall time; that of 272260f, before the divider,
+used 75.2. Four runs of the macro before, from 8a4b0fc to 131704c, used 154.5 to 163.3 CPU-minutes, over the
+budget. Two changes to how the macro's benches take their readings made the difference, with every row,
 corner, sample and fault kept: the drawn cells' fingers folded into multi-finger devices (212 transistors of
 the core in 44 devices, 41 of the buffer in 9), and transients on ngspice's KLU solver (design notes, Folded
 fingers and the KLU solver).
 
-The table, from the run of 272260f, sums the wall time of each ngspice run in the macro's benches and
+The table, from the run of 759e71c, sums the wall time of each ngspice run in the macro's benches and
 planted faults, from its deck's and log's times, with up to about twenty runs sharing the 8 cores, so it
 adds up to more than the CPU time; every ngspice run uses one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 161 runs | 50.5 | 35 |
-| model | 3 corners, 65 runs | 18.6 | 32 |
-| model under the varactor-gate fault | 3 corners, 68 runs | 16.8 | 32 |
-| startup | 4 | 8.8 | 142 |
-| waits | 3 | 7.0 | 150 |
-| bandcap, and under the band bank fault | 60 | 5.1 | 15 |
-| tail | 3 | 5.1 | 103 |
-| osc | 3 | 2.4 | 53 |
-| pushing | 1 | 1.9 | 115 |
-| current | 1 | 1.1 | 68 |
-| stress | 1 | 1.1 | 66 |
-| buffer, idle, loop_gain | 12 | 1.5 | 28 |
+| trim | 6 samples, 161 runs | 47.3 | 56 |
+| model | 3 corners, 65 runs | 19.5 | 34 |
+| model under the varactor-gate fault | 3 corners, 68 runs | 11.6 | 26 |
+| startup | 4 | 8.6 | 138 |
+| waits | 3 | 7.3 | 149 |
+| prescaler, and under the latch-tail fault | 48 | 6.2 | 13 |
+| tail | 3 | 5.2 | 109 |
+| bandcap, and under the band bank fault | 60 | 3.8 | 12 |
+| osc | 3 | 2.1 | 46 |
+| pushing | 1 | 1.7 | 102 |
+| buffer, current, stress, idle, loop_gain, prescaler_macro | 15 | 4.4 | 68 |
 
 Each trim sample takes about 26 readings of 2.4 to 2.8 ns at 0.65 ps steps in trapezoidal integration on
-two workers; a reading whose DC point is not found runs again for 3.5 to 9 ns, which five readings did in
-this run.
+two workers; a reading whose DC point is not found runs again for 3.5 to 9 ns.
 
 ## Pins and use
 
