@@ -1210,8 +1210,8 @@ to a 10 GHz clock at all. Its attempts:
 
 ``make prescaler-curve`` on the first cut's schematic bisects the open-circuit input swing from 800 mVpp
 at each whole GHz from 4 to 16. Up to 800 mVpp the divider divides from 6 to 11 GHz at tt and ff and from 7
-to 10 GHz at ss; its smallest swing, 62.5 mVpp (ff) to 237.5 mVpp (tt), lies near 9 GHz, and with no clock
-swing it runs free at 9.1 (tt), 9.5 (ss) and 9.3 GHz (ff) in input terms. So it works as a divider locked
+to 10 GHz at ss; its smallest swing is 200 mVpp at 8 GHz (tt), 187.5 mVpp at 9 GHz (ss) and 62.5 mVpp
+at 9 GHz (ff), and with no clock swing it runs free at 9.1 (tt), 9.5 (ss) and 9.3 GHz (ff) in input terms. So it works as a divider locked
 by injection about its free-running frequency, not as a static one, and 11.5 GHz lies beyond its range.
 
 The layout puts the clock buffer in the middle with the master latch on its left drawn as a mirror of the
