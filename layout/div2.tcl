@@ -81,16 +81,7 @@ proc draw_row {name y w l nf risers drain_a drain_b source ring_out {flip 0}} {
         } else {
             device ${name}_$cell sg13_lv_nmos $x [expr {$y + 0.095}] [concat $common topc 1 botc 0]
         }
-        set x1 [expr {[strip_x $x $nf $pitch 0] - 0.13}]
-        set x2 [expr {[strip_x $x $nf $pitch $nf] + 0.13}]
-        foreach band [list $drain_band $source_band] {
-            rect m2 $x1 [lindex $band 0] $x2 [lindex $band 1]
-        }
-        for {set k 0} {$k <= $nf} {incr k} {
-            set sx [strip_x $x $nf $pitch $k]
-            lassign [expr {$k % 2 ? $drain_band : $source_band}] y1 y2
-            rect via1 [expr {$sx - 0.1}] [expr {$y1 + 0.1}] [expr {$sx + 0.1}] [expr {$y2 - 0.1}]
-        }
+        strip_bands $x $nf $pitch $drain_band $source_band
 
         set drain [expr {$half eq "a" ? $drain_a : $drain_b}]
         foreach k $risers {

@@ -105,3 +105,17 @@ proc dummies_and_ring {y dummy_x finger_w l nf row_half} {
     tie $ring_in [expr {$y - $tie_out}] $ring_out [expr {$y + $tie_out}]
     return [list $tie_in $tie_out $ring_out $ring_in]
 }
+
+# metal2 drain and source bands over a row's strips, and each strip's via1 onto its band
+proc strip_bands {x nf pitch drain_band source_band} {
+    set x1 [expr {[strip_x $x $nf $pitch 0] - 0.13}]
+    set x2 [expr {[strip_x $x $nf $pitch $nf] + 0.13}]
+    foreach band [list $drain_band $source_band] {
+        rect m2 $x1 [lindex $band 0] $x2 [lindex $band 1]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [strip_x $x $nf $pitch $k]
+        lassign [expr {$k % 2 ? $drain_band : $source_band}] y1 y2
+        rect via1 [expr {$sx - 0.1}] [expr {$y1 + 0.1}] [expr {$sx + 0.1}] [expr {$y2 - 0.1}]
+    }
+}

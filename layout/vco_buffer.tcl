@@ -74,18 +74,9 @@ proc draw_pair {y} {
             set drain outp
             set source sn
         }
-        set x1 [expr {[strip_x $x $pair_nf $pitch 0] - 0.13}]
-        set x2 [expr {[strip_x $x $pair_nf $pitch $pair_nf] + 0.13}]
         set drain_band [list [expr {$y + 0.12}] [expr {$y + $strip_h - 0.1}]]
         set source_band [list [expr {$y - $strip_h + 0.1}] [expr {$y - 0.12}]]
-        foreach band [list $drain_band $source_band] {
-            rect m2 $x1 [lindex $band 0] $x2 [lindex $band 1]
-        }
-        for {set k 0} {$k <= $pair_nf} {incr k} {
-            set sx [strip_x $x $pair_nf $pitch $k]
-            lassign [expr {$k % 2 ? $drain_band : $source_band}] y1 y2
-            rect via1 [expr {$sx - 0.1}] [expr {$y1 + 0.1}] [expr {$sx + 0.1}] [expr {$y2 - 0.1}]
-        }
+        strip_bands $x $pair_nf $pitch $drain_band $source_band
 
         # two risers a band, between the strips
         foreach k {0 2} {
