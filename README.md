@@ -52,13 +52,13 @@ lock.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a
-clean clone of revision 759e71c, whose design and benches this revision keeps, from the bench named beside
-it, with the core and the buffer extracted from their layouts (capacitance only, parallel fingers folded)
-and the tail and gate bias as schematics. The phase noise and model rows come from the model, whose parameters come from block runs of
-the extracted core at each corner; the phase noise is an estimate. The worst value over the corners,
-supplies, temperatures and samples that the row names is given. The datasheet gives the minimum, typical
-and maximum of each figure.
+Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a clean
+clone of revision 759e71c, whose design and benches this revision keeps, from the bench named beside it, with
+the core and the buffer extracted from their layouts (capacitance only, parallel fingers folded) and the tail,
+the gate bias and the divider as schematics. The phase noise and model rows come from the model, whose
+parameters come from block runs of the extracted core at each corner; the phase noise is an estimate. The
+worst value over the corners, supplies, temperatures and samples that the row names is given. The datasheet
+gives the minimum, typical and maximum of each figure.
 
 | Row | Bench | Corners | Limit | Worst |
 |---|---|---|---|---|
