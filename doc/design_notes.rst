@@ -1224,6 +1224,67 @@ bias row lie below. The planted layout fault sends the slave's ckn about 30 um r
 ``layout/rules.py`` takes ``--no-top-metal`` for this cell, which has no TopMetal2: it then fails on any
 TopMetal2 and counts TM2.bR as held.
 
+Prescaler with the layout's wiring
+----------------------------------
+
+With the drawn divider's wiring added to the schematic as capacitance to ground, 20 fF on each output net,
+15 fF on each latch's tail, tracking and hold nodes and 14 fF on each clock net, the first cut divides
+neither 8.5 nor 11.5 GHz at 400 mVpp at any corner. At tt and ff it runs free at 7.2 and 7.35 GHz in input
+terms and does not lock to 10 GHz; at ss it does not oscillate, and the clock leaves its outputs balanced.
+Within 2.5 mA this topology does not reach the prescaler rows: its latches alone need about 3.3 mA even
+behind an ideal clock stage.
+
+By estimate each output net carries about 90 fF, of which about 43 fF (the wiring, the next stage's gate
+and its wire) do not shrink with the latch. The latch needs about 0.6 V of load drop for its loop gain: at
+0.34 V (0.85 mA) and 0.4 V (1.28 mA) it no longer oscillates. With that drop and the first cut's current densities, scaling every
+device and current by 1.5 and 2 raised the free-running frequency at tt to 8.7 and 10.1 GHz, but with the clock
+buffer scaled alike neither locked to 10 GHz, because one 8 um gate a side cannot drive the wider clock
+pairs far enough. Smaller devices at higher current density lost the loop gain first.
+
+The runs below use ideal clock stages (behavioural sources onto ckp and ckn, 0.95 V common mode, drawing
+no current) to find what the latches need on their own. They and the runs above are the prescaler bench's
+own decks and judgements on scratch netlists of the schematic with the wiring capacitors, on 4a97049; the
+results are at tt unless a corner is named, and the current is the bench's idd_ma at 10 GHz, or the
+current at rest where the divider did not divide there.
+
+.. list-table:: Latches behind an ideal clock stage, wiring included, schematic
+   :header-rows: 1
+
+   * - Latches (scale of the first cut)
+     - Clock stage
+     - Current at tt
+     - Result
+   * - 1
+     - gain 2.5, 1.0 Vpp at most
+     - 1.66 mA
+     - divides 8.5 GHz only
+   * - 1.5
+     - gain 2.5, 1.0 Vpp at most
+     - 2.49 mA
+     - no division at 11.5 GHz from 400 mVpp
+   * - 1.75
+     - gain 2.5, 1.0 Vpp at most
+     - 2.92 mA
+     - 11.5 GHz from 400 mVpp, not from 200 mVpp
+   * - 2
+     - unity gain, 0.5 Vpp at most
+     - 3.34 mA
+     - no division at 11.5 GHz from 400 mVpp
+   * - 2
+     - gain 2.5, 1.0 Vpp at most
+     - 3.35 mA
+     - 193.75 mVpp (tt), 218.75 mVpp (ss), 181.25 mVpp (ff)
+
+The latches at twice the first cut thus need a clock stage with a gain near 2.5 at 11.5 GHz into two
+16 um gates and 14 fF, which one 8 um input gate a side cannot give, and they still miss 200 mVpp at ss
+at 8.5 GHz and leak 1.86 uA with en_div low at ff. At ss (1.08 V, -40 C) the latch tail keeps 0.087 V on the first cut, in triode; with ideal
+0.85 mA tail sources the ss latches oscillate at 7.7 GHz and divide 8.5 GHz from 400 mVpp, so the tail's
+headroom alone stops ss. The twice-scaled latches on ideal 1.7 mA tail sources behind the gain-2.5 clock
+stage divide both frequencies from 200 mVpp at ss with 663 mVpp out, on 3.40 mA. A wider mirror (4 um diode, 80 um tails) gained 19 mV there and lost 10 % of the current, and
+clock pairs switched straight to ground spread the current from 1.43 mA (ss) to 2.96 mA (ff) and drew
+1.98 mA with en_div low. Meeting the prescaler rows with the wiring takes about twice the 2.5 mA budget
+or a different divider.
+
 Failures and fixes
 ------------------
 
