@@ -1539,6 +1539,11 @@ Leakage through the buffer bias filter
    The window diode's source switch leaked through the diode and pulled nbias 25 mV down at ff and 85 C, and
    a floating mirror drain pulled it 35 mV up; the dump diode and the lifted source hold both off.
 
+Prescaler run cut short by its own stop time
+   The prescaler bench wrote each deck's stop time with six significant digits and then required the run
+   to reach the unrounded time, so at 7 GHz (13.835714 ns written as 13.8357n) the curve's first run
+   counted as stopped early. The stop time now lies on a 10 ps grid, written whole.
+
 Divider named in benches that lack it
    macro.spice first chose between the next stage and the divider with ngspice's .if on a parameter.
    ngspice still looked up the divider's subcircuit in the branch not taken, so the trim and model benches,

@@ -161,8 +161,8 @@ swing.
 
 The budget is 150 CPU-minutes, so that the run also fits a 2-core machine within CI's 120 minutes. The
 clean-clone CI run of revision 759e71c, with an empty HOME on 8 cores, used 79.1 CPU-minutes (user plus system
-time of `/usr/bin/time -v bash .ci/run`) in 12 minutes of wall time; that of 272260f, before the divider,
-used 75.2. Four runs of the macro before, from 8a4b0fc to 131704c, used 154.5 to 163.3 CPU-minutes, over the
+time of `/usr/bin/time -v bash .ci/run`) in 12 minutes of wall time, and that of c92d113, with the same design
+and benches, 79.6; that of 272260f, before the divider, used 75.2. Four runs of the macro before, from 8a4b0fc to 131704c, used 154.5 to 163.3 CPU-minutes, over the
 budget. Two changes to how the macro's benches take their readings made the difference, with every row,
 corner, sample and fault kept: the drawn cells' fingers folded into multi-finger devices (212 transistors of
 the core in 44 devices, 41 of the buffer in 9), and transients on ngspice's KLU solver (design notes, Folded
