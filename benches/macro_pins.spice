@@ -3,7 +3,7 @@
 .include surroundings.spice
 .include ../cells/portlotrim.spice
 
-.param band=3 amp=8 vtune_level={vdd/2} enable_delay=0
+.param band=3 amp=8 vtune_level={vdd/2} enable_delay=0 disable_delay=0 disable_time=0
 .param band2={floor(band/4)} band1={floor(band/2)-2*floor(band/4)} band0={band-2*floor(band/2)}
 .param amp3={floor(amp/8)} amp2={floor(amp/4)-2*floor(amp/8)} amp1={floor(amp/2)-2*floor(amp/4)} amp0={amp-2*floor(amp/2)}
 
@@ -13,8 +13,11 @@ vdd vdd 0 {vdd}
 vhost host 0 {vdd}
 xreference iref host 0 reference
 
-* pins through 1 kOhm; a positive enable_delay holds en low until then
-ven en_drive 0 pulse({enable_delay > 0 ? 0 : vdd} {vdd} {enable_delay} 50p 50p 1 2)
+* pins through 1 kOhm; a positive enable_delay holds en low until then, and a positive disable_time takes
+* en low for that long from disable_delay on
+.param en_first={enable_delay > 0 ? 0 : vdd} en_second={disable_time > 0 ? 0 : vdd}
+.param en_edge={disable_time > 0 ? disable_delay : enable_delay} en_width={disable_time > 0 ? disable_time - 50p : 1}
+ven en_drive 0 pulse({en_first} {en_second} {en_edge} 50p 50p {en_width} 2)
 ren en_drive en 1k
 vtune vtune_drive 0 {vtune_level}
 rtune vtune_drive vtune 1k

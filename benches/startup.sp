@@ -1,14 +1,27 @@
-startup: enable edge at the smallest amplitude code, from noise, against the swing that the part keeps
+startup: enable edge and restarts at the smallest amplitude code, from noise, against the swing that the part keeps
 .include macro.spice
 .param band=3 amp=0 enable_delay=0 noise_scale=1 noise_sigma=0 kick_charge=0
+.param enable_noise_delay={disable_time > 0 ? 1 : 0} enable_noise_sigma={disable_time > 0 ? 0 : noise_sigma*noise_scale}
+.param restart_noise_delay={disable_time > 0 ? disable_delay + disable_time : 1}
+.param restart_noise_sigma={disable_time > 0 ? noise_sigma*noise_scale : 0}
+.param imbalance_at={disable_time > 0 ? disable_delay + disable_time + 2n : 3n}
 
 * KLU's noise analysis returns no values (ngspice 45), so this deck takes the sparse solver
 .options sparse
 
 * differential noise of the tank, seeded, and a 2 fC imbalance as the tails turn on
-itanknoise xdut.tankp xdut.tankn dc 0 trrandom(2 10p 0 {noise_sigma*noise_scale} 0)
-iimbalance xdut.tankp xdut.tankn pwl(0 0 3n 0 3.01n 20u 3.11n 20u 3.12n 0)
+itanknoise xdut.tankp xdut.tankn dc 0 trrandom(2 10p {enable_noise_delay} {enable_noise_sigma} 0)
+iimbalance xdut.tankp xdut.tankn pwl(0 0 {imbalance_at} 0 {imbalance_at+10p} 20u {imbalance_at+110p} 20u {imbalance_at+120p} 0)
+
+* The restarts take the same noise from a voltage source through 1 S: a delayed trrandom current source never
+* starts its 10 ps breakpoints, and the solver then steps over the noise. Each source waits past the end of
+* the other's runs, where it sets no breakpoints.
+vrestartnoise restart_noise 0 dc 0 trrandom(2 10p {restart_noise_delay} {restart_noise_sigma} 0)
+grestartnoise xdut.tankp xdut.tankn restart_noise 0 1
 iprobe xdut.tankp xdut.tankn dc 0 ac 1
+
+* the differential tank, on which a restart run stops
+btank tank_sense 0 v=v(xdut.tankp)-v(xdut.tankn)
 
 * kick that starts the kept swing's run near its final swing
 ikick xdut.tankp xdut.tankn pwl(0 0 10p 0 20p {kick_charge/50p} 70p {kick_charge/50p} 80p 0)
@@ -77,5 +90,71 @@ end
 
 * waveform for the datasheet's plot
 wrdata startup_tank.txt tank
+
+* Restarts: the running part, kicked to its kept swing, takes en low for each time below and high again. The
+* noise and the imbalance start with en's rising edge. These runs take their steps from the truncation error
+* (trtol 0.3) with no 2 ps cap, so that a microsecond with en low costs few steps; on the enable run at ss,
+* 85 C and band 7 that reads t90 as 16.3 ns and the swing as 390 mVpp, against 17.0 ns and 385 mVpp at 2 ps.
+* Each run stops where the tank first reaches the t90 level after en rises.
+alterparam enable_delay = 0
+alterparam kick_charge = 100f
+alterparam disable_delay = 2n
+setplot const
+let restart_worst = -1
+let restarts_read = 0
+foreach low 30n 300n 1u
+  alterparam disable_time = $low
+  reset
+  option trtol=0.3
+  let stop_at = 2n + $low + 30n
+  let rising = 2n + $low
+  let level = 0.45 * const.kept
+  if const.kept gt 0.4
+    stop when time > $&rising when v(tank_sense) > $&level
+  end
+  save xdut.tankp xdut.tankn tank_sense
+  tran 2p $&stop_at 0 1n
+  delete all
+
+* vectors made before the run stay in the previous plot
+  let tank = v(xdut.tankp) - v(xdut.tankn)
+  let rising = 2n + $low
+  let quiet_from = rising - 2n
+  let level = 0.45 * const.kept
+  let low_ns = $low * 1e9
+  echo "restart_low_ns = $&low_ns"
+
+  let quiet_pp = -1
+  let restart_pp = -1
+  meas tran quiet_pp pp tank from=$&quiet_from to=$&rising
+  meas tran restart_pp pp tank from=$&rising
+  if quiet_pp lt 0 or restart_pp lt 0 or const.kept le 0.4
+    echo "error: no swing read around the restart"
+  else
+    if quiet_pp gt 0.01 * const.kept
+      echo "error: the tank still swings $&quiet_pp V before en rises"
+    else
+      let restart_reached = -1
+      meas tran restart_reached when tank=$&level rise=1 from=$&rising
+      if restart_reached gt rising
+        let restart_each_ns = (restart_reached - rising) * 1e9
+        echo "restart_each_ns = $&restart_each_ns"
+        let const.restarts_read = const.restarts_read + 1
+        if restart_each_ns gt const.restart_worst
+          let const.restart_worst = restart_each_ns
+        end
+      else
+        let restart_swing_pct = restart_pp / const.kept * 100
+        echo "restart_swing_pct = $&restart_swing_pct"
+      end
+    end
+  end
+end
+
+* the row takes the slowest restart, and no figure unless every restart reached the level
+if const.restarts_read eq 3
+  let restart_t90_ns = const.restart_worst
+  echo "restart_t90_ns = $&restart_t90_ns"
+end
 .endc
 .end
