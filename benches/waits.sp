@@ -5,19 +5,21 @@ waits: tails, gate levels and vbank after enable, code, band and vtune steps, wi
 .include ../cells/vco_core.spice
 
 * The enable run starts with en low and ends at enable_stop. The other events run from the enabled DC point,
-* where the window has ended and every filter has settled: vtune up and back, band 0 to 7 and back, then
-* code 8 to 4, 4 to 12 and 12 to 4; in the enable run they lie past its end. Each event's quantities are final
-* near the end of its time.
-.param enable_run=1 time_enable=800u time_vtune=500u time_code=250u edge=1n
+* where the window has ended and every filter has settled: vtune up and back, band 0 to 7 and back, code 8
+* to 4, 4 to 12 and 12 to 4, then en low for restart_low and high again; in the enable run they lie past its
+* end. Each event's quantities are final near the end of its time. The restart's wait counts from en's falling
+* edge, so its reading comes restart_low sooner after the rising edge than the wait asks.
+.param enable_run=1 time_enable=800u time_vtune=500u time_code=250u edge=1n restart_low=300n
 .param t_enable=1u enable_stop={t_enable+time_enable}
 .param t_vtune_up={enable_run ? 1 : 10u} t_vtune_down={t_vtune_up+time_vtune}
 .param t_band_up={t_vtune_down+time_vtune} t_band_down={t_band_up+time_code} t_code_down={t_band_down+time_code}
-.param t_code_up={t_code_down+time_code} t_code_back={t_code_up+time_code} t_stop={t_code_back+time_code}
+.param t_code_up={t_code_down+time_code} t_code_back={t_code_up+time_code} t_restart={t_code_back+time_code}
+.param t_stop={t_restart+time_enable}
 .param vtune_low=0.2 vtune_high={vdd-0.2}
 .csparam t_enable={t_enable} enable_stop={enable_stop} t_vtune_up={t_vtune_up} t_vtune_down={t_vtune_down}
 .csparam t_band_up={t_band_up} t_band_down={t_band_down} t_code_down={t_code_down} t_code_up={t_code_up}
-.csparam t_code_back={t_code_back} t_stop={t_stop} wait_enable={wait_enable} wait_code={wait_code}
-.csparam wait_vtune={wait_vtune}
+.csparam t_code_back={t_code_back} t_restart={t_restart} t_stop={t_stop} wait_enable={wait_enable}
+.csparam wait_code={wait_code} wait_vtune={wait_vtune}
 
 * Hold the timer node at its state in each run while ngspice finds the operating point: at ss the enabled
 * DC point failed and fell back to a transient one that left the start window open.
@@ -34,7 +36,8 @@ vtankp tankp 0 {vdd}
 vtankn tankn 0 {vdd}
 
 * pins through 1 kOhm
-ven en_drive 0 pwl(0 {vdd*(1-enable_run)} {t_enable} {vdd*(1-enable_run)} {t_enable+edge} {vdd})
+ven en_drive 0 pwl(0 {vdd*(1-enable_run)} {t_enable} {vdd*(1-enable_run)} {t_enable+edge} {vdd}
++ {t_restart} {vdd} {t_restart+edge} 0 {t_restart+restart_low} 0 {t_restart+restart_low+edge} {vdd})
 ren en_drive en 1k
 vtune vtune_drive 0 pwl(0 {vtune_low} {t_vtune_up} {vtune_low} {t_vtune_up+edge} {vtune_high}
 + {t_vtune_down} {vtune_high} {t_vtune_down+edge} {vtune_low})
@@ -99,8 +102,8 @@ foreach run 1 0
     end
   else
     tran 1u $&t_stop 0 1u
-    set events = ( vtune_up vtune_down band_up band_down code_down code_up code_back )
-    let starts = vector(8)
+    set events = ( vtune_up vtune_down band_up band_down code_down code_up code_back restart )
+    let starts = vector(9)
     let starts[0] = t_vtune_up
     let starts[1] = t_vtune_down
     let starts[2] = t_band_up
@@ -108,8 +111,9 @@ foreach run 1 0
     let starts[4] = t_code_down
     let starts[5] = t_code_up
     let starts[6] = t_code_back
-    let starts[7] = t_stop
-    let waits = vector(7)
+    let starts[7] = t_restart
+    let starts[8] = t_stop
+    let waits = vector(8)
     let waits[0] = wait_vtune
     let waits[1] = wait_vtune
     let waits[2] = wait_code
@@ -117,6 +121,7 @@ foreach run 1 0
     let waits[4] = wait_code
     let waits[5] = wait_code
     let waits[6] = wait_code
+    let waits[7] = wait_enable
   end
   let tailp = -i(vtankp)
   let tailn = -i(vtankn)
@@ -217,7 +222,7 @@ foreach run 1 0
   end
 end
 
-if const.tail_count ne 24 or const.level_count ne 24
+if const.tail_count ne 27 or const.level_count ne 27
   echo "error: not every event and quantity was read"
   set ok = 0
 end

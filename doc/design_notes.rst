@@ -33,7 +33,9 @@ the resistor. A PMOS copy of pbias's 50 uA at about 1/2000 (21 to 28 nA over the
 MIM timer node, and a weak PMOS feedback device and a Schmitt trigger turn its slow crossing into one fast
 edge. On that edge the filter cap joins the line first, the diode leaves it about 0.2 ns later, and the
 settling amplifier (below) stops 0.1 ns after that. A follower precharges the diode's node and the line at
-enable and stops on a sense device.
+enable and stops on a sense device. While en is low the filter cap is off the line and holds its charge,
+and after every rising en the line takes the diode again until a settle delay of 45 to 145 ns has passed,
+so that a short power-down restarts like the first enable (see restart after a short power-down).
 
 The diode's node and the line carry about 0.5 pF against the diode's 5.3 kOhm, and at ss and -40 C the
 follower cannot lift the line to its final level alone. A settling amplifier closes the gap during the
@@ -1059,8 +1061,9 @@ Tester's waits
 The waits bench runs the tail, the gate bias, the buffer and the extracted core with the tank nodes held at
 vdd, so that nothing oscillates, the pins fed through 1 kOhm and the host's reference mirror. A first run
 steps en high at code 8, band 0 and vtune 0.2 V. A second starts from the enabled DC point and steps vtune to
-vdd - 0.2 V and back, the band from 0 to 7 and back, and the code from 8 to 4, 4 to 12 and 12 to 4. Each
-quantity is read at its wait and against its mean over the last 10 us before the next event. The buffer's
+vdd - 0.2 V and back, the band from 0 to 7 and back, and the code from 8 to 4, 4 to 12 and 12 to 4, and then
+takes en low for 300 ns and high again, whose wait it counts from en's falling edge. Each quantity is read at
+its wait and against its mean over the last 10 us before the next event. The buffer's
 tail current is read as the drop across its two load resistors. The waits are 600 us after enable, 50 us
 after a band or amplitude code change and 300 us after a vtune change.
 
@@ -1097,6 +1100,80 @@ with the timer's Schmitt trigger the enable run still stopped there at 50 ns ste
 4 CPU-minutes a corner. The enabled DC point failed at ss and fell back to a transient one that left the window open;
 the bench holds the timer node high while the operating point is found, and checks the run's start against
 the end of the enable run.
+
+Restart after a short power-down
+--------------------------------
+
+The first tail did not restart after a short power-down. Once the start window had ended, en low for 30 ns
+to about 1 us left the tails off for tens of microseconds after en rose again. With en low, MOFF pulled the
+diode's node to ground and the line's follower tied the line to enbuf, and since late was high the filter cap
+sat on the line and was emptied with it: at ss and -40 C the filtered node fell from 0.79 V to 0.24 V within
+30 ns (tail alone, a study deck). The timer's reset, two stacked 0.3 um / 1 um devices that MWF held back,
+needed about a microsecond, so late was still high when en rose, and the tails waited for the cap to
+recharge through 2 MOhm. The buffer's filter cap was emptied the same way. No bench lowered en on a running
+part, because every bench that starts the part began from a DC point with en low, where both caps and the
+timer were empty and the window always opened.
+
+The startup bench now also runs the part at its kept swing, takes en low for 30 ns, 300 ns and 1 us and high
+again, and times each restart to 90 % of the kept swing. The restart_time row takes the slowest of the three.
+On the first tail (``signoff sim signoff/portlotrim.toml startup --corner ss``) no restart after 30 ns or
+300 ns reached that level within 30 ns at any of the four points, where the largest swing was 0.16 to
+0.25 % of the kept swing. After 1 us the timer had reset, and the part restarted in 7.5 to 13.9 ns.
+
+Three changes mend it:
+
+- A 1 um PMOS on enb sits in series with each filter's rhigh, so that with en low the caps float and keep
+  their charge instead of draining into the grounded diode node.
+- MOFF and MNOFF pull bias and nbias down only when en and late are both low. late falls about 3 ns after
+  en, so both caps leave their lines before the lines fall. Without this, MNOFF pulled nbias and its cap down
+  for those 3 ns, the cap came back 17.5 mV low, and the buffer's tail ran 17 % short once the cap had
+  rejoined (tail alone, ss, -40 C, en low for 30 ns).
+- The timer's inverter became a NAND with a node named settled, a 150 fF MIM cap that a 0.15 um / 4 um PMOS
+  charges after every rising en and that en low empties. late is therefore low while en is low and for
+  about 45 to 145 ns after it rises. The line meanwhile takes the diode and its settling amplifier, as in the start
+  window, and the cap, still at its former level, rejoins it only after the line has settled. With en low
+  the NAND also holds lateb high, so MWF no longer holds slow up against its reset. After 1 us with en low
+  slow is under 15 mV at tt, ss and ff and 0.12 V at ss and 85 C.
+
+.. list-table:: The tail alone after en low for 3 ns to 10 us, code 0 with the band units, source nodes at 0.68 V (a study deck, not kept)
+   :header-rows: 1
+
+   * - Corner
+     - Tails 10 ns after en rises (%)
+     - Buffer tail 10 ns after en rises (%)
+     - Filter cap's rejoin after en rises (ns)
+   * - tt
+     - 100.1 to 100.5
+     - 100.0 to 100.6
+     - 80 to 147
+   * - ss, -40 C
+     - 98.8 to 99.9
+     - 95.5 to 96.1
+     - 98 to 110
+   * - ss, 85 C
+     - 97.0 to 97.8
+     - 95.6 to 97.5
+     - 143 to 152
+   * - ff, 85 C
+     - 101.7 to 102.7
+     - 102.2 to 102.7
+     - 81 to 1155
+   * - ff, -40 C
+     - 101.2 to 101.9
+     - 101.8 to 101.9
+     - 46 to 52
+
+The currents are given against those before en fell. In the window, the settling amplifier's offset holds
+the tails 1.6 % low at ss and 2.2 % high at ff, as after the first enable. After 1 us or more with en low the
+timer has reset and the whole window runs again, so the rejoin is given for shorter times only. The longest,
+1155 ns at ff and 85 C after 300 ns with en low, is a short window: the timer was half reset. When the
+switches open, their charge lifts each cap by 2 to 7 mV, so after the rejoin the tails sit 0.4 to 0.6 %
+high and the buffer's tail 1.8 to 5.2 % low. Both recover through the filters' 8 us time constant. With en
+low at ff and 85 C the line's cap loses about 11 nA, most likely through MS2N's channel (20.6 mV under its
+former level after 10 us), but by then the timer has reset. The startup bench on the mended tail gives restarts of 7.3 to 13.9 ns over
+the four points and three times, against 7.8 to 17.0 ns for the first enable. The waits bench now also
+takes en low for 300 ns after its other events; at 600 us after that the tail currents read within
+0.0001 % and the gate levels within 0.001 mV of their final values at tt, ss and ff.
 
 Settling amplifier loop
 -----------------------

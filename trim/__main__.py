@@ -34,7 +34,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m trim",
         description="Band and amplitude trim decision from tester readings at 27 C and 1.20 V.",
-        epilog="Take the readings with en high for at least 600 us before the first one, 50 us after each band "
+        epilog="Take the first reading at least 600 us after en last rose, 50 us after each band "
                "or amplitude code change and 300 us after each vtune change; sooner, the tails or the varactor's "
                "gate levels have not settled.",
     )
