@@ -93,17 +93,20 @@ After en rises, the oscillator starts from noise and reaches 90 % of its swing w
 For a start window after enable the tail gate line takes the mirror's diode directly, with a settling
 amplifier that brings the tails to within 1 % in under 10 ns, while the line's 20 kHz filter cap charges.
 The window ends on a timer, after which the tails run from the filter. In the window the tails sit within
-about 2 % of their final current. The varactor's gate levels settle behind their own 5 kHz filters, and a
-vtune step kicks them through the varactors. A reading, and a loop's lock, waits as the table gives. At
-each wait every tail current is within 0.2 % and each gate level within 1 mV of its final value at tt, ss
-and ff (waits bench).
+about 2 % of their final current. While en is low the filter caps of the tail line and of the buffer's bias
+keep their charge, and after every rising en the line takes the diode again for 40 to 115 ns before its cap
+rejoins it, so that the part restarts after en was low for a short time as it starts after power-up. After
+about 1 us or more with en low the whole start window runs again. The varactor's gate levels settle behind
+their own 5 kHz filters, and a vtune step kicks them through the varactors. A reading, and a loop's lock,
+waits as the table gives. At each wait every tail current is within 0.2 % and each gate level within 1 mV of
+its final value at tt, ss and ff (waits bench).
 
 .. list-table::
    :header-rows: 1
 
    * - After
      - Wait
-   * - en rising, before the first reading
+   * - en rising, also after a short time low, before the first reading
      - 600 us
    * - a band or amplitude code change
      - 50 us

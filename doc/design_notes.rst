@@ -34,7 +34,7 @@ MIM timer node, and a weak PMOS feedback device and a Schmitt trigger turn its s
 edge. On that edge the filter cap joins the line first, the diode leaves it about 0.2 ns later, and the
 settling amplifier (below) stops 0.1 ns after that. A follower precharges the diode's node and the line at
 enable and stops on a sense device. While en is low the filter cap is off the line and holds its charge,
-and after every rising en the line takes the diode again until a settle delay of 45 to 145 ns has passed,
+and after every rising en the line takes the diode again until a settle delay of 40 to 115 ns has passed,
 so that a short power-down restarts like the first enable (see restart after a short power-down).
 
 The diode's node and the line carry about 0.5 pF against the diode's 5.3 kOhm, and at ss and -40 C the
@@ -1122,18 +1122,19 @@ On the first tail (``signoff sim signoff/portlotrim.toml startup --corner ss``) 
 
 Three changes mend it:
 
-- A 1 um PMOS on enb sits in series with each filter's rhigh, so that with en low the caps float and keep
-  their charge instead of draining into the grounded diode node.
+- A 1 um transmission gate on en sits in series with each filter's rhigh (MFSP and MFSN for the line,
+  MNFWP and MNFWN for nbias), so that with en low the caps float and keep their charge instead of draining
+  into the grounded diode nodes.
 - MOFF and MNOFF pull bias and nbias down only when en and late are both low. late falls about 3 ns after
   en, so both caps leave their lines before the lines fall. Without this, MNOFF pulled nbias and its cap down
   for those 3 ns, the cap came back 17.5 mV low, and the buffer's tail ran 17 % short once the cap had
   rejoined (tail alone, ss, -40 C, en low for 30 ns).
-- The timer's inverter became a NAND with a node named settled, a 150 fF MIM cap that a 0.15 um / 4 um PMOS
-  charges after every rising en and that en low empties. late is therefore low while en is low and for
-  about 45 to 145 ns after it rises. The line meanwhile takes the diode and its settling amplifier, as in the start
-  window, and the cap, still at its former level, rejoins it only after the line has settled. With en low
-  the NAND also holds lateb high, so MWF no longer holds slow up against its reset. After 1 us with en low
-  slow is under 15 mV at tt, ss and ff and 0.12 V at ss and 85 C.
+- A settle node, a 0.94 pF MIM cap that a 0.3 um / 1 um PMOS charges after every rising en and a 4 um NMOS
+  empties when en falls, holds lateb high over the timer's inverter through MWSP while it is low. late is
+  therefore low while en is low and for 40 to 115 ns after it rises. The line meanwhile takes the diode and
+  its settling amplifier, as in the start window, and the cap, still at its former level, rejoins it only
+  after the line has settled. With lateb high while en is low, MWF no longer holds slow up against its
+  reset. After 1 us with en low, slow is under 15 mV at tt, ss and ff, and 0.12 V at ss and 85 C.
 
 .. list-table:: The tail alone after en low for 3 ns to 10 us, code 0 with the band units, source nodes at 0.68 V (a study deck, not kept)
    :header-rows: 1
@@ -1141,39 +1142,60 @@ Three changes mend it:
    * - Corner
      - Tails 10 ns after en rises (%)
      - Buffer tail 10 ns after en rises (%)
-     - Filter cap's rejoin after en rises (ns)
+     - Filter caps' rejoin after en rises (ns)
    * - tt
+     - 100.3 to 100.8
      - 100.1 to 100.5
-     - 100.0 to 100.6
-     - 80 to 147
+     - 64 to 127
    * - ss, -40 C
-     - 98.8 to 99.9
-     - 95.5 to 96.1
-     - 98 to 110
+     - 98.9 to 99.1
+     - 94.1 to 96.1
+     - 62 to 91
    * - ss, 85 C
-     - 97.0 to 97.8
-     - 95.6 to 97.5
-     - 143 to 152
+     - 97.4 to 98.7
+     - 95.5 to 97.9
+     - 100 to 115
    * - ff, 85 C
-     - 101.7 to 102.7
-     - 102.2 to 102.7
-     - 81 to 1155
+     - 101.6 to 102.7
+     - 102.3 to 102.8
+     - 65 to 1047
    * - ff, -40 C
-     - 101.2 to 101.9
-     - 101.8 to 101.9
-     - 46 to 52
+     - 101.0 to 101.8
+     - 101.7 to 101.8
+     - 40 to 46
+   * - ff, -40 C, 1.08 V
+     - 99.3 to 99.6
+     - 99.5 to 99.6
+     - 47 to 48
 
-The currents are given against those before en fell. In the window, the settling amplifier's offset holds
+The currents are given against those before en fell. In the window the settling amplifier's offset holds
 the tails 1.6 % low at ss and 2.2 % high at ff, as after the first enable. After 1 us or more with en low the
 timer has reset and the whole window runs again, so the rejoin is given for shorter times only. The longest,
-1155 ns at ff and 85 C after 300 ns with en low, is a short window: the timer was half reset. When the
-switches open, their charge lifts each cap by 2 to 7 mV, so after the rejoin the tails sit 0.4 to 0.6 %
-high and the buffer's tail 1.8 to 5.2 % low. Both recover through the filters' 8 us time constant. With en
-low at ff and 85 C the line's cap loses about 11 nA, most likely through MS2N's channel (20.6 mV under its
-former level after 10 us), but by then the timer has reset. The startup bench on the mended tail gives restarts of 7.3 to 13.9 ns over
-the four points and three times, against 7.8 to 17.0 ns for the first enable. The waits bench now also
-takes en low for 300 ns after its other events; at 600 us after that the tail currents read within
-0.0001 % and the gate levels within 0.001 mV of their final values at tt, ss and ff.
+1047 ns at ff and 85 C after 300 ns with en low, ends a short window: the timer was half reset. When the
+switches open, their charge lifts each cap by 3 to 7 mV, so after the rejoin the tails sit 0.3 to 0.6 %
+high and the buffer's tail 1.8 to 3.2 % low. Both recover through the filters' 8 us time constant. With en
+low at ff and 85 C the line's cap loses about 12 nA, most likely through MS2N's channel (23.7 mV under its
+former level after 10 us), but by then the timer has reset.
+
+The first version of these changes failed its clean-clone CI run (revision d5b5abb). Its hold switches were
+PMOS alone, its settle node a 150 fF cap charged by a 0.15 um / 4 um PMOS, and off and lateb came from a NOR
+and a NAND with series stacks. ngspice then found fewer DC points directly. At ss sample 1 one trim reading
+found none in either of its two runs, and at tt two of the 30 bandcap samples took DC points from the
+transient fallback and read band steps of -0.54 and 2.48. Over the 69 trim readings of three samples (a study
+deck of their DC points alone, three seeds) dynamic gmin stepping failed for 12 to 14 of them, against 2 to 4
+with the first tail. Transmission gates and a settle PMOS of 0.3 um / 1 um on 0.94 pF brought that to 1, and
+ratioed gates without a series stack (MWSP over the timer's inverter; MOEP 0.3 um / 1 um over MOEN and MOLN)
+to 0, and the 30 bandcap samples took no DC point from the fallback. A DC point with en low still takes
+ngspice's transient fallback in some runs of the tail, startup, idle and waits benches, because the held caps
+then float with no DC path; the fallback ramps the supplies with en low, as at power-up, where the caps are
+empty. Two ways to give those nodes a DC path were tried and dropped: a gate that drained the caps once the
+timer had reset left one trim reading at tt without a DC point, and a kit antenna diode on each held node
+stalled the tail bench's transient at ff (N+ diode) or left one bandcap sample on the fallback (P+ diode).
+
+The startup bench on the mended tail gives restarts of 7.5 to 13.9 ns over the four points and three times,
+against 7.7 to 17.0 ns for the first enable. The waits bench now also takes en low for 300 ns after its other
+events, and 600 us after that the tail currents read within 0.0001 % and the gate levels within 0.001 mV of
+their final values at tt, ss and ff.
 
 Settling amplifier loop
 -----------------------

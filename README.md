@@ -8,9 +8,11 @@ whose off switches rest on the buffer's common-mode level. The varactors are two
 sit on two filtered levels, so that the tuning spreads evenly over the vtune window. A degenerated NMOS
 mirror with a 4-bit amplitude code, which switches the units' sources, feeds the two tails from a 50 uA
 reference through a gate-line filter. For a start window of 110 to 230 us after enable the line takes the
-mirror's diode directly, with a settling amplifier, while the filter cap charges. A degenerated CML buffer
-drives the next stage. Band, amplitude and enable are static pins. A production trim at 27 C picks the band and
-amplitude codes from buffer readings.
+mirror's diode directly, with a settling amplifier, while the filter cap charges. With en low the filter
+caps hold their charge, and after every rising en the line takes the diode again for 40 to 115 ns before its
+cap rejoins it, so that a part restarts after a short power-down as after the first enable. A degenerated
+CML buffer drives the next stage. Band, amplitude and enable are static pins. A production trim at 27 C
+picks the band and amplitude codes from buffer readings.
 
 The core (pair, divider, varactors and bank) and the buffer are drawn in Magic, and every bench simulates
 them extracted, with each group of parallel fingers folded into one device. The inductor, 0.435 nH with a
@@ -206,14 +208,15 @@ two workers; a reading whose DC point is not found runs again for 3.5 to 9 ns.
 | ip, in, qp, qn | output | div2's 5 GHz outputs, I from the master latch and Q from the slave, each for one 8 um / 0.13 um gate and 10 fF |
 
 Digital pins swing rail to rail. After power-up, the host sets en high and writes the band and amplitude
-codes found by the trim. The oscillator reaches 90 % of its swing within tens of nanoseconds. For a start
-window of 110 to 230 us after enable the tails run from the unfiltered mirror, within about 2 % of their
-final current, and the varactor's gate levels settle behind their 32 us filters, so readings and a loop's
-lock wait as the table gives (waits bench, wait_tail and wait_levels rows).
+codes found by the trim. After every rising en, also after en was low for a short time, the oscillator
+reaches 90 % of its swing within tens of nanoseconds. For a start window of 110 to 230 us after enable the
+tails run from the unfiltered mirror, within about 2 % of their final current, and the varactor's gate
+levels settle behind their 32 us filters, so readings and a loop's lock wait as the table gives (waits
+bench, wait_tail and wait_levels rows).
 
 | After | Wait before a reading |
 |---|---|
-| en rising | 600 us |
+| en rising, also after a short time low | 600 us |
 | a band or amplitude code change | 50 us |
 | a vtune change across the window | 300 us |
 | en_div rising, before div2's outputs are used | 10 ns |
