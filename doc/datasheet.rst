@@ -148,7 +148,7 @@ Electrical characteristics
 Minimum and maximum are over the ss, tt and ff corners (ss at 1.08 V and -40 C, ff at 1.32 V and 85 C)
 and, where the figure says so, over supply, temperature and mismatch samples; typical is tt at 1.20 V and
 27 C. Every figure comes from the whole ``signoff run signoff/portlotrim.toml`` that ``.ci/run`` made on a
-clean clone of revision 759e71c, from the bench named in the last column, except the estimate at ss,
+clean clone of revision 79fbfa4, from the bench named in the last column, except the estimate at ss,
 1.08 V and 85 C, which comes from ``make crossings`` on the same design. Transistor figures simulate the
 core and the buffer extracted from their layouts (capacitance only, parallel fingers folded) with the tail
 and gate bias as schematics; model figures come from the model, whose parameters come from block runs of that extracted
@@ -183,7 +183,7 @@ core at each corner, and the phase noise and its figure of merit are estimates.
      - GHz/V
      - model bench, model
    * - Band step over the mean step, tt, 30 mismatch samples
-     - 0.958
+     - 0.956
      -
      - 1.020
      -
@@ -195,21 +195,28 @@ core at each corner, and the phase noise and its figure of merit are estimates.
      - mVpp
      - osc bench, transistors
    * - Least margin of 10.0 GHz from the window's ends after trim, 1.08 to 1.32 V, -40 to 85 C, 2 samples
-     - 229
-     - 234
+     - 225
+     - 231
      -
      - MHz
      - trim bench, transistors
    * - Tank swing after trim at the vtune that holds 10.0 GHz, 1.08 to 1.32 V, -40 to 85 C, 2 samples
-     - 614
+     - 604
      -
-     - 822
+     - 804
      - mVpp
      - trim bench, transistors
    * - Start-up to 90 % of the swing kept after the start window, code 0, bands 0 and 7, ss at -40 and 85 C
      -
      -
      - 17.0
+     - ns
+     - startup bench, transistors
+   * - Restart to 90 % of the kept swing after en low for 30 ns, 300 ns and 1 us, code 0, bands 0 and 7, ss at
+       -40 and 85 C
+     -
+     -
+     - 13.9
      - ns
      - startup bench, transistors
    * - Supply current, code 15, buffer on
@@ -226,8 +233,8 @@ core at each corner, and the phase noise and its figure of merit are estimates.
      - idle bench, transistors
    * - Tail settling to 1 % after enable, code 15
      -
-     - 6.5
-     - 8.4
+     - 6.6
+     - 7.4
      - ns
      - tail bench, schematic
    * - End of the start window after enable

@@ -45,7 +45,7 @@ drain rises by the current that the diode still lacks. A 1 : 4 NMOS pair under a
 tails 0.3 to 2.2 % from their final current during the window, and the window's end steps them back
 through the filter's time constant.
 
-.. list-table:: Tail bench in the clean-clone sign-off run, schematic
+.. list-table:: Tail bench in the clean-clone sign-off run of 79fbfa4, schematic
    :header-rows: 1
 
    * - Figure
@@ -57,13 +57,13 @@ through the filter's time constant.
      - 0.618, 0.851
      - 0.838, 1.153
    * - Settling to 1 % at code 15 (ns)
-     - 6.5
-     - 8.4
-     - 6.0
+     - 6.6
+     - 7.4
+     - 4.6
    * - Buffer tail settling to 1 % (ns)
-     - 7.1
-     - 8.3
-     - 6.9
+     - 7.2
+     - 8.4
+     - 6.7
    * - Change from 0.50 to 0.95 V on the source node, code 8 (%)
      - 9.0
      - 8.7
@@ -671,7 +671,11 @@ tail bench's start-window run at 100 ns steps at ff, 1.32 V, 85 C with wcs passi
      - 9.683, 517
 
 Every block works at every crossing, and each figure that a sign-off row judges holds that row's limit
-there, the start window's end among them. The buffer's gain spans 0.51 to 0.67 across the crossings
+there, the start window's end among them. The tail that holds its filter caps with en low (see restart
+after a short power-down) was run again at the five crossings (``signoff sim benches/crossings.toml tail
+--samples 0`` on 79fbfa4's design): it settles in 8.7, 7.1, 4.3, 7.0 and 6.1 ns at code 15 and its buffer
+bias in 9.5, 6.0, 5.5, 8.0 and 6.3 ns, in the table's order, with the window's ends and the source range
+as in the table, and the model bench at ss, 1.08 V and 85 C gives the same -103.44 dBc/Hz on that design. The buffer's gain spans 0.51 to 0.67 across the crossings
 against the trim's nominal 0.610, which is the largest error the trim carries into the swing.
 
 The model's estimate at ss, 1.08 V and 85 C is -103.44 dBc/Hz, with the model's part trimmed to band 2,
@@ -1205,7 +1209,7 @@ of MAO and MAB on a node of their own, joined to bias by a 0 V source, and holds
 the window stays open. Tian's voltage and current injections there give the loop gain with the break's
 loading, with the core, buffer and gate bias in place.
 
-.. list-table:: Loop gain bench, ``signoff sim signoff/portlotrim.toml loop_gain --corner C``, codes 0 and 15
+.. list-table:: Loop gain bench in the clean-clone sign-off run of 79fbfa4, codes 0 and 15
    :header-rows: 1
 
    * - Figure
@@ -1213,20 +1217,21 @@ loading, with the core, buffer and gate bias in place.
      - ss
      - ff
    * - Phase margin (degrees)
+     - 55.5
      - 53.6
-     - 51.4
-     - 58.7
+     - 59.3
    * - Unity-gain frequency (MHz)
-     - 233
-     - 248
-     - 208
+     - 232 to 234
+     - 247 to 249
+     - 206 to 208
    * - Loop gain at 10 Hz (dB)
      - 17.3
      - 18.1
      - 15.8
 
-The code moves the margin by less than 0.1 degree, since every unit's gate stays on the line. With the
-amplifier's earlier 2 um / 8 um mirror the margin was 55.5 to 61.9 degrees.
+The code moves the margin by less than 0.1 degree, since every unit's gate stays on the line. Before the tail
+held its filter caps with en low (see restart after a short power-down) the margin was 53.6, 51.4 and
+58.7 degrees, and with the amplifier's earlier 2 um / 8 um mirror 55.5 to 61.9 degrees.
 
 Prescaler, first cut
 --------------------

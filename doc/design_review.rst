@@ -263,3 +263,22 @@ phase noise was estimated once more by impulse sensitivity. Each case below is f
        estimate at ss and 85 C, and the datasheet takes its worst phase noise over tt, ss, ff and that
        crossing. The gate-resistor term stays a bound.
      - phase_noise row (model bench); crossings run; datasheet
+
+Cases found later
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - After the window, en low for 30 ns to 1 us emptied the filter cap; the tails returned tens of
+       microseconds later.
+     - high
+     - Filter caps held while en is low; the line settles before they rejoin.
+     - restart_time row

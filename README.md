@@ -55,7 +55,7 @@ lock.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a clean
-clone of revision 759e71c, whose design and benches this revision keeps, from the bench named beside it, with
+clone of revision 79fbfa4, whose design and benches this revision keeps, from the bench named beside it, with
 the core and the buffer extracted from their layouts (capacitance only, parallel fingers folded) and the tail,
 the gate bias and the divider as schematics. The phase noise and model rows come from the model, whose
 parameters come from block runs of the extracted core at each corner; the phase noise is an estimate. The
@@ -66,10 +66,10 @@ gives the minimum, typical and maximum of each figure.
 |---|---|---|---|---|
 | osc_frequency | osc | tt | 9.7 to 10.3 GHz | 10.00 GHz |
 | osc_output | osc | tt, ss, ff | at least 300 mVpp | 402 mVpp (ss) |
-| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 229 MHz (ss) |
-| trimmed_swing | trim | as trim_margin, at the vtune that holds 10.0 GHz | 560 to 840 mVpp | 614 to 822 mVpp |
+| trim_margin | trim | tt, ss, ff, 2 samples, 1.08 to 1.32 V, -40 to 85 C | at least 80 MHz | 225 MHz (ss) |
+| trimmed_swing | trim | as trim_margin, at the vtune that holds 10.0 GHz | 560 to 840 mVpp | 604 to 804 mVpp |
 | startup_time | startup | ss at -40 and 85 C, bands 0 and 7 | at most 30 ns | 17.0 ns (85 C, band 7) |
-| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.958 |
+| band_step_min | bandcap | tt, 30 samples | at least 0.5 | 0.956 |
 | band_step_max | bandcap | tt, 30 samples | at most 1.5 | 1.020 |
 | supply_current | current | tt | at most 12 mA | 5.26 mA |
 | phase_noise | model | tt, ss, ff | at most -100 dBc/Hz | -103.6 dBc/Hz (ff), estimate |
@@ -79,13 +79,14 @@ gives the minimum, typical and maximum of each figure.
 | idle_current (own) | idle | tt, ss, ff | at most 10 uA | 2.53 uA (ff) |
 | buffer_headroom (own) | buffer | tt, ss, ff, in and after the start window | at least 50 mV | 87 mV (ss) |
 | tail_source_range (own) | tail | tt, ss, ff | at most 12 % | 9.5 % (ff) |
-| tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 8.4 ns (ss) |
-| buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 8.2 ns (ss) |
+| restart_time (own) | startup | ss at -40 and 85 C, bands 0 and 7, en low for 30 ns, 300 ns and 1 us | at most 30 ns | 13.9 ns (85 C, band 7) |
+| tail_settling (own) | tail | tt, ss, ff | at most 10 ns | 7.4 ns (ss) |
+| buffer_bias_settling (own) | tail | tt, ss, ff | at most 10 ns | 8.4 ns (ss) |
 | device_stress (own) | stress | ff at -40 C, in and after the start window | at most 1.32 V | 1.25 V (varactor) |
 | start_window_end (own) | tail | tt, ss, ff | 80 to 300 us | 113 to 183 us |
 | wait_tail (own) | waits | tt, ss, ff | at most 0.2 % | 0.016 % (ss) |
 | wait_levels (own) | waits | tt, ss, ff | at most 1 mV | 0.22 mV (ss) |
-| amplifier_phase_margin (own) | loop_gain | tt, ss, ff, codes 0 and 15 | at least 45 degrees | 51.4 degrees (ss) |
+| amplifier_phase_margin (own) | loop_gain | tt, ss, ff, codes 0 and 15 | at least 45 degrees | 53.6 degrees (ss) |
 | prescaler_sensitivity (own) | prescaler | tt, ss, ff, 8.5 and 11.5 GHz | at most 200 mVpp | no value: 11.5 GHz does not divide at 400 mVpp; 8.5 GHz from 113 (tt), 306 (ss) and 156 mVpp (ff); missed |
 | prescaler_swing (own) | prescaler | tt, ss, ff, 10 GHz at 459 mVpp | at least 400 mVpp | 229 mVpp (ss), missed |
 | prescaler_quadrature (own) | prescaler | tt, ss, ff | at most 2 degrees | under 0.001 degrees |
@@ -162,31 +163,32 @@ swing.
 ### CPU budget
 
 The budget is 150 CPU-minutes, so that the run also fits a 2-core machine within CI's 120 minutes. The
-clean-clone CI run of revision 759e71c, with an empty HOME on 8 cores, used 79.1 CPU-minutes (user plus system
-time of `/usr/bin/time -v bash .ci/run`) in 12 minutes of wall time, and that of c92d113, with the same design
-and benches, 79.6; that of 272260f, before the divider, used 75.2. Four runs of the macro before, from 8a4b0fc to 131704c, used 154.5 to 163.3 CPU-minutes, over the
-budget. Two changes to how the macro's benches take their readings made the difference, with every row,
-corner, sample and fault kept: the drawn cells' fingers folded into multi-finger devices (212 transistors of
-the core in 44 devices, 41 of the buffer in 9), and transients on ngspice's KLU solver (design notes, Folded
-fingers and the KLU solver).
+clean-clone CI run of revision 79fbfa4, with an empty HOME on 8 cores, used 123.3 CPU-minutes (user plus system
+time of `/usr/bin/time -v bash .ci/run`) in 18 minutes of wall time. A clean-clone run of 674badb, the revision
+before the startup bench's restart runs, made on the same machine the same day, used 113.1 CPU-minutes, where
+the same design had used 79.6 in the run of c92d113 on an earlier day, so the machine's speed moves the figure
+by about a third. The restart runs take most of the 10 CPU-minutes between the two runs of the same day: the
+startup bench's runs summed 13.5 minutes in the run of 674badb and 27.9 in that of 79fbfa4. The runs of 8a4b0fc to 131704c, before the drawn
+cells' fingers were folded into multi-finger devices and the transients moved to ngspice's KLU solver, used
+154.5 to 163.3 CPU-minutes (design notes, Folded fingers and the KLU solver).
 
-The table, from the run of 759e71c, sums the wall time of each ngspice run in the macro's benches and
+The table, from the run of 79fbfa4, sums the wall time of each ngspice run in the macro's benches and
 planted faults, from its deck's and log's times, with up to about twenty runs sharing the 8 cores, so it
 adds up to more than the CPU time; every ngspice run uses one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 161 runs | 47.3 | 56 |
-| model | 3 corners, 65 runs | 19.5 | 34 |
-| model under the varactor-gate fault | 3 corners, 68 runs | 11.6 | 26 |
-| startup | 4 | 8.6 | 138 |
-| waits | 3 | 7.3 | 149 |
-| prescaler, and under the latch-tail fault | 48 | 6.2 | 13 |
-| tail | 3 | 5.2 | 109 |
-| bandcap, and under the band bank fault | 60 | 3.8 | 12 |
-| osc | 3 | 2.1 | 46 |
-| pushing | 1 | 1.7 | 102 |
-| buffer, current, stress, idle, loop_gain, prescaler_macro | 15 | 4.4 | 68 |
+| trim | 6 samples, 155 runs | 67.5 | 49 |
+| startup | 4 | 27.9 | 459 |
+| model | 3 corners, 65 runs | 25.9 | 46 |
+| model under the varactor-gate fault | 3 corners, 68 runs | 17.5 | 33 |
+| waits | 3 | 9.3 | 188 |
+| prescaler, and under the latch-tail fault | 48 | 7.9 | 16 |
+| tail | 3 | 6.0 | 127 |
+| bandcap, and under the band bank fault | 60 | 4.2 | 17 |
+| osc | 3 | 3.4 | 70 |
+| pushing | 1 | 1.7 | 103 |
+| buffer, current, stress, idle, loop_gain, prescaler_macro | 15 | 5.1 | 86 |
 
 Each trim sample takes about 26 readings of 2.4 to 2.8 ns at 0.65 ps steps in trapezoidal integration on
 two workers; a reading whose DC point is not found runs again for 3.5 to 9 ns.
