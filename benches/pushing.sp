@@ -2,7 +2,11 @@ pushing: frequency against supply at fixed codes and vtune
 .include macro.spice
 .param band=3 amp=8 vtune_level=0.6
 
-.ic v(xdut.tankp)={vdd+0.01} v(xdut.tankn)={vdd-0.01}
+* The tank starts 20 mV apart about the supply being run, tank_level: held about the nominal vdd instead, its
+* common mode stepped at the release and moved the varactors' gate levels, behind their 5 kHz filters, for
+* the whole run.
+.param tank_level={vdd}
+.ic v(xdut.tankp)={tank_level+0.01} v(xdut.tankn)={tank_level-0.01}
 
 .control
 set num_threads=1
@@ -13,6 +17,8 @@ let index = 0
 
 foreach offset -0.05 0.05
   let level = const.nominal + $offset
+  alterparam tank_level = $&level
+  reset
   alter vdd dc = $&level
   tran 1p 12n 0 1p
   let out = v(outp) - v(outn)
