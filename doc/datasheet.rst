@@ -149,7 +149,8 @@ Minimum and maximum are over the ss, tt and ff corners (ss at 1.08 V and -40 C, 
 and, where the figure says so, over supply, temperature and mismatch samples; typical is tt at 1.20 V and
 27 C. Every figure comes from the whole ``signoff run signoff/portlotrim.toml`` that ``.ci/run`` made on a
 clean clone of revision 79fbfa4, from the bench named in the last column, except the estimate at ss,
-1.08 V and 85 C, which comes from ``make crossings`` on the same design. Transistor figures simulate the
+1.08 V and 85 C, which comes from ``make crossings`` on the same design, and the frequency change with
+supply, which comes from ``signoff sim signoff/portlotrim.toml pushing --corner tt`` on revision 5e1d575. Transistor figures simulate the
 core and the buffer extracted from their layouts (capacitance only, parallel fingers folded) with the tail
 and gate bias as schematics; model figures come from the model, whose parameters come from block runs of that extracted
 core at each corner, and the phase noise and its figure of merit are estimates.
@@ -269,7 +270,7 @@ core at each corner, and the phase noise and its figure of merit are estimates.
      - model bench
    * - Frequency change with supply, fixed codes and vtune
      -
-     - 173.2
+     - 41.2
      -
      - MHz/V
      - pushing bench, transistors

@@ -1536,10 +1536,15 @@ Supply pushing
    junctions on vdd as the likely cause. Those now sit on vbank, and pushing fell to 105 MHz/V. With the
    two-level varactor it rose again: 266 MHz/V with the levels taken from vbank, 151 MHz/V from the tail's
    diode node through a 4 um / 1 um PMOS diode (pushing bench at tt), and 173 MHz/V with the 1 um / 1 um
-   diode (whole sign-off run); this revision reads 174.5 MHz/V (clean-clone sign-off run). The levels
-   move 6.5 mV over the supply range, so most of it is likely the varactor itself: at vtune 0.6 V the gates-at-0 V curve was flat, and the new one tunes at 1 GHz/V, so a
-   swing that follows the supply moves the varactor's capacitance averaged over the swing. The stretch row
-   stays missed.
+   diode. That last figure came from the bench's start, not from the circuit. The bench stepped vdd with
+   alter while its .ic held the tank at the nominal 1.20 V plus and minus 10 mV, so at the release the tank's
+   common mode jumped by 50 mV, which coupled through the varactors' MIM caps onto the gate levels, and their
+   5 kHz filters held the step for the whole 12 ns run. The .ic now follows the supply being run, and the
+   bench reads 41.2 MHz/V against 173.3 with the old start (``signoff sim signoff/portlotrim.toml pushing
+   --corner tt`` on revision 5e1d575, extracted core and buffer), so the stretch row is met. The figures
+   before it came from the same start. A current pulse across the tank from the symmetric DC point, tried
+   first in place of the .ic, read 9.994 GHz at 1.15 V and 10.251 GHz at 1.25 V (2571 MHz/V); that start
+   was not looked into further.
 
 Host reference short of headroom at 1.08 V
    The benches' host reference, a 4 um / 1 um PMOS mirror on its own 1.08 V supply, gave 43.7 uA against

@@ -282,3 +282,9 @@ Cases found later
      - high
      - Filter caps held while en is low; the line settles before they rejoin.
      - restart_time row
+   * - H2
+     - The pushing bench held the tank at the nominal supply while stepping vdd; the released common mode moved
+       the gate levels, reading 173 MHz/V.
+     - medium
+     - The tank starts about the supply being run: 41.2 MHz/V.
+     - supply_pushing row

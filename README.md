@@ -54,10 +54,12 @@ lock.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a clean
-clone of revision 79fbfa4, whose design and benches this revision keeps, from the bench named beside it, with
-the core and the buffer extracted from their layouts (capacitance only, parallel fingers folded) and the tail,
-the gate bias and the divider as schematics. The phase noise and model rows come from the model, whose
+Every figure below but the supply pushing comes from the whole `signoff run signoff/portlotrim.toml` that
+`.ci/run` made on a clean clone of revision 79fbfa4, whose design and other benches this revision keeps, from
+the bench named beside it, with the core and the buffer extracted from their layouts (capacitance only,
+parallel fingers folded) and the tail, the gate bias and the divider as schematics. The supply pushing comes
+from the pushing bench (`signoff sim signoff/portlotrim.toml pushing --corner tt`) on revision 5e1d575, whose
+bench starts the tank at the supply being run. The phase noise and model rows come from the model, whose
 parameters come from block runs of the extracted core at each corner; the phase noise is an estimate. The
 worst value over the corners, supplies, temperatures and samples that the row names is given. The datasheet
 gives the minimum, typical and maximum of each figure.
@@ -75,7 +77,7 @@ gives the minimum, typical and maximum of each figure.
 | phase_noise | model | tt, ss, ff | at most -100 dBc/Hz | -103.6 dBc/Hz (ff), estimate |
 | model_frequency | model | tt, ss, ff | at most 0.5 % | 0.27 % (ff) |
 | phase_noise_typical (stretch) | model | tt | at most -104 dBc/Hz | -104.20 dBc/Hz, estimate |
-| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 173.2 MHz/V, missed |
+| supply_pushing (stretch) | pushing | tt | at most 150 MHz/V | 41.2 MHz/V |
 | idle_current (own) | idle | tt, ss, ff | at most 10 uA | 2.53 uA (ff) |
 | buffer_headroom (own) | buffer | tt, ss, ff, in and after the start window | at least 50 mV | 87 mV (ss) |
 | tail_source_range (own) | tail | tt, ss, ff | at most 12 % | 9.5 % (ff) |
