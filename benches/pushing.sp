@@ -2,9 +2,9 @@ pushing: frequency against supply at fixed codes and vtune
 .include macro.spice
 .param band=3 amp=8 vtune_level=0.6
 
-* The tank starts 20 mV apart about the supply being run, tank_level: held about the nominal vdd instead, its
-* common mode stepped at the release and moved the varactors' gate levels, behind their 5 kHz filters, for
-* the whole run.
+* Start the tank 20 mV apart about the supply being run, tank_level: a tank held about the nominal vdd steps
+* its common mode at the release, which moves the varactors' gate levels, behind their 5 kHz filters, for the
+* whole run.
 .param tank_level={vdd}
 .ic v(xdut.tankp)={tank_level+0.01} v(xdut.tankn)={tank_level-0.01}
 

@@ -148,9 +148,8 @@ Electrical characteristics
 Minimum and maximum are over the ss, tt and ff corners (ss at 1.08 V and -40 C, ff at 1.32 V and 85 C)
 and, where the figure says so, over supply, temperature and mismatch samples; typical is tt at 1.20 V and
 27 C. Every figure comes from the whole ``signoff run signoff/portlotrim.toml`` that ``.ci/run`` made on a
-clean clone of revision 79fbfa4, from the bench named in the last column, except the estimate at ss,
-1.08 V and 85 C, which comes from ``make crossings`` on the same design, and the frequency change with
-supply, which comes from ``signoff sim signoff/portlotrim.toml pushing --corner tt`` on revision 5e1d575. Transistor figures simulate the
+clean clone of revision a8e034e, from the bench named in the last column, except the estimate at ss,
+1.08 V and 85 C, which comes from ``make crossings`` on the same design. Transistor figures simulate the
 core and the buffer extracted from their layouts (capacitance only, parallel fingers folded) with the tail
 and gate bias as schematics; model figures come from the model, whose parameters come from block runs of that extracted
 core at each corner, and the phase noise and its figure of merit are estimates.

@@ -54,12 +54,10 @@ lock.
 
 ## Results
 
-Every figure below but the supply pushing comes from the whole `signoff run signoff/portlotrim.toml` that
-`.ci/run` made on a clean clone of revision 79fbfa4, whose design and other benches this revision keeps, from
-the bench named beside it, with the core and the buffer extracted from their layouts (capacitance only,
-parallel fingers folded) and the tail, the gate bias and the divider as schematics. The supply pushing comes
-from the pushing bench (`signoff sim signoff/portlotrim.toml pushing --corner tt`) on revision 5e1d575, whose
-bench starts the tank at the supply being run. The phase noise and model rows come from the model, whose
+Every figure below comes from the whole `signoff run signoff/portlotrim.toml` that `.ci/run` made on a clean
+clone of revision a8e034e, whose design and benches this revision keeps, from the bench named beside it, with
+the core and the buffer extracted from their layouts (capacitance only, parallel fingers folded) and the tail,
+the gate bias and the divider as schematics. The phase noise and model rows come from the model, whose
 parameters come from block runs of the extracted core at each corner; the phase noise is an estimate. The
 worst value over the corners, supplies, temperatures and samples that the row names is given. The datasheet
 gives the minimum, typical and maximum of each figure.
@@ -165,32 +163,33 @@ swing.
 ### CPU budget
 
 The budget is 150 CPU-minutes, so that the run also fits a 2-core machine within CI's 120 minutes. The
-clean-clone CI run of revision 79fbfa4, with an empty HOME on 8 cores, used 123.3 CPU-minutes (user plus system
-time of `/usr/bin/time -v bash .ci/run`) in 18 minutes of wall time. A clean-clone run of 674badb, the revision
-before the startup bench's restart runs, made on the same machine the same day, used 113.1 CPU-minutes, where
-the same design had used 79.6 in the run of c92d113 on an earlier day, so the machine's speed moves the figure
-by about a third. The restart runs take most of the 10 CPU-minutes between the two runs of the same day: the
-startup bench's runs summed 13.5 minutes in the run of 674badb and 27.9 in that of 79fbfa4. The runs of 8a4b0fc to 131704c, before the drawn
+clean-clone CI run of revision a8e034e, with an empty HOME on 8 cores, used 130.9 CPU-minutes (user plus system
+time of `/usr/bin/time -v bash .ci/run`) in 19 minutes of wall time, and that of 79fbfa4, with the same design
+and all benches but the pushing bench, 123.3. A clean-clone run of 674badb, the revision before the startup
+bench's restart runs, made on the same machine the same day, used 113.1 CPU-minutes, where the same design had
+used 79.6 in the run of c92d113 on an earlier day, so the figure moves with the machine by about a third. The
+restart runs take most of the difference between the runs of one day: the startup bench's runs summed 13.5
+minutes in the run of 674badb and 31.0 in that of a8e034e. The runs of 8a4b0fc to 131704c, before the drawn
 cells' fingers were folded into multi-finger devices and the transients moved to ngspice's KLU solver, used
 154.5 to 163.3 CPU-minutes (design notes, Folded fingers and the KLU solver).
 
-The table, from the run of 79fbfa4, sums the wall time of each ngspice run in the macro's benches and
+The table, from the run of a8e034e, sums the wall time of each ngspice run in the macro's benches and
 planted faults, from its deck's and log's times, with up to about twenty runs sharing the 8 cores, so it
 adds up to more than the CPU time; every ngspice run uses one thread.
 
 | Bench | Runs | Run minutes | Longest run (s) |
 |---|---|---|---|
-| trim | 6 samples, 155 runs | 67.5 | 49 |
-| startup | 4 | 27.9 | 459 |
-| model | 3 corners, 65 runs | 25.9 | 46 |
-| model under the varactor-gate fault | 3 corners, 68 runs | 17.5 | 33 |
-| waits | 3 | 9.3 | 188 |
-| prescaler, and under the latch-tail fault | 48 | 7.9 | 16 |
-| tail | 3 | 6.0 | 127 |
-| bandcap, and under the band bank fault | 60 | 4.2 | 17 |
-| osc | 3 | 3.4 | 70 |
-| pushing | 1 | 1.7 | 103 |
-| buffer, current, stress, idle, loop_gain, prescaler_macro | 15 | 5.1 | 86 |
+| trim | 6 samples, 155 runs | 67.7 | 42 |
+| startup | 4 | 31.0 | 499 |
+| model | 3 corners, 65 runs | 30.6 | 57 |
+| model under the varactor-gate fault | 3 corners, 68 runs | 18.9 | 43 |
+| waits | 3 | 9.9 | 211 |
+| prescaler, and under the latch-tail fault | 48 | 8.3 | 14 |
+| tail | 3 | 6.4 | 145 |
+| bandcap, and under the band bank fault | 60 | 4.3 | 15 |
+| osc | 3 | 3.1 | 68 |
+| pushing | 1 | 1.9 | 114 |
+| buffer, current, stress, idle, loop_gain, prescaler_macro | 15 | 5.5 | 112 |
 
 Each trim sample takes about 26 readings of 2.4 to 2.8 ns at 0.65 ps steps in trapezoidal integration on
 two workers; a reading whose DC point is not found runs again for 3.5 to 9 ns.
