@@ -1444,6 +1444,13 @@ Enable held high at the start of the transient
    point, so the start-up run began with the oscillator already biased. The enable pulse now has no DC
    value, and a bench that needs an enabled operating point sets enable_delay to zero.
 
+Restart runs stepped over their noise
+   The startup bench's restart runs first took their noise from a trrandom current source that waited for
+   en's rising edge. Such a source never starts its 10 ps breakpoints, so the solver took steps of up to
+   1 ns over the noise, and on the mended tail the tank restarted in only 1 of 12 runs (``signoff sim
+   signoff/portlotrim.toml startup --corner ss``). The restarts now take the same noise from a voltage
+   source through 1 S, whose delay does start the breakpoints.
+
 Seeded noise at 1 ps steps was too slow
    A trrandom source with a new sample every picosecond forced every timestep and made 40 ns of start-up
    cost over 10 CPU-minutes. Samples every 10 ps still cover 50 GHz and the same density.
